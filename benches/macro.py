@@ -1,0 +1,38 @@
+"""Shared reading of whole-macro bench records: run folder, netlists, records."""
+
+import os
+import re
+
+from weytone.measure import MeasureError
+from weytone.stress import flatten, read_subcircuits
+
+TOP_NETS = ["vcc", "0", "vtune", "iref", "en", "outp", "outn"]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: no run folder")
+    return folder
+
+
+def check_log(folder):
+    """Fail on an operating point that fell back to a transient one, or a failed measure."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no simulator log")
+    text = open(path, errors="replace").read()
+    if re.search(r"transient op started", text, re.IGNORECASE):
+        raise MeasureError("operating point fell back to a transient one")
+    failed = re.findall(r"^\s*meas\S*\s.*failed!?$", text, re.MULTILINE | re.IGNORECASE)
+    if failed:
+        raise MeasureError(f"measure failed: {failed[0].strip()}")
+    if re.search(r"simulation\(s\) aborted|timestep too small", text, re.IGNORECASE):
+        raise MeasureError("simulation aborted")
+
+
+def macro_devices(folder):
+    """Every kit device of the macro instance x1, from the netlists that were simulated."""
+    cells = os.path.join(folder, "cells.spice")
+    subcircuits = read_subcircuits(cells, "netlist/weytone.spice")
+    return flatten(subcircuits, "weytone", "x1", TOP_NETS)

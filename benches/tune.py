@@ -1,0 +1,67 @@
+"""Figures of the tune bench: frequency, power, supply current and device stress."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from benches.macro import check_log, macro_devices, run_folder
+from weytone.measure import MeasureError, differential_power_dbm, read_wrdata, tone, worst
+from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
+
+TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
+BAND_GHZ = (121.0, 123.0)
+WINDOW = (1e-9, 2e-9)
+
+
+def read_transient(path, devices):
+    header = open(path).readline().split() if os.path.isfile(path) else []
+    names = [name for name in header if name != "time"]
+    record = read_wrdata(path, names)
+    for path_, *nets in hbts(devices):
+        for net in nets:
+            voltage(record, net)
+    return record
+
+
+def main():
+    folder = run_folder()
+    check_log(folder)
+    devices = macro_devices(folder)
+    frequency, power, current, vce, vcb, oxide, trough = {}, {}, {}, {}, {}, {}, {}
+    for tune, label in TUNES.items():
+        point = read_ascii_raw(os.path.join(folder, f"op_{tune}"))
+        record = read_transient(os.path.join(folder, f"tran_{tune}"), devices)
+        t = record["time"]
+        outp, outn = voltage(record, "outp"), voltage(record, "outn")
+        frequency[label] = tone(t, outp - outn, *WINDOW)[0] / 1e9
+        power[label] = differential_power_dbm(t, outp, outn, *WINDOW)
+        window = (t >= WINDOW[0]) & (t <= WINDOW[1])
+        supply = -record["vcc#branch"]
+        current[label] = np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0]) * 1e3
+        vce[label] = worst_vce(devices, point)[0]
+        vcb[label] = worst_vcb(devices, record)[0]
+        oxide[label] = worst_oxide(devices, record)[0]
+        core = [d for d in hbts(devices) if ".xcore." in d[0]]
+        trough[label] = min(float(np.min((voltage(record, c) - voltage(record, e))[window])) for _, c, b, e in core)
+
+    for label, value in frequency.items():
+        print(f"f_{label}_ghz = {value:.4f}")
+    low, high = min(frequency.values()), max(frequency.values())
+    print(f"cover_margin_ghz = {min(BAND_GHZ[0] - low, high - BAND_GHZ[1]):.4f}")
+    print(f"pout_min_dbm = {worst(power, 'min')[1]:.3f}")
+    print(f"idd_max_ma = {worst(current, 'max')[1]:.3f}")
+    print(f"vce_op_max_v = {worst(vce, 'max')[1]:.4f}")
+    print(f"vcb_peak_max_v = {worst(vcb, 'max')[1]:.4f}")
+    print(f"vox_max_v = {worst(oxide, 'max')[1]:.4f}")
+    print(f"vce_trough_min_v = {worst(trough, 'min')[1]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"tune: {error}", file=sys.stderr)
+        sys.exit(1)

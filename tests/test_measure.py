@@ -1,0 +1,300 @@
+import math
+
+import numpy as np
+import pytest
+
+from weytone import measure
+from weytone.measure import (
+    MeasureError, dbm, differential_power_dbm, envelope, read_wrdata,
+    settle_time, tone, worst)
+
+FREQUENCY = 121.7e9
+AMPLITUDE = 0.3
+TAU = 1.45e-9
+EDGE = 0.2e-9
+
+
+def time_grid(stop, seed=1):
+    # ngspice steps are uneven and never above 0.1 ps
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.02e-12, 0.1e-12, int(stop / 0.02e-12) + 2)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def distorted_sine(t, amplitude=AMPLITUDE, frequency=FREQUENCY):
+    omega = 2 * np.pi * frequency
+    return (0.12 + amplitude * np.sin(omega * t + 0.4)
+            + 0.2 * amplitude * np.sin(2 * omega * t + 1.1)
+            + 0.05 * amplitude * np.sin(3 * omega * t))
+
+
+def outputs(t, differential):
+    common = 2.1 + 0.02 * np.sin(2 * np.pi * 2 * FREQUENCY * t)
+    return common + differential / 2, common - differential / 2
+
+
+def startup(stop, seed=2):
+    t = time_grid(stop, seed)
+    swing = AMPLITUDE * np.where(t > EDGE, 1 - np.exp(-(t - EDGE) / TAU), 0.0)
+    noise = 1e-4 * np.random.default_rng(seed).standard_normal(len(t))
+    return t, swing * np.sin(2 * np.pi * FREQUENCY * t) + noise
+
+
+def write_wrdata(path, t, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([t] + list(columns.values()))
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<15}" for name in names) + "\n")
+        for row in rows:
+            handle.write("".join(f" {value:.8e} " for value in row) + "\n")
+
+
+@pytest.fixture
+def record(tmp_path):
+    t = time_grid(0.2e-9)
+    vp, vn = outputs(t, distorted_sine(t))
+    path = tmp_path / "out.txt"
+    write_wrdata(path, t, {"v(outp)": vp, "v(outn)": vn})
+    return path
+
+
+# Tone
+
+def test_tone_ignores_harmonics_and_offset():
+    t = time_grid(2e-9)
+    frequency, amplitude = tone(t, distorted_sine(t))
+    assert abs(frequency - FREQUENCY) < 10e6
+    assert amplitude == pytest.approx(AMPLITUDE, rel=0.01)
+
+
+def test_tone_of_one_output():
+    t = time_grid(2e-9)
+    vp, _ = outputs(t, distorted_sine(t))
+    frequency, amplitude = tone(t, vp)
+    assert abs(frequency - FREQUENCY) < 10e6
+    assert amplitude == pytest.approx(AMPLITUDE / 2, rel=0.01)
+
+
+def test_tone_with_noise_near_crossings():
+    t = time_grid(2e-9)
+    noise = 0.01 * np.random.default_rng(4).standard_normal(len(t))
+    frequency, amplitude = tone(t, distorted_sine(t) + noise)
+    assert abs(frequency - FREQUENCY) < 10e6
+    assert amplitude == pytest.approx(AMPLITUDE, rel=0.01)
+
+
+def test_tone_uses_only_its_window():
+    t = time_grid(2e-9)
+    v = np.where(t < 1e-9, distorted_sine(t, 0.1, 118e9), distorted_sine(t))
+    frequency, amplitude = tone(t, v, start=1.05e-9, stop=2e-9)
+    assert abs(frequency - FREQUENCY) < 10e6
+    assert amplitude == pytest.approx(AMPLITUDE, rel=0.01)
+
+
+def test_swapped_polarity_keeps_frequency_and_power():
+    t = time_grid(2e-9)
+    vp, vn = outputs(t, distorted_sine(t))
+    expected = 10 * math.log10(AMPLITUDE ** 2 / 200 / 1e-3)
+    straight = differential_power_dbm(t, vp, vn)
+    swapped = differential_power_dbm(t, vn, vp)
+    assert straight == pytest.approx(expected, abs=0.05)
+    assert swapped == pytest.approx(straight, abs=0.01)
+    assert tone(t, vn - vp)[0] == pytest.approx(tone(t, vp - vn)[0], abs=1e6)
+
+
+def test_too_few_cycles_fails():
+    t = time_grid(15 / FREQUENCY)
+    with pytest.raises(MeasureError, match="cycles"):
+        tone(t, distorted_sine(t))
+
+
+def test_noise_is_no_tone():
+    t = time_grid(1e-9)
+    noise = np.random.default_rng(3).standard_normal(len(t))
+    with pytest.raises(MeasureError, match="steady tone"):
+        tone(t, noise)
+
+
+def test_envelope_follows_each_cycle():
+    t = time_grid(1e-9)
+    amplitude = np.where(t < 0.5e-9, 0.1, AMPLITUDE)
+    times, swing = envelope(t, distorted_sine(t, amplitude), FREQUENCY)
+    assert swing[times < 0.48e-9] == pytest.approx(0.1, rel=0.01)
+    assert swing[times > 0.52e-9] == pytest.approx(AMPLITUDE, rel=0.01)
+
+
+# Start-up (a 1.45 ns settling has a true t90 of 3.34 ns)
+
+def test_settle_time_of_slow_startup():
+    t, v = startup(12e-9)
+    assert settle_time(t, v, EDGE) == pytest.approx(TAU * math.log(10), abs=0.1e-9)
+
+
+def test_settle_time_fails_on_short_record():
+    t, v = startup(5e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        settle_time(t, v, EDGE)
+
+
+# Power
+
+def test_dbm():
+    assert dbm(0.178, 100) == pytest.approx(-8.0, abs=0.01)
+    assert dbm(1.0, 50) == pytest.approx(10.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        dbm(0.0, 100)
+
+
+# Worst of several figures
+
+@pytest.mark.parametrize("kind, low, high, expected", [
+    ("min", ("tt", -3.0), ("slow_hot", -7.5), ("slow_hot", -7.5)),
+    ("min", ("slow_hot", -7.5), ("tt", -3.0), ("slow_hot", -7.5)),
+    ("max", ("tt", 2.1), ("fast_hot", 2.9), ("fast_hot", 2.9)),
+    ("max", ("fast_hot", 2.9), ("tt", 2.1), ("fast_hot", 2.9)),
+])
+def test_worst_in_both_orders(kind, low, high, expected):
+    assert worst([low, high], kind) == expected
+    assert worst(dict([high, low]), kind) == expected
+
+
+@pytest.mark.parametrize("values", [[], [("tt", 1.0), ("ss", math.nan)],
+                                    [("ss", math.nan), ("tt", 1.0)]])
+def test_worst_fails_on_empty_or_nan(values):
+    with pytest.raises(MeasureError):
+        worst(values, "min")
+
+
+# Records
+
+def test_read_wrdata(record):
+    data = read_wrdata(record, ["v(outp)", "v(outn)"])
+    assert set(data) == {"time", "v(outp)", "v(outn)"}
+    assert len(data["time"]) == len(data["v(outn)"]) > 1000
+    assert data["v(outp)"][0] > data["v(outn)"][0]
+
+
+# Cut inside the second and third value, without and with a line end
+@pytest.mark.parametrize("cut, ending, message", [
+    (25, "", "truncated"),
+    (44, "", "truncated"),
+    (25, "\n", "has 2 values, 3 expected"),
+    (46, "\n", "not numeric"),
+])
+def test_truncated_record_fails(record, cut, ending, message):
+    text = record.read_text()
+    end = text.rindex("\n", 0, len(text) - 1)
+    record.write_text(text[:end + cut] + ending)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(record, ["v(outp)", "v(outn)"])
+
+
+@pytest.mark.parametrize("token", ["2.1x0000e+00", "nan"])
+def test_garbled_record_fails(record, token):
+    lines = record.read_text().splitlines(keepends=True)
+    fields = lines[500].split()
+    fields[1] = token
+    lines[500] = " ".join(fields) + "\n"
+    record.write_text("".join(lines))
+    with pytest.raises(MeasureError, match="line 501"):
+        read_wrdata(record, ["v(outp)", "v(outn)"])
+
+
+def test_missing_column_fails(record):
+    with pytest.raises(MeasureError, match=r"no column 'v\(out\)'"):
+        read_wrdata(record, ["v(outp)", "v(out)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_wrdata(tmp_path / "none.txt", ["v(outp)"])
+
+
+def test_short_record_fails(record):
+    with pytest.raises(MeasureError, match="rows"):
+        read_wrdata(record, ["v(outp)"], min_rows=100000)
+
+
+def test_time_must_increase(record):
+    lines = record.read_text().splitlines(keepends=True)
+    lines[300], lines[301] = lines[301], lines[300]
+    record.write_text("".join(lines))
+    with pytest.raises(MeasureError, match="time does not increase"):
+        read_wrdata(record, ["v(outp)"])
+
+
+def test_command_line(record, capsys):
+    assert measure.main([str(record)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_ghz"]) == pytest.approx(FREQUENCY / 1e9, abs=0.01)
+    assert float(figures["pout_dbm"]) == pytest.approx(dbm(AMPLITUDE, 100), abs=0.05)
+
+
+# Band power of a disabled output
+
+def test_band_power_of_a_tone_matches_its_dbm():
+    t = time_grid(2e-9)
+    vp, vn = outputs(t, distorted_sine(t))
+    expected = dbm(AMPLITUDE, 100.0)
+    got = measure.band_power_dbm(t, vp, vn, 100e9, 140e9)
+    assert abs(got - expected) < 0.3
+    assert measure.band_power_dbm(t, vn, vp, 100e9, 140e9) == pytest.approx(got, abs=1e-9)
+
+
+def test_band_power_leaves_out_a_tone_outside_the_band():
+    t = time_grid(2e-9)
+    tone_outside = 0.3 * np.sin(2 * np.pi * 60e9 * t)
+    noise = 1e-5 * np.random.default_rng(3).standard_normal(len(t))
+    got = measure.band_power_dbm(t, tone_outside + noise, np.zeros_like(t), 100e9, 140e9)
+    assert got < dbm(0.3, 100.0) - 40
+
+
+def test_band_power_of_a_silent_record_fails():
+    t = time_grid(1e-9)
+    with pytest.raises(MeasureError):
+        measure.band_power_dbm(t, np.zeros_like(t), np.zeros_like(t), 100e9, 140e9)
+
+
+# Zero-phase loop gain
+
+def resonant_loop(frequency, gain, centre):
+    # a band-pass loop: gain at the centre, zero phase there
+    q = 5.0
+    x = q * (frequency / centre - centre / frequency)
+    return gain / (1 + 1j * x)
+
+
+def test_zero_phase_gain_of_a_band_pass_loop():
+    frequency = np.linspace(80e9, 200e9, 601)
+    loop = resonant_loop(frequency, 2.0, 121.3e9)
+    gain, at = measure.zero_phase_gain(frequency, loop, 122e9)
+    assert gain == pytest.approx(20 * math.log10(2.0), abs=0.02)
+    assert at == pytest.approx(121.3e9, rel=1e-3)
+
+
+def test_zero_phase_gain_takes_the_crossing_nearest_the_target():
+    # zero phase at 120 GHz (gain 2) and at 200 GHz (gain 8)
+    frequency = np.linspace(80e9, 260e9, 901)
+    phase = 0.5 * (frequency - 120e9) * (frequency - 200e9) / 1e20
+    magnitude = np.interp(frequency, [120e9, 200e9], [2.0, 8.0])
+    loop = magnitude * np.exp(-1j * phase)
+    for target, expected, gain in ((122e9, 120e9, 2.0), (190e9, 200e9, 8.0)):
+        got, at = measure.zero_phase_gain(frequency, loop, target)
+        assert at == pytest.approx(expected, rel=1e-3)
+        assert got == pytest.approx(20 * math.log10(gain), abs=0.05)
+
+
+def test_zero_phase_gain_skips_a_180_degree_crossing():
+    frequency = np.linspace(80e9, 200e9, 601)
+    loop = -resonant_loop(frequency, 2.0, 122e9)
+    with pytest.raises(MeasureError):
+        measure.zero_phase_gain(frequency, loop, 122e9)
+
+
+def test_zero_phase_gain_fails_on_garbled_input():
+    frequency = np.linspace(80e9, 200e9, 11)
+    loop = resonant_loop(frequency, 2.0, 122e9)
+    loop[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.zero_phase_gain(frequency, loop, 122e9)

@@ -1,0 +1,1 @@
+"""Weytone measurement code."""

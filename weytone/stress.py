@@ -1,0 +1,147 @@
+"""Device terminals of the flattened macro, and the stress figures read from them."""
+
+import os
+
+import numpy as np
+
+from weytone.measure import MeasureError
+
+HBT_MODELS = {"npn13g2"}
+THIN_OXIDE_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+# Netlist reading
+
+def read_subcircuits(*paths):
+    """Subcircuits of SPICE files as {name: (ports, instance lines)}, names lowercased."""
+    subcircuits = {}
+    for path in paths:
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such netlist")
+        lines = []
+        for raw in open(path):
+            line = raw.split(";")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            tokens = line.split()
+            if tokens[0] == ".subckt":
+                ports = [token for token in tokens[2:] if "=" not in token]
+                current = (ports, [])
+                subcircuits[tokens[1]] = current
+            elif tokens[0] == ".ends":
+                current = None
+            elif current is not None and tokens[0][0] in "xqm":
+                current[1].append(tokens)
+    return subcircuits
+
+
+def _nodes_and_model(tokens):
+    plain = [token for token in tokens[1:] if "=" not in token]
+    return plain[:-1], plain[-1]
+
+
+def flatten(subcircuits, top, instance, top_nets):
+    """Kit devices under one instance of `top`, as (path, model, nodes) with ngspice's flat names."""
+    if top not in subcircuits:
+        raise MeasureError(f"no subcircuit {top!r} in the netlists")
+    ports, body = subcircuits[top]
+    if len(ports) != len(top_nets):
+        raise MeasureError(f"{instance}: {len(top_nets)} nets for {len(ports)} ports of {top}")
+    mapping = dict(zip(ports, top_nets))
+    devices = []
+    for tokens in body:
+        nodes, model = _nodes_and_model(tokens)
+        nets = [mapping.get(node, f"{instance}.{node}") for node in nodes]
+        path = f"{instance}.{tokens[0]}"
+        if model in subcircuits:
+            devices += flatten(subcircuits, model, path, nets)
+        else:
+            devices.append((path, model, nets))
+    return devices
+
+
+def hbts(devices):
+    """(path, collector, base, emitter) of every npn13G2."""
+    found = [(path, *nets[:3]) for path, model, nets in devices if model in HBT_MODELS]
+    if not found:
+        raise MeasureError("no npn13G2 in the netlist")
+    return found
+
+
+def varactors(devices):
+    """(path, gate, channel) of every thin-oxide MOS whose drain and source are one net."""
+    return [(path, nets[1], nets[0]) for path, model, nets in devices
+            if model in THIN_OXIDE_MODELS and nets[0] == nets[2]]
+
+
+# Simulator output
+
+def read_ascii_raw(path):
+    """Node voltages of an ngspice ASCII raw file of one point, as {net: volts}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such raw file")
+    lines = open(path).read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    if points != 1:
+        raise MeasureError(f"{path}: {points} points, an operating point has one")
+    names = [lines[start + index].split()[1].lower() for index in range(count)]
+    fields = " ".join(lines[values_at:]).split()
+    if len(fields) != count + 1:
+        raise MeasureError(f"{path}: {len(fields) - 1} values for {count} variables")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: garbled value") from None
+    voltages = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            voltages[name[2:-1]] = value
+        elif "(" not in name:
+            voltages[name] = value
+    return voltages
+
+
+def voltage(values, net):
+    """A node's voltage from a dict of arrays or numbers; ground is 0."""
+    if net in ("0", "gnd!"):
+        return 0.0
+    for key in (net, f"v({net})"):
+        if key in values:
+            return values[key]
+    raise MeasureError(f"no voltage of net {net!r} in the record")
+
+
+def worst_vce(devices, operating_point):
+    """Largest collector-emitter voltage at the operating point, with the device."""
+    return max(((float(voltage(operating_point, c) - voltage(operating_point, e)), path)
+                for path, c, b, e in hbts(devices)))
+
+
+def worst_vcb(devices, record, nets=None):
+    """Largest collector-base voltage over a record, with the device."""
+    chosen = [device for device in hbts(devices) if nets is None or device[1] in nets]
+    if not chosen:
+        raise MeasureError("no HBT of the record to judge")
+    return max(((float(np.max(voltage(record, c) - voltage(record, b))), path)
+                for path, c, b, e in chosen))
+
+
+def worst_oxide(devices, record):
+    """Largest voltage across a varactor's oxide over a record, with the device."""
+    found = varactors(devices)
+    if not found:
+        raise MeasureError("no varactor in the netlist")
+    return max(((float(np.max(np.abs(voltage(record, gate) - voltage(record, channel)))), path)
+                for path, gate, channel in found))
