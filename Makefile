@@ -13,7 +13,7 @@ export PDK_ROOT PDK
 
 all: netlists
 
-netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice)
+netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice) build/probes.inc
 
 # xschem exits 1 with no netlist where HOME has no .xschem, so give it its own
 build/netlist/%.spice: xschem/%.sch
@@ -29,5 +29,27 @@ build/lvs/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# nets that the stress figures read, from the netlists just built
+build/probes.inc: $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice weytone/stress.py
+	$(PYTHON) -m weytone.stress $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice > $@.tmp
+	mv $@.tmp $@
+
 clean:
 	rm -rf build
+
+.PHONY: test typical
+
+# the tests: measurement code, then the whole sign-off
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/weytone.toml
+
+# the macro at typical: frequency, power, current and stress
+typical: netlists
+	signoff sim signoff/weytone.toml tune --corner tt
+
+.PHONY: span
+
+# recorded outside CI: tuning span and corner spread from AC runs
+span: netlists
+	$(PYTHON) benches/span.py

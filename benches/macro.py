@@ -6,7 +6,7 @@ import re
 from weytone.measure import MeasureError
 from weytone.stress import flatten, read_subcircuits
 
-TOP_NETS = ["vcc", "0", "vtune", "iref", "en", "outp", "outn"]
+TOP_NETS = ["vcc", "0", "vtune", "iref", "en", "outp", "outn", "tankp", "tankn", "tankp", "tankn", "emitp", "emitn"]
 
 
 def run_folder():
@@ -35,4 +35,4 @@ def macro_devices(folder):
     """Every kit device of the macro instance x1, from the netlists that were simulated."""
     cells = os.path.join(folder, "cells.spice")
     subcircuits = read_subcircuits(cells, "netlist/weytone.spice")
-    return flatten(subcircuits, "weytone", "x1", TOP_NETS)
+    return flatten(subcircuits, "weytone_open", "x1", TOP_NETS)

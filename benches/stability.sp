@@ -6,7 +6,7 @@ Weytone buffer stability, differential mu from 1 to 400 GHz
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../netlist/inductors.spice
+
 .include ../build/netlist/buffer.spice
 .param vdd=3.3
 
@@ -21,8 +21,8 @@ rbff vbf_src vbf_fwd 1k
 rbcf vbc_src vbc_fwd 1k
 renf en_src en_fwd 1k
 xbuf vcc 0 inp_fwd inn_fwd vbf_fwd vbc_fwd en_fwd outp_fwd outn_fwd colp_fwd coln_fwd buffer
-xl7p_fwd colp_fwd vcc ind_q15 l=70p
-xl7n_fwd coln_fwd vcc ind_q15 l=70p
+xl7p_fwd colp_fwd vcc ind_q15 l={l7_load}
+xl7n_fwd coln_fwd vcc ind_q15 l={l7_load}
 vtapp tapp 0 dc 0 ac 0.5
 vtapn tapn 0 dc 0 ac 0.5 180
 rtapp tapp inp_fwd 30
@@ -35,8 +35,8 @@ rbfr vbf_src vbf_rev 1k
 rbcr vbc_src vbc_rev 1k
 renr en_src en_rev 1k
 xbuf_rev vcc 0 inp_rev inn_rev vbf_rev vbc_rev en_rev outp_rev outn_rev colp_rev coln_rev buffer
-xl7p_rev colp_rev vcc ind_q15 l=70p
-xl7n_rev coln_rev vcc ind_q15 l=70p
+xl7p_rev colp_rev vcc ind_q15 l={l7_load}
+xl7n_rev coln_rev vcc ind_q15 l={l7_load}
 rsrcp_rev inp_rev 0 30
 rsrcn_rev inn_rev 0 30
 vloadp loadp 0 dc 0 ac 0.5

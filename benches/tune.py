@@ -42,10 +42,11 @@ def main():
         supply = -record["vcc#branch"]
         current[label] = np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0]) * 1e3
         vce[label] = worst_vce(devices, point)[0]
-        vcb[label] = worst_vcb(devices, record)[0]
-        oxide[label] = worst_oxide(devices, record)[0]
+        steady = {name: values[window] for name, values in record.items()}
+        vcb[label] = worst_vcb(devices, steady)[0]
+        oxide[label] = worst_oxide(devices, steady)[0]
         core = [d for d in hbts(devices) if ".xcore." in d[0]]
-        trough[label] = min(float(np.min((voltage(record, c) - voltage(record, e))[window])) for _, c, b, e in core)
+        trough[label] = min(float(np.min(voltage(steady, c) - voltage(steady, e))) for _, c, b, e in core)
 
     for label, value in frequency.items():
         print(f"f_{label}_ghz = {value:.4f}")

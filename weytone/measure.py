@@ -18,7 +18,7 @@ class MeasureError(Exception):
 
 # Records
 
-def read_wrdata(path, names, min_rows=100):
+def read_wrdata(path, names, min_rows=100, scale="time"):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     if isinstance(names, str):
@@ -30,8 +30,8 @@ def read_wrdata(path, names, min_rows=100):
     if not lines or not lines[0].split():
         raise MeasureError(f"{path}: empty record")
     header = [name.lower() for name in lines[0].split()]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is {header[0]!r}, not time")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: first column is {header[0]!r}, not {scale}")
     columns = {}
     for name in names:
         if name.lower() not in header:
@@ -65,9 +65,9 @@ def read_wrdata(path, names, min_rows=100):
     step = np.diff(time)
     if np.any(step <= 0):
         number = int(np.argmax(step <= 0)) + 3
-        raise MeasureError(f"{path}: time does not increase at line {number}")
+        raise MeasureError(f"{path}: {scale} does not increase at line {number}")
 
-    record = {"time": time}
+    record = {scale: time}
     record.update({name: values[:, index] for name, index in columns.items()})
     return record
 

@@ -145,3 +145,43 @@ def worst_oxide(devices, record):
         raise MeasureError("no varactor in the netlist")
     return max(((float(np.max(np.abs(voltage(record, gate) - voltage(record, channel)))), path)
                 for path, gate, channel in found))
+
+
+# Probe list for the benches
+
+def probe_lines(devices, extra=()):
+    """.save lines for every HBT and varactor net of the macro, ground left out."""
+    nets = []
+    for _, *terminals in hbts(devices):
+        nets += terminals
+    for _, gate, channel in varactors(devices):
+        nets += [gate, channel]
+    nets += list(extra)
+    unique = sorted({net for net in nets if net not in ("0", "gnd")})
+    lines = ["* Nets of every npn13G2 and varactor of the macro instance x1,",
+             "* written by python3 -m weytone.stress from the block netlists"]
+    for start in range(0, len(unique), 6):
+        lines.append(".save " + " ".join(f"v({net})" for net in unique[start:start + 6]))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m weytone.stress")
+    parser.add_argument("netlists", nargs="+", help="block netlists and the top netlist")
+    parser.add_argument("--top", default="weytone_open")
+    parser.add_argument("--nets", default="vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn",
+                        help="deck nets on the top's ports")
+    args = parser.parse_args(argv)
+    devices = flatten(read_subcircuits(*args.netlists), args.top, "x1", args.nets.split())
+    print(probe_lines(devices, extra=["outp", "outn", "vtune"]), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -34,7 +34,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l5 lab=vb2}
 C {lab_pin.sym} 220 30 0 1 {name=l6 lab=c1p}
 C {lab_pin.sym} 220 0 0 1 {name=l7 lab=gnd}
 T {matches Q1, low input Z} 140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CEp model=cap_cmim spiceprefix=X w=13e-6 l=13e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CEp model=cap_cmim spiceprefix=X w=11e-6 l=11e-6 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l8 lab=e1p}
 C {lab_pin.sym} 400 30 0 1 {name=l9 lab=gnd}
 T {keeps emitter load capacitive} 340 40 0 0 0.2 0.2 {}
@@ -92,7 +92,7 @@ C {lab_pin.sym} -20 320 0 0 {name=l37 lab=vb2}
 C {lab_pin.sym} 20 350 0 1 {name=l38 lab=c1n}
 C {lab_pin.sym} 20 320 0 1 {name=l39 lab=gnd}
 T {matches Q1, low input Z} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CEn model=cap_cmim spiceprefix=X w=13e-6 l=13e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CEn model=cap_cmim spiceprefix=X w=11e-6 l=11e-6 m=1}
 C {lab_pin.sym} 200 290 0 1 {name=l40 lab=e1n}
 C {lab_pin.sym} 200 350 0 1 {name=l41 lab=gnd}
 T {keeps emitter load capacitive} 140 360 0 0 0.2 0.2 {}
@@ -138,10 +138,10 @@ C {capa.sym} 800 480 0 0 {name=CW_vgn m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 800 450 0 1 {name=l62 lab=vgn}
 C {lab_pin.sym} 800 510 0 1 {name=l63 lab=gnd}
 T {wire load} 740 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=RT w=10e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=RT w=10e-6 l=0.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 450 0 1 {name=l64 lab=tail}
 C {lab_pin.sym} 1000 510 0 1 {name=l65 lab=ts}
-T {20 ohm tail, 24 mA} 940 520 0 0 0.2 0.2 {}
+T {16 ohm tail, 28 mA} 940 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MSW l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l66 lab=ts}
 C {lab_pin.sym} 1180 480 0 0 {name=l67 lab=en_core}

@@ -1,0 +1,48 @@
+"""Figures of the off bench: output power and device stress with enable low."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from benches.macro import check_log, macro_devices, run_folder
+from weytone.measure import MeasureError, band_power_dbm, read_wrdata
+from weytone.stress import read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
+
+BAND_HZ = (90e9, 160e9)
+# en low from power-up, and after the running macro is disabled at 5 ns
+QUIET_WINDOWS = ((0.5e-9, 1.5e-9), (6.0e-9, 7.5e-9))
+LOW_WINDOWS = ((0.0, 1.5e-9), (5.0e-9, 7.5e-9))
+
+
+def window(record, start, stop):
+    keep = (record["time"] >= start) & (record["time"] <= stop)
+    return {name: values[keep] for name, values in record.items()}
+
+
+def main():
+    folder = run_folder()
+    check_log(folder)
+    devices = macro_devices(folder)
+    path = os.path.join(folder, "off.txt")
+    header = open(path).readline().split() if os.path.isfile(path) else []
+    record = read_wrdata(path, [name for name in header if name != "time"])
+
+    power = max(band_power_dbm(record["time"], voltage(record, "outp"), voltage(record, "outn"),
+                               *BAND_HZ, start, stop) for start, stop in QUIET_WINDOWS)
+    point = read_ascii_raw(os.path.join(folder, "op_off"))
+    low = [window(record, start, stop) for start, stop in LOW_WINDOWS]
+    print(f"pout_dbm = {power:.2f}")
+    print(f"vce_op_max_v = {worst_vce(devices, point)[0]:.4f}")
+    print(f"vcb_max_v = {max(worst_vcb(devices, part)[0] for part in low):.4f}")
+    print(f"vox_max_v = {max(worst_oxide(devices, part)[0] for part in low):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"off: {error}", file=sys.stderr)
+        sys.exit(1)

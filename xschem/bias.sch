@@ -1,0 +1,231 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=gnd}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=iref}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=en}
+C {opin.sym} -400 -320 0 0 {name=p5 lab=vb1}
+C {opin.sym} -400 -300 0 0 {name=p6 lab=vb2}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=vvar}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=vbf}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=vbc}
+C {opin.sym} -400 -220 0 0 {name=p10 lab=en_core}
+C {opin.sym} -400 -200 0 0 {name=p11 lab=en_buf}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=gnd}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
+T {iref diode, long L} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MN1 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vb1}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=iref}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=gnd}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=gnd}
+T {vb1 pull-down, 4x} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=ref2}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=iref}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=gnd}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=gnd}
+T {vb2 reference, 1x} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=reff}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=iref}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=gnd}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=gnd}
+T {vbf reference, 1x} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MN4 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=refc}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=iref}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=gnd}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=gnd}
+T {vbc reference, 1x} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=mirp}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=iref}
+C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=gnd}
+C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=gnd}
+T {pmos mirror feed, 1x} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MP0 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l25 lab=mirp}
+C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=mirp}
+C {lab_pin.sym} 1820 -30 0 1 {name=l27 lab=vcc}
+C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=vcc}
+T {wide for headroom} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MP1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 30 0 1 {name=l29 lab=ref1}
+C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=mirp}
+C {lab_pin.sym} 2120 -30 0 1 {name=l31 lab=vcc}
+C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=vcc}
+T {vb1 stack, 1x} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 1 {name=l33 lab=vvar}
+C {lab_pin.sym} 2380 0 0 0 {name=l34 lab=mirp}
+C {lab_pin.sym} 2420 -30 0 1 {name=l35 lab=vcc}
+C {lab_pin.sym} 2420 0 0 1 {name=l36 lab=vcc}
+T {vvar stack, 1x} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 270 0 1 {name=l37 lab=ref1}
+C {lab_pin.sym} -20 300 0 0 {name=l38 lab=ref1}
+C {lab_pin.sym} 20 330 0 1 {name=l39 lab=mid1}
+C {lab_pin.sym} 20 300 0 1 {name=l40 lab=gnd}
+T {level shift, 100 uA} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RVB1 w=1e-6 l=32.95e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 270 0 1 {name=l41 lab=mid1}
+C {lab_pin.sym} 300 330 0 1 {name=l42 lab=low1}
+T {trims vb1} 340 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 270 0 1 {name=l43 lab=low1}
+C {lab_pin.sym} 580 300 0 0 {name=l44 lab=low1}
+C {lab_pin.sym} 620 330 0 1 {name=l45 lab=gnd}
+C {lab_pin.sym} 620 300 0 1 {name=l46 lab=gnd}
+T {tracks core Vbe} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 300 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 920 270 0 1 {name=l47 lab=col1}
+C {lab_pin.sym} 880 300 0 0 {name=l48 lab=ref1}
+C {lab_pin.sym} 920 330 0 1 {name=l49 lab=vb1}
+C {lab_pin.sym} 920 300 0 1 {name=l50 lab=gnd}
+T {4x density of QR1} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RC1 w=2e-6 l=9.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 270 0 1 {name=l51 lab=vcc}
+C {lab_pin.sym} 1200 330 0 1 {name=l52 lab=col1}
+T {keeps QF1 Vce below 1.6 V} 1240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=RVV w=1e-6 l=11.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 270 0 1 {name=l53 lab=vvar}
+C {lab_pin.sym} 1500 330 0 1 {name=l54 lab=lowv}
+T {trims vvar} 1540 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 270 0 1 {name=l55 lab=lowv}
+C {lab_pin.sym} 1780 300 0 0 {name=l56 lab=lowv}
+C {lab_pin.sym} 1820 330 0 1 {name=l57 lab=gnd}
+C {lab_pin.sym} 1820 300 0 1 {name=l58 lab=gnd}
+T {vvar diode} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RVB2 w=1e-6 l=16.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 1 {name=l59 lab=vcc}
+C {lab_pin.sym} 0 630 0 1 {name=l60 lab=top2}
+T {trims vb2} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MR2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 1 {name=l61 lab=ref2}
+C {lab_pin.sym} 280 600 0 0 {name=l62 lab=ref2}
+C {lab_pin.sym} 320 570 0 1 {name=l63 lab=top2}
+C {lab_pin.sym} 320 600 0 1 {name=l64 lab=top2}
+T {level shift, 100 uA} 340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RU2 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 570 0 1 {name=l65 lab=vcc}
+C {lab_pin.sym} 600 630 0 1 {name=l66 lab=vb2}
+T {700 uA pull-up} 640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MF2 l=0.5u w=560u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 630 0 1 {name=l67 lab=gnd}
+C {lab_pin.sym} 880 600 0 0 {name=l68 lab=ref2}
+C {lab_pin.sym} 920 570 0 1 {name=l69 lab=vb2}
+C {lab_pin.sym} 920 600 0 1 {name=l70 lab=vb2}
+T {7x density of MR2} 940 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RVBF w=1e-6 l=22.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 570 0 1 {name=l71 lab=vcc}
+C {lab_pin.sym} 1200 630 0 1 {name=l72 lab=topf}
+T {trims vbf} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MRF l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 1 {name=l73 lab=reff}
+C {lab_pin.sym} 1480 600 0 0 {name=l74 lab=reff}
+C {lab_pin.sym} 1520 570 0 1 {name=l75 lab=topf}
+C {lab_pin.sym} 1520 600 0 1 {name=l76 lab=topf}
+T {level shift, 100 uA} 1540 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RUF w=1e-6 l=11.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 570 0 1 {name=l77 lab=vcc}
+C {lab_pin.sym} 1800 630 0 1 {name=l78 lab=vbf}
+T {200 uA pull-up} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MFF l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 630 0 1 {name=l79 lab=gnd}
+C {lab_pin.sym} 2080 600 0 0 {name=l80 lab=reff}
+C {lab_pin.sym} 2120 570 0 1 {name=l81 lab=vbf}
+C {lab_pin.sym} 2120 600 0 1 {name=l82 lab=vbf}
+T {2x density of MRF} 2140 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RVBC w=1e-6 l=10.95e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 570 0 1 {name=l83 lab=vcc}
+C {lab_pin.sym} 2400 630 0 1 {name=l84 lab=topc}
+T {trims vbc} 2440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 600 0 0 {name=MRC l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 630 0 1 {name=l85 lab=refc}
+C {lab_pin.sym} 2680 600 0 0 {name=l86 lab=refc}
+C {lab_pin.sym} 2720 570 0 1 {name=l87 lab=topc}
+C {lab_pin.sym} 2720 600 0 1 {name=l88 lab=topc}
+T {level shift, 100 uA} 2740 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 600 0 0 {name=RUC w=2e-6 l=5.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 570 0 1 {name=l89 lab=vcc}
+C {lab_pin.sym} 3000 630 0 1 {name=l90 lab=vbc}
+T {400 uA pull-up} 3040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 600 0 0 {name=MFC l=0.5u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 630 0 1 {name=l91 lab=gnd}
+C {lab_pin.sym} 3280 600 0 0 {name=l92 lab=refc}
+C {lab_pin.sym} 3320 570 0 1 {name=l93 lab=vbc}
+C {lab_pin.sym} 3320 600 0 1 {name=l94 lab=vbc}
+T {4x density of MRC} 3340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MNE1 l=0.45u w=36u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l95 lab=enable1}
+C {lab_pin.sym} -20 900 0 0 {name=l96 lab=en}
+C {lab_pin.sym} 20 930 0 1 {name=l97 lab=gnd}
+C {lab_pin.sym} 20 900 0 1 {name=l98 lab=gnd}
+T {sized for the 1 kohm source} 40 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPE1 l=0.4u w=90u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 930 0 1 {name=l99 lab=enable1}
+C {lab_pin.sym} 280 900 0 0 {name=l100 lab=en}
+C {lab_pin.sym} 320 870 0 1 {name=l101 lab=vcc}
+C {lab_pin.sym} 320 900 0 1 {name=l102 lab=vcc}
+T {sized for the 1 kohm source} 340 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MNEC l=0.45u w=41u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=l103 lab=en_core}
+C {lab_pin.sym} 580 900 0 0 {name=l104 lab=enable1}
+C {lab_pin.sym} 620 930 0 1 {name=l105 lab=gnd}
+C {lab_pin.sym} 620 900 0 1 {name=l106 lab=gnd}
+T {drives the 0.5 pF switch gate} 640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MPEC l=0.4u w=82u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 930 0 1 {name=l107 lab=en_core}
+C {lab_pin.sym} 880 900 0 0 {name=l108 lab=enable1}
+C {lab_pin.sym} 920 870 0 1 {name=l109 lab=vcc}
+C {lab_pin.sym} 920 900 0 1 {name=l110 lab=vcc}
+T {drives the 0.5 pF switch gate} 940 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNEB l=0.45u w=41u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l111 lab=en_buf}
+C {lab_pin.sym} 1180 900 0 0 {name=l112 lab=enable1}
+C {lab_pin.sym} 1220 930 0 1 {name=l113 lab=gnd}
+C {lab_pin.sym} 1220 900 0 1 {name=l114 lab=gnd}
+T {drives the 0.5 pF switch gate} 1240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MPEB l=0.4u w=82u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 1 {name=l115 lab=en_buf}
+C {lab_pin.sym} 1480 900 0 0 {name=l116 lab=enable1}
+C {lab_pin.sym} 1520 870 0 1 {name=l117 lab=vcc}
+C {lab_pin.sym} 1520 900 0 1 {name=l118 lab=vcc}
+T {drives the 0.5 pF switch gate} 1540 940 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=C1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 0 1170 0 1 {name=l119 lab=vb1}
+C {lab_pin.sym} 0 1230 0 1 {name=l120 lab=gnd}
+T {wire estimate} 40 1240 0 0 0.2 0.2 {}
+C {capa.sym} 300 1200 0 0 {name=C2 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 300 1170 0 1 {name=l121 lab=vb2}
+C {lab_pin.sym} 300 1230 0 1 {name=l122 lab=gnd}
+T {wire estimate} 340 1240 0 0 0.2 0.2 {}
+C {capa.sym} 600 1200 0 0 {name=C3 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 600 1170 0 1 {name=l123 lab=vvar}
+C {lab_pin.sym} 600 1230 0 1 {name=l124 lab=gnd}
+T {wire estimate} 640 1240 0 0 0.2 0.2 {}
+C {capa.sym} 900 1200 0 0 {name=C4 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 900 1170 0 1 {name=l125 lab=vbf}
+C {lab_pin.sym} 900 1230 0 1 {name=l126 lab=gnd}
+T {wire estimate} 940 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1200 0 0 {name=C5 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 1200 1170 0 1 {name=l127 lab=vbc}
+C {lab_pin.sym} 1200 1230 0 1 {name=l128 lab=gnd}
+T {wire estimate} 1240 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1200 0 0 {name=C6 m=1 value=30f lvs_ignore=open}
+C {lab_pin.sym} 1500 1170 0 1 {name=l129 lab=en_core}
+C {lab_pin.sym} 1500 1230 0 1 {name=l130 lab=gnd}
+T {wire estimate} 1540 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1200 0 0 {name=C7 m=1 value=30f lvs_ignore=open}
+C {lab_pin.sym} 1800 1170 0 1 {name=l131 lab=en_buf}
+C {lab_pin.sym} 1800 1230 0 1 {name=l132 lab=gnd}
+T {wire estimate} 1840 1240 0 0 0.2 0.2 {}
