@@ -21,7 +21,7 @@ rloadn outn 0 50
 inoise tankn tankp dc 0 ac 1 trrandom(2 0.5p 0 {noise_rms})
 
 .include ../build/probes.inc
-.save v(en) v(tankp) v(tankn)
+.save v(en) v(tankp) v(tankn) inoise_spectrum onoise_spectrum
 
 .control
 set num_threads=1
@@ -35,7 +35,8 @@ noise v(tankp, tankn) inoise lin 1 122G 122G
 setplot noise1
 let density = inoise_spectrum
 let rms = density/sqrt(2*0.5p)
-echo "noise_density_pa = $&density"
+let density_pa = density*1e12
+echo "tank_noise_pa_rthz = $&density_pa"
 alterparam noise_rms=$&rms
 
 * disabled from power-up

@@ -32,7 +32,8 @@ noise v(tankp, tankn) inoise lin 1 122G 122G
 setplot noise1
 let density = inoise_spectrum
 let rms = density/sqrt(2*0.5p)
-echo "noise_density_pa = $&density"
+let density_pa = density*1e12
+echo "tank_noise_pa_rthz = $&density_pa"
 alterparam noise_rms=$&rms
 
 * enable at 0.2 ns from a disabled operating point
