@@ -48,8 +48,14 @@ test: netlists
 typical: netlists
 	signoff sim signoff/weytone.toml tune --corner tt
 
-.PHONY: span
+.PHONY: span buffer-gain cold-runs
 
-# recorded outside CI: tuning span and corner spread from AC runs
+# recorded outside CI, tables in doc/
 span: netlists
-	$(PYTHON) benches/span.py
+	$(PYTHON) benches/record.py span
+
+buffer-gain: netlists
+	$(PYTHON) benches/record.py buffer
+
+cold-runs: netlists
+	$(PYTHON) benches/record.py cold

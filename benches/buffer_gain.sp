@@ -6,6 +6,7 @@ Weytone buffer output power and gain at 122 GHz
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../netlist/inductors.spice
+.include ../netlist/weytone.spice
 .include ../build/netlist/buffer.spice
 .param vdd=3.3
 
@@ -19,8 +20,8 @@ rbc vbc_src vbc 1k
 ren en_src en_buf 1k
 
 xbuf vcc 0 inp inn vbf vbc en_buf outp outn colp coln buffer
-xl7p colp vcc ind_q15 l=70p
-xl7n coln vcc ind_q15 l=70p
+xl7p colp vcc ind_q15 l={l7_load}
+xl7n coln vcc ind_q15 l={l7_load}
 
 * core tap, 0.25 V peak a side behind 30 ohm
 vtapp tapp 0 dc 0 sin(0 0.25 122e9) ac 0.5

@@ -7,6 +7,8 @@ Weytone buffer stability, differential mu from 1 to 400 GHz
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
+.include ../netlist/inductors.spice
+.include ../netlist/weytone.spice
 .include ../build/netlist/buffer.spice
 .param vdd=3.3
 

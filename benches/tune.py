@@ -30,15 +30,19 @@ def main():
     folder = run_folder()
     check_log(folder)
     devices = macro_devices(folder)
-    frequency, power, current, vce, vcb, oxide, trough = {}, {}, {}, {}, {}, {}, {}
+    frequency, power, current, vce, vcb, oxide, trough, common = {}, {}, {}, {}, {}, {}, {}, {}
     for tune, label in TUNES.items():
         point = read_ascii_raw(os.path.join(folder, f"op_{tune}"))
         record = read_transient(os.path.join(folder, f"tran_{tune}"), devices)
         t = record["time"]
         outp, outn = voltage(record, "outp"), voltage(record, "outn")
+        window = (t >= WINDOW[0]) & (t <= WINDOW[1])
+        tankp, tankn = voltage(record, "tankp")[window], voltage(record, "tankn")[window]
+        common[label] = np.ptp(tankp + tankn) / 2 / np.ptp(tankp - tankn)
+        if common[label] > 1:
+            raise MeasureError(f"tank swings more in common mode than differentially at vtune {tune} V")
         frequency[label] = tone(t, outp - outn, *WINDOW)[0] / 1e9
         power[label] = differential_power_dbm(t, outp, outn, *WINDOW)
-        window = (t >= WINDOW[0]) & (t <= WINDOW[1])
         supply = -record["vcc#branch"]
         current[label] = np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0]) * 1e3
         vce[label] = worst_vce(devices, point)[0]
@@ -58,6 +62,7 @@ def main():
     print(f"vcb_peak_max_v = {worst(vcb, 'max')[1]:.4f}")
     print(f"vox_max_v = {worst(oxide, 'max')[1]:.4f}")
     print(f"vce_trough_min_v = {worst(trough, 'min')[1]:.4f}")
+    print(f"tank_common_ratio_max = {worst(common, 'max')[1]:.4f}")
 
 
 if __name__ == "__main__":

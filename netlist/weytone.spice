@@ -13,12 +13,13 @@ xvco vcc gnd vtune iref en outp outn b1p b1n b1p b1n e1p e1n weytone_open
 .subckt weytone_open vcc gnd vtune iref en outp outn b1p b1n r1p r1n e1p e1n
 
 xbias vcc gnd iref en vb1 vb2 vvar vbf vbc en_core en_buf bias
-xcore vcc gnd vtune vb1 vb2 vvar en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn core
+xcore vcc gnd vtune vb1 vb2 vvar en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn l3mid core
 xbuf vcc gnd tapp tapn vbf vbc en_buf outp outn colp coln buffer
 
-* resonator: L3 base, L1 emitter to tail, L2 line to varactor
-xl3p r1p vb1 ind_q15 l={l3_base}
-xl3n r1n vb1 ind_q15 l={l3_base}
+* resonator: L3 base, L1 emitter to tail, L2 line to varactor. The L3 pair meets
+* behind a resistor to vb1 in the core, which damps the common mode only.
+xl3p r1p l3mid ind_q15 l={l3_base}
+xl3n r1n l3mid ind_q15 l={l3_base}
 xl1p e1p tail ind_q15 l={l1_tail}
 xl1n e1n tail ind_q15 l={l1_tail}
 xl2p e1p l2p ind_q15 l={l2_line}

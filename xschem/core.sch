@@ -22,6 +22,7 @@ C {iopin.sym} -400 -120 0 0 {name=p14 lab=c2p}
 C {iopin.sym} -400 -100 0 0 {name=p15 lab=c2n}
 C {iopin.sym} -400 -80 0 0 {name=p16 lab=tapp}
 C {iopin.sym} -400 -60 0 0 {name=p17 lab=tapn}
+C {iopin.sym} -400 -40 0 0 {name=p18 lab=l3mid}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1p model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=c1p}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=b1p}
@@ -152,15 +153,19 @@ C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=CB1 model=cap_cmim spiceprefix=X w=25
 C {lab_pin.sym} 0 610 0 1 {name=l70 lab=vb1}
 C {lab_pin.sym} 0 670 0 1 {name=l71 lab=gnd}
 T {vb1 decoupling} -60 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 640 0 0 {name=CB2 model=cap_cmim spiceprefix=X w=25e-6 l=25e-6 m=1}
-C {lab_pin.sym} 200 610 0 1 {name=l72 lab=vb2}
-C {lab_pin.sym} 200 670 0 1 {name=l73 lab=gnd}
-T {cascode base ground} 140 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 640 0 0 {name=CVT model=cap_cmim spiceprefix=X w=25e-6 l=25e-6 m=1}
-C {lab_pin.sym} 400 610 0 1 {name=l74 lab=vtune}
+C {sg13g2_pr/rppd.sym} 200 640 0 0 {name=RCM w=10e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 610 0 1 {name=l72 lab=l3mid}
+C {lab_pin.sym} 200 670 0 1 {name=l73 lab=vb1}
+T {49 ohm, damps common mode} 140 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 640 0 0 {name=CB2 model=cap_cmim spiceprefix=X w=25e-6 l=25e-6 m=1}
+C {lab_pin.sym} 400 610 0 1 {name=l74 lab=vb2}
 C {lab_pin.sym} 400 670 0 1 {name=l75 lab=gnd}
-T {tuning line filter} 340 680 0 0 0.2 0.2 {}
-C {capa.sym} 600 640 0 0 {name=CW_tail m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 600 610 0 1 {name=l76 lab=tail}
+T {cascode base ground} 340 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 640 0 0 {name=CVT model=cap_cmim spiceprefix=X w=25e-6 l=25e-6 m=1}
+C {lab_pin.sym} 600 610 0 1 {name=l76 lab=vtune}
 C {lab_pin.sym} 600 670 0 1 {name=l77 lab=gnd}
-T {wire load} 540 680 0 0 0.2 0.2 {}
+T {tuning line filter} 540 680 0 0 0.2 0.2 {}
+C {capa.sym} 800 640 0 0 {name=CW_tail m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 800 610 0 1 {name=l78 lab=tail}
+C {lab_pin.sym} 800 670 0 1 {name=l79 lab=gnd}
+T {wire load} 740 680 0 0 0.2 0.2 {}

@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry gives what failed, why, what was changed, and the run that showed it. All
+figures come from the schematic netlists.
+
+Tuning range does not cover the corner spread (covers row, attempt 1)
+---------------------------------------------------------------------
+
+The tune bench covers 121 to 123 GHz at typical with 0.68 GHz to spare (120.20 to
+123.68 GHz), but the corners move the whole band further than the varactor tunes it.
+At slow_hot the macro runs at 108.7 to 114.6 GHz (cover margin -8.43 GHz) and at
+fast_hot at 127.5 to 130.4 GHz (cover margin -6.49 GHz). The spread between those two
+corners is about 17 GHz, as the design review estimated, against a span of 3 to 6 GHz.
+
+The cause is the varactor's quality factor. The sg13_lv_nmos varactor with rfmode=1
+shows a Q of 2 to 5 at 122 GHz, and every GHz of span that the L2 branch buys loads the
+emitter with more loss. A wider span therefore costs loop gain, and the loop gain row
+asks for 6 dB at typical. We chose the widest span that keeps 6 dB (L2 28 pH, varactor
+length 0.5 um), which gives about 3.5 GHz in the transient and 6 GHz in the AC runs.
+
+Best figure: -8.43 GHz at slow_hot, from ``signoff sim signoff/weytone.toml tune
+--corner slow_hot``. Recorded span and spread: doc/span_spread.rst (``make span``).
+The row stays pending. Levers left for the next attempts: an lv pmos varactor with its
+well on vtune (Q 4 to 7.5 in a C-V run at 122 GHz, against 2 to 5 for the nmos), a core
+current that follows temperature, and a vvar slope.
+
+First loop gain below 6 dB
+--------------------------
+
+The first joined macro (L2 20 pH, CE 13 um square, L1 75 pH, 20 ohm tail) oscillated
+but its return-ratio loop gain was 4.3 dB at typical. The base resistance of T1 and the
+lossy varactor branch at the emitter take most of the negative resistance. Moving L2 to
+28 pH takes the varactor branch further from its series resonance, a 100 pH L1 shunts
+the emitter less, CE shrank to 11 um square to keep the frequency, and the tail resistor
+went to 16 ohm (about 28 mA). The loop gain is now 6.90 dB. Run: ``signoff sim
+signoff/weytone.toml loop --corner tt``.
+
+Common-mode oscillation with a large L1
+---------------------------------------
+
+With L1 at 200 pH (and CE 10.5 um square), the macro at vtune 0 V oscillated in
+common mode. Both tank nodes swung 1.2 to 2.0 V in phase and the differential output
+died, while the differential loop bench still reported 7 dB. The two L1s meet at the
+tail node, so a large L1 with the tail's capacitance forms a common-mode tank. L1 was
+kept at 100 pH. The run was the tune deck with those values at typical, outside the
+project's configuration. The loop bench judges only the differential mode, so the tune
+bench's output power is what catches this.
+
+Stress read through the start of the record
+-------------------------------------------
+
+In the first tune run the varactor oxide figure read 3.21 V. The deck started from
+``.ic`` on the tank, and at the first femtoseconds ngspice put vtune at -2.2 V, which
+is no circuit behaviour. The stress figures now come from the steady window (1 to 2 ns),
+and the steady benches start from a short differential current kick into the tank, so
+their operating point is a plain DC one. The oxide figure at typical is 1.17 V. Run:
+``signoff sim signoff/weytone.toml tune --corner tt``.
+
+Enable inverters slower than planned
+------------------------------------
+
+The plan gave the switches 0.3 ns to close after the en edge. The hv inverter chain of
+the bias generator reaches 90% on en_core 0.27 to 0.45 ns after the 50% point of the en
+pin, depending on corner, because an hv stage takes 95 to 190 ps here. The macro still
+reaches 90% of its swing 0.45 ns after the en edge at typical, so the 3 ns row holds
+there with room. Run: bias block bench (benches/bias_dc.sp) at the four corners, and
+``signoff sim signoff/weytone.toml startup --corner tt``.
