@@ -5,7 +5,7 @@ Weytone pulling into a VSWR 2 load at eight phases
 
 .param vdd=3.3 phase_deg=0 mismatch=0
 * load of reflection mismatch/3 at angle phase, as R in series with L or C at 122 GHz
-.param gre={mismatch/3*cos(phase_deg*pi/180)} gim={mismatch/3*sin(phase_deg*pi/180)}
+.param gre={mismatch/3*cos(phase_deg*3.14159265/180)} gim={mismatch/3*sin(phase_deg*3.14159265/180)}
 .param zden={(1-gre)*(1-gre)+gim*gim}
 .param zre={50*(1-gre*gre-gim*gim)/zden} zim={50*2*gim/zden}
 .param wload={2*3.14159265*122e9}

@@ -145,7 +145,8 @@ def cold():
     rows, complete = [], True
     for bench in ("startup", "off", "tune"):
         started = time.monotonic()
-        result = subprocess.run(["signoff", "sim", "signoff/weytone.toml", bench, "--corner", "slow_cold"],
+        result = subprocess.run(["signoff", "sim", "signoff/weytone.toml", bench, "--corner", "slow_cold",
+                                 "--out", f"build/record/cold/{bench}"],
                                 capture_output=True, text=True)
         seconds = time.monotonic() - started
         first = (result.stdout.splitlines() or ["no output"])[0]

@@ -36,16 +36,24 @@ the emitter less, CE shrank to 11 um square to keep the frequency, and the tail 
 went to 16 ohm (about 28 mA). The loop gain is now 6.90 dB. Run: ``signoff sim
 signoff/weytone.toml loop --corner tt``.
 
-Common-mode oscillation with a large L1
----------------------------------------
+Common-mode oscillation
+-----------------------
 
-With L1 at 200 pH (and CE 10.5 um square), the macro at vtune 0 V oscillated in
-common mode. Both tank nodes swung 1.2 to 2.0 V in phase and the differential output
-died, while the differential loop bench still reported 7 dB. The two L1s meet at the
-tail node, so a large L1 with the tail's capacitance forms a common-mode tank. L1 was
-kept at 100 pH. The run was the tune deck with those values at typical, outside the
-project's configuration. The loop bench judges only the differential mode, so the tune
-bench's output power is what catches this.
+With L1 at 200 pH (and CE 10.5 um square), the macro at vtune 0 V and typical
+oscillated in common mode: both tank nodes swung 1.2 to 2.0 V in phase and the
+differential output died, while the differential loop bench still reported 7 dB. The
+run was the tune deck with those values, outside the project's configuration. L1 went
+back to 100 pH, but the tune bench at slow_cold then showed the same mode at vtune 0 V
+(116 GHz, tank common-mode swing 0.70 V peak to peak, differential output 2 mV).
+
+Both L3s met on the decoupled vb1 line and both L1s on the tail, so the common-mode
+half circuit was nearly the differential one. The L3 pair now meets at its own node
+(l3mid) behind a 49 ohm rppd to vb1, which the differential mode never sees because
+l3mid is its virtual ground. The base current drops only a few mV across it. At
+slow_cold the tank's common-mode swing is now 6% of its differential swing and the
+output power is +1.5 dBm. The tune post script fails on a tank that swings more in
+common mode than differentially, and prints the ratio as ``tank_common_ratio_max``.
+Runs: ``signoff sim signoff/weytone.toml tune --corner slow_cold``, before and after.
 
 Stress read through the start of the record
 -------------------------------------------
