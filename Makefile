@@ -52,10 +52,10 @@ typical: netlists
 
 # recorded outside CI, tables in doc/
 span: netlists
-	$(PYTHON) benches/record.py span
+	$(PYTHON) -m benches.record span
 
 buffer-gain: netlists
-	$(PYTHON) benches/record.py buffer
+	$(PYTHON) -m benches.record buffer
 
 cold-runs: netlists
-	$(PYTHON) benches/record.py cold
+	$(PYTHON) -m benches.record cold

@@ -1,4 +1,4 @@
-* bias generator: line values, droop, supply current and enable edges
+Weytone bias generator: line values, droop, supply current and enable edges
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt

@@ -3,8 +3,6 @@
 import os
 import sys
 
-sys.path.insert(0, os.getcwd())
-
 from benches.macro import check_log, run_folder
 from weytone.measure import MeasureError, read_wrdata, zero_phase_gain
 

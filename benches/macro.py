@@ -36,3 +36,13 @@ def macro_devices(folder):
     cells = os.path.join(folder, "cells.spice")
     subcircuits = read_subcircuits(cells, "netlist/weytone.spice")
     return flatten(subcircuits, "weytone_open", "x1", TOP_NETS)
+
+
+if __name__ == "__main__":
+    # post script of decks that print their own figures: only the log is judged
+    import sys
+    try:
+        check_log(run_folder())
+    except MeasureError as error:
+        print(f"log: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -3,9 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
-sys.path.insert(0, os.getcwd())
 
 from benches.macro import check_log, macro_devices, run_folder
 from weytone.measure import MeasureError, band_power_dbm, read_wrdata

@@ -4,8 +4,6 @@ import math
 import os
 import sys
 
-sys.path.insert(0, os.getcwd())
-
 from benches.macro import check_log, run_folder
 from weytone.measure import MeasureError, differential_power_dbm, read_wrdata, tone
 

@@ -1,8 +1,8 @@
 """Recorded runs outside CI: tuning span and spread, buffer gain, cold start-up and run times.
 
-    python3 benches/record.py span      AC runs of the loop bench, doc/span_spread.rst
-    python3 benches/record.py buffer    buffer gain deck, doc/buffer_gain.rst
-    python3 benches/record.py cold      start-up, off and tune at slow_cold, doc/cold_runs.rst
+    python3 -m benches.record span      AC runs of the loop bench, doc/span_spread.rst
+    python3 -m benches.record buffer    buffer gain deck, doc/buffer_gain.rst
+    python3 -m benches.record cold      start-up, off and tune at slow_cold, doc/cold_runs.rst
 
 Each writes its table with the command that made it, failures included.
 """
@@ -13,10 +13,6 @@ import shutil
 import subprocess
 import sys
 import time
-
-import numpy as np
-
-sys.path.insert(0, os.getcwd())
 
 from weytone.measure import MeasureError, read_wrdata, zero_phase_gain
 

@@ -5,8 +5,6 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
-
 from benches.macro import check_log, run_folder
 from weytone.measure import MeasureError, read_wrdata, settle_time
 

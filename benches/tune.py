@@ -5,8 +5,6 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
-
 from benches.macro import check_log, macro_devices, run_folder
 from weytone.measure import MeasureError, differential_power_dbm, read_wrdata, tone, worst
 from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
