@@ -48,23 +48,18 @@ ac lin 1401 20G 300G
 let z12 = v(b1p) - v(b1n)
 let z22 = v(emitp) - v(emitn)
 
-* T1 with its emitter network as a two-port between base and emitter
-let det = ac1.z11*z22 - z12*ac1.z21
-let y11 = z22/det
-let y12 = -z12/det
-let y21 = -ac1.z21/det
-let y22 = ac1.z11/det
-let y_be = -y12
-let y_bc = y11 + y12
-let y_emitter = y22 + y21
-let transadmittance = y12 - y21
-let y_resonator = 1/ac1.z_resonator
-
-* return ratio of the transadmittance with L3 on the base, 1 at oscillation
-let loop = -transadmittance*(y_bc + y_resonator)/((y_be + y_emitter)*(y_be + y_bc + y_resonator) - y_be*y_be)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop.txt loop_re loop_im
+* z-parameters of T1 with its emitter network, and the resonator, for the post script
+let z11_re = real(ac1.z11)
+let z11_im = imag(ac1.z11)
+let z21_re = real(ac1.z21)
+let z21_im = imag(ac1.z21)
+let z12_re = real(z12)
+let z12_im = imag(z12)
+let z22_re = real(z22)
+let z22_im = imag(z22)
+let zres_re = real(ac1.z_resonator)
+let zres_im = imag(ac1.z_resonator)
+wrdata loop.txt z11_re z11_im z21_re z21_im z12_re z12_im z22_re z22_im zres_re zres_im
 .endc
 
 .end

@@ -14,7 +14,8 @@ import subprocess
 import sys
 import time
 
-from weytone.measure import MeasureError, read_wrdata, zero_phase_gain
+from benches.loop import loop_gain
+from weytone.measure import MeasureError
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
 
@@ -89,8 +90,7 @@ def span():
             folder = os.path.join("build/record/span", corner, f"{tune:.1f}")
             try:
                 ngspice(corner_deck("benches/loop.sp", corner, [(" vt=0.6 ", f" vt={tune} ")]), folder)
-                record = read_wrdata(os.path.join(folder, "loop.txt"), ["loop_re", "loop_im"], scale="frequency")
-                gain, frequency = zero_phase_gain(record["frequency"], record["loop_re"] + 1j * record["loop_im"], 122e9)
+                gain, frequency = loop_gain(folder)
                 cells.append((frequency / 1e9, gain))
             except (MeasureError, subprocess.CalledProcessError) as error:
                 complete = False

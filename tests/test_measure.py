@@ -298,3 +298,53 @@ def test_zero_phase_gain_fails_on_garbled_input():
     loop[3] = np.nan
     with pytest.raises(MeasureError):
         measure.zero_phase_gain(frequency, loop, 122e9)
+
+
+# Return ratio of the transistor's transadmittance
+
+def hybrid_pi(frequency, gm=0.4, c_pi=150e-15, r_pi=1e3, c_mu=8e-15, c_e=90e-15, r_e=2e3,
+              l_base=30e-12, r_base=1.5):
+    s = 2j * np.pi * frequency
+    y_pi, y_mu, y_e = 1 / r_pi + s * c_pi, s * c_mu, 1 / r_e + s * c_e
+    z_resonator = r_base + s * l_base
+    return y_pi, y_mu, y_e, gm, z_resonator
+
+
+def two_port(y_pi, y_mu, y_e, gm):
+    # base and emitter nodes, collector at ground
+    y = np.array([[y_pi + y_mu, -y_pi], [-(y_pi + gm), y_pi + gm + y_e]])
+    return np.linalg.inv(np.moveaxis(y, -1, 0))
+
+
+def test_return_difference_is_the_ratio_of_determinants():
+    frequency = np.linspace(40e9, 250e9, 211)
+    y_pi, y_mu, y_e, gm, z_resonator = hybrid_pi(frequency)
+    z = two_port(y_pi, y_mu, y_e, gm)
+    loop = measure.return_ratio(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], z_resonator)
+
+    # Blackman: 1 - loop is the nodal determinant over the one with gm set to zero
+    y_resonator = 1 / z_resonator
+
+    def determinant(g):
+        return (y_pi + y_mu + y_resonator) * (y_pi + g + y_e) - y_pi * (y_pi + g)
+
+    np.testing.assert_allclose(1 - loop, determinant(gm) / determinant(0), rtol=1e-9)
+
+
+def test_return_ratio_of_a_lossless_colpitts_at_resonance():
+    gm, c_pi, c_e, l_base, r_base = 0.4, 150e-15, 90e-15, 30e-12, 1.5
+    resonance = 1 / (2 * np.pi * np.sqrt(l_base * c_pi * c_e / (c_pi + c_e)))
+    frequency = np.linspace(80e9, 200e9, 1201)
+    y_pi, y_mu, y_e, _, z_resonator = hybrid_pi(frequency, gm, c_pi, 1e12, 1e-21, c_e, 1e12, l_base, r_base)
+    z = two_port(y_pi, y_mu, y_e, gm)
+    loop = measure.return_ratio(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], z_resonator)
+    gain, at = measure.zero_phase_gain(frequency, loop, 122e9)
+    expected = gm / ((2 * np.pi * resonance) ** 2 * c_pi * c_e * r_base)
+    assert at == pytest.approx(resonance, rel=1e-3)
+    assert gain == pytest.approx(20 * math.log10(expected), abs=0.05)
+
+
+def test_return_ratio_of_a_singular_two_port_fails():
+    ones = np.ones(3)
+    with pytest.raises(MeasureError):
+        measure.return_ratio(ones, ones, ones, ones, ones)

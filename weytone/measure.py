@@ -255,6 +255,30 @@ def zero_phase_gain(frequency_hz, loop, target_hz):
     return gain, at
 
 
+def return_ratio(z11, z21, z12, z22, z_resonator):
+    """Return ratio of a transistor's base-emitter transadmittance, 1 at oscillation.
+
+    The z-parameters describe the transistor with its emitter network as a two-port
+    between base and emitter, and z_resonator is the impedance on the base. Their
+    y-parameters split into a base-emitter branch, a base branch to ground (mostly the
+    collector-base capacitance), the emitter network and the transadmittance, and the
+    return ratio is that of the transadmittance in this circuit.
+    """
+    z11, z21, z12, z22, z_resonator = (np.asarray(z, dtype=complex)
+                                       for z in (z11, z21, z12, z22, z_resonator))
+    determinant = z11 * z22 - z12 * z21
+    if np.any(determinant == 0) or np.any(z_resonator == 0):
+        raise MeasureError("singular two-port or shorted resonator")
+    y11, y12, y21, y22 = z22 / determinant, -z12 / determinant, -z21 / determinant, z11 / determinant
+    base_emitter = -y12
+    base = y11 + y12
+    emitter = y22 + y21
+    transadmittance = y12 - y21
+    resonator = 1 / z_resonator
+    return -transadmittance * (base + resonator) / (
+        (base_emitter + emitter) * (base_emitter + base + resonator) - base_emitter ** 2)
+
+
 # Corners and seeds
 
 def worst(values, kind):

@@ -104,6 +104,7 @@ damaged record never gives a figure.
 | `settle_time(t, v, t_edge)` | time from the enable edge to 90% of the final swing |
 | `differential_power_dbm(t, vp, vn)` | fundamental power of `vp - vn` across 100 ohm |
 | `band_power_dbm(t, vp, vn, low, high)` | power of `vp - vn` across 100 ohm within a band, for a disabled output |
+| `return_ratio(z11, z21, z12, z22, z_resonator)` | return ratio of T1's transadmittance with the resonator on its base |
 | `zero_phase_gain(frequency, loop, target)` | loop gain at the zero-phase crossing nearest the target |
 | `worst(values, kind)` | the lowest or highest of several named figures |
 | `weytone.stress` | HBT and varactor terminals of the flattened macro, and the worst Vce, Vcb and oxide voltage |
