@@ -146,7 +146,8 @@ def cold():
                                 capture_output=True, text=True)
         seconds = time.monotonic() - started
         first = (result.stdout.splitlines() or ["no output"])[0]
-        if result.returncode != 0 or "ngspice:" in first or "error" in first.lower():
+        # a missed row still gives figures; a run that gave none failed
+        if not re.match(rf"{bench} slow_cold: \w+=", first):
             complete = False
         rows.append([bench, first.split(":", 1)[-1].strip(), f"{seconds:.0f}"])
         print(*rows[-1], flush=True)
