@@ -61,7 +61,7 @@ signoff/pending). Nothing is drawn or extracted yet.
 ## Using it
 
 The project needs these tools on the machine: xschem, ngspice and the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
+under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's
 sign-off command. `signoff run` judges every locked row, and its last line is the
 verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 on the pending list.
