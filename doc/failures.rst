@@ -7,10 +7,11 @@ figures come from the schematic netlists.
 Tuning range does not cover the corner spread (covers row, attempt 1)
 ---------------------------------------------------------------------
 
-The tune bench covers 121 to 123 GHz at typical with 0.68 GHz to spare (120.20 to
-123.68 GHz), but the corners move the whole band further than the varactor tunes it.
-At slow_hot the macro runs at 108.7 to 114.6 GHz (cover margin -8.43 GHz) and at
-fast_hot at 127.5 to 130.4 GHz (cover margin -6.49 GHz). The spread between those two
+The tune bench covers 121 to 123 GHz at typical with 0.55 GHz to spare (120.05 to
+123.55 GHz), but the corners move the whole band further than the varactor tunes it.
+At slow_hot the macro runs at 108.7 to 114.6 GHz (cover margin -8.39 GHz), at
+slow_cold at 110.3 to 116.0 GHz (-7.04 GHz) and at fast_hot at 127.6 to 130.4 GHz
+(-6.55 GHz). The spread between those two
 corners is about 17 GHz, as the design review estimated, against a span of 3 to 6 GHz.
 
 The cause is the varactor's quality factor. The sg13_lv_nmos varactor with rfmode=1
@@ -19,8 +20,8 @@ emitter with more loss. A wider span therefore costs loop gain, and the loop gai
 asks for 6 dB at typical. We chose the widest span that keeps 6 dB (L2 28 pH, varactor
 length 0.5 um), which gives about 3.5 GHz in the transient and 6 GHz in the AC runs.
 
-Best figure: -8.43 GHz at slow_hot, from ``signoff sim signoff/weytone.toml tune
---corner slow_hot``. Recorded span and spread: doc/span_spread.rst (``make span``).
+Figure of this attempt: -8.39 GHz at slow_hot, from the tune bench in ``signoff run
+signoff/weytone.toml``. Recorded span and spread: doc/span_spread.rst (``make span``).
 The row stays pending. Levers left for the next attempts: an lv pmos varactor with its
 well on vtune (Q 4 to 7.5 in a C-V run at 122 GHz, against 2 to 5 for the nmos), a core
 current that follows temperature, and a vvar slope.
@@ -74,3 +75,12 @@ pin, depending on corner, because an hv stage takes 95 to 190 ps here. The macro
 reaches 90% of its swing 0.45 ns after the en edge at typical, so the 3 ns row holds
 there with room. Run: bias block bench (benches/bias_dc.sp) at the four corners, and
 ``signoff sim signoff/weytone.toml startup --corner tt``.
+
+Pulling at slow_cold (stretch row)
+----------------------------------
+
+Into a VSWR 2 load the frequency moves by at most 42 MHz at typical, 8 MHz at slow_hot
+and 1 MHz at fast_hot, but by 239 MHz at slow_cold with the load at 225 degrees,
+against the stretch goal of 150 MHz. The cause has not been analysed yet, and nothing
+was changed, since the row gates nothing. Run: the pull bench in ``signoff run
+signoff/weytone.toml``.

@@ -28,24 +28,34 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors, estimated wire loads),
-in runs of `signoff sim signoff/weytone.toml BENCH --corner tt` at 3.3 V and 27 C. The
-whole table at every corner, and what is still open, is printed by `signoff run` (see
-signoff/pending). Nothing is drawn or extracted yet.
+Every figure below comes from the schematic netlists (transistors with estimated wire
+loads), in a run of `.ci/run`, whose `make test` runs `signoff run signoff/weytone.toml`. Nothing is drawn or extracted yet, so no figure is extracted. Rows
+that are not met, and parts not built yet, are listed in signoff/pending.
 
-| Figure | Limit | Typical | Run |
-|---|---|---|---|
-| Frequency at vtune 0 / 0.6 / 1.2 V | covers 121.0 to 123.0 GHz | 120.20 / 120.87 / 123.68 GHz | tune, schematic |
-| Cover margin | at least 0 GHz | 0.68 GHz | tune, schematic |
-| Differential output power, lowest of three | at least -8 dBm | +5.0 dBm | tune, schematic |
-| Supply current | at most 70 mA | 66.7 mA | tune, schematic |
-| Largest HBT collector-emitter at its operating point | at most 1.6 V | 1.354 V | tune, schematic |
-| Largest HBT collector-base at the swing's peak | at most 3.5 V | 1.007 V | tune, schematic |
-| Largest varactor oxide voltage | at most 1.5 V | 1.173 V | tune, schematic |
-| Lowest cascode collector-emitter in the swing | recorded | 0.633 V | tune, schematic |
-| Return-ratio loop gain at zero phase | at least 6 dB | 6.90 dB at 112.8 GHz | loop, schematic |
-| Swing to 90% after enable | at most 3 ns | 0.45 ns | startup, schematic |
-| Buffer stability factor, 1 to 400 GHz | at least 1 | 1.177 | stability, schematic |
+| Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.05 / 120.77 / 123.55 | 108.72 / 110.51 / 114.61 | 110.28 / 111.48 / 115.96 | 127.55 / 128.22 / 130.41 |
+| Cover margin (GHz) | at least 0 | 0.55 | -8.39 | -7.04 | -6.55 |
+| Output power, lowest of three (dBm) | at least -8 | 5.18 | -7.26 | 1.55 | 5.16 |
+| Supply current (mA) | at most 70 at tt | 66.7 | 51.4 | 56.5 | 76.1 |
+| HBT collector-emitter at its operating point (V) | at most 1.6 | 1.354 | 1.416 | 1.471 | 1.567 |
+| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.026 | 0.780 | 0.837 | 1.556 |
+| Varactor oxide (V) | at most 1.5 | 1.176 | 1.088 | 1.249 | 1.052 |
+| Lowest core collector-emitter in the swing (V) | recorded | 0.603 | 0.656 | 0.441 | 0.813 |
+| Swing to 90% after enable (ns) | at most 3 | 0.373 | 1.336 | 0.429 | 0.387 |
+| Output with en low (dBm) | at most -40 | -154.0 | -143.6 | -151.0 | -157.7 |
+| HBT collector-emitter with en low (V) | at most 1.6 | 1.176 | 0.956 | 0.934 | 1.569 |
+| HBT collector-base with en low (V) | at most 3.5 | 1.006 | 0.804 | 0.832 | 1.547 |
+| Varactor oxide with en low (V) | at most 1.5 | 0.790 | 0.663 | 0.902 | 0.632 |
+| Buffer stability factor, 1 to 400 GHz | at least 1 | 1.177 | 1.165 | 1.166 | 1.189 |
+| Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 6.89 at 112.8 GHz | | | |
+| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 4.81 to 5.56 | | | |
+| Pulling into VSWR 2, stretch (MHz) | at most 150 | 42.3 | 8.0 | 239.1 | 1.0 |
+
+The frequency spread over the corners is far wider than the tuning span, so the covers
+row is met only at typical. doc/failures.rst gives the cause and the next attempts, and
+doc/span_spread.rst the recorded span and spread. The model rows (KVCO ratio, phase
+noise, model agreement) and the chirp logic rows wait for parts not built yet.
 
 ## Ports
 
