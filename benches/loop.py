@@ -1,10 +1,9 @@
 """Figures of the loop bench: gain and frequency of the zero-phase crossing nearest 122 GHz."""
 
 import os
-import sys
 
-from benches.macro import check_log, run_folder
-from weytone.measure import MeasureError, read_wrdata, return_ratio, zero_phase_gain
+from benches.macro import check_log, post, run_folder
+from weytone.measure import read_wrdata, return_ratio, zero_phase_gain
 
 PARAMETERS = ("z11", "z21", "z12", "z22", "zres")
 
@@ -27,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("loop", main)

@@ -2,8 +2,9 @@
 
 import os
 import re
+import sys
 
-from weytone.measure import MeasureError
+from weytone.measure import MeasureError, read_wrdata
 from weytone.stress import flatten, read_subcircuits
 
 TOP_NETS = ["vcc", "0", "vtune", "iref", "en", "outp", "outn", "tankp", "tankn", "tankp", "tankn", "emitp", "emitn"]
@@ -38,11 +39,21 @@ def macro_devices(folder):
     return flatten(subcircuits, "weytone_open", "x1", TOP_NETS)
 
 
+def read_record(path):
+    """Every column of a wrdata record, under the names in its header."""
+    header = open(path).readline().split() if os.path.isfile(path) else []
+    return read_wrdata(path, [name for name in header if name != "time"])
+
+
+def post(name, main):
+    """Run a post script, and fail the run on a record that can't be measured."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 if __name__ == "__main__":
     # post script of decks that print their own figures: only the log is judged
-    import sys
-    try:
-        check_log(run_folder())
-    except MeasureError as error:
-        print(f"log: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("log", lambda: check_log(run_folder()))

@@ -1,11 +1,10 @@
 """Figures of the off bench: output power and device stress with enable low."""
 
 import os
-import sys
 
 
-from benches.macro import check_log, macro_devices, run_folder
-from weytone.measure import MeasureError, band_power_dbm, read_wrdata
+from benches.macro import check_log, macro_devices, post, read_record, run_folder
+from weytone.measure import band_power_dbm
 from weytone.stress import read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
 
 BAND_HZ = (90e9, 160e9)
@@ -23,9 +22,7 @@ def main():
     folder = run_folder()
     check_log(folder)
     devices = macro_devices(folder)
-    path = os.path.join(folder, "off.txt")
-    header = open(path).readline().split() if os.path.isfile(path) else []
-    record = read_wrdata(path, [name for name in header if name != "time"])
+    record = read_record(os.path.join(folder, "off.txt"))
 
     power = max(band_power_dbm(record["time"], voltage(record, "outp"), voltage(record, "outn"),
                                *BAND_HZ, start, stop) for start, stop in QUIET_WINDOWS)
@@ -38,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"off: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("off", main)

@@ -2,10 +2,9 @@
 
 import math
 import os
-import sys
 
-from benches.macro import check_log, run_folder
-from weytone.measure import MeasureError, differential_power_dbm, read_wrdata, tone
+from benches.macro import check_log, post, run_folder
+from weytone.measure import differential_power_dbm, read_wrdata, tone
 
 WINDOW = (1e-9, 2e-9)
 
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"pair: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("pair", main)

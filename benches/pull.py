@@ -1,10 +1,9 @@
 """Figure of the pull bench: largest frequency shift into a VSWR 2 load of any phase."""
 
 import os
-import sys
 
-from benches.macro import check_log, run_folder
-from weytone.measure import MeasureError, read_wrdata, tone, worst
+from benches.macro import check_log, post, run_folder
+from weytone.measure import read_wrdata, tone, worst
 
 WINDOW = (0.7e-9, 1.5e-9)
 PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
@@ -26,8 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"pull: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("pull", main)

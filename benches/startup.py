@@ -1,11 +1,10 @@
 """Figure of the start-up bench: time from the enable edge to 90% of the settled swing."""
 
 import os
-import sys
 
 import numpy as np
 
-from benches.macro import check_log, run_folder
+from benches.macro import check_log, post, run_folder
 from weytone.measure import MeasureError, read_wrdata, settle_time
 
 
@@ -28,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("startup", main)

@@ -1,12 +1,11 @@
 """Figures of the tune bench: frequency, power, supply current and device stress."""
 
 import os
-import sys
 
 import numpy as np
 
-from benches.macro import check_log, macro_devices, run_folder
-from weytone.measure import MeasureError, differential_power_dbm, read_wrdata, tone, worst
+from benches.macro import check_log, macro_devices, post, read_record, run_folder
+from weytone.measure import MeasureError, differential_power_dbm, tone, worst
 from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
 
 TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
@@ -15,10 +14,8 @@ WINDOW = (1e-9, 2e-9)
 
 
 def read_transient(path, devices):
-    header = open(path).readline().split() if os.path.isfile(path) else []
-    names = [name for name in header if name != "time"]
-    record = read_wrdata(path, names)
-    for path_, *nets in hbts(devices):
+    record = read_record(path)
+    for _, *nets in hbts(devices):
         for net in nets:
             voltage(record, net)
     return record
@@ -64,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"tune: {error}", file=sys.stderr)
-        sys.exit(1)
+    post("tune", main)
