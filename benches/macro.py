@@ -45,6 +45,12 @@ def read_record(path):
     return read_wrdata(path, [name for name in header if name != "time"])
 
 
+def window(record, start, stop):
+    """The part of a record between two times."""
+    keep = (record["time"] >= start) & (record["time"] <= stop)
+    return {name: values[keep] for name, values in record.items()}
+
+
 def post(name, main):
     """Run a post script, and fail the run on a record that can't be measured."""
     try:

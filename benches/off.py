@@ -2,8 +2,7 @@
 
 import os
 
-
-from benches.macro import check_log, macro_devices, post, read_record, run_folder
+from benches.macro import check_log, macro_devices, post, read_record, run_folder, window
 from weytone.measure import band_power_dbm
 from weytone.stress import read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
 
@@ -11,11 +10,6 @@ BAND_HZ = (90e9, 160e9)
 # en low from power-up, and after the running macro is disabled at 5 ns
 QUIET_WINDOWS = ((0.5e-9, 1.5e-9), (6.0e-9, 7.5e-9))
 LOW_WINDOWS = ((0.0, 1.5e-9), (5.0e-9, 7.5e-9))
-
-
-def window(record, start, stop):
-    keep = (record["time"] >= start) & (record["time"] <= stop)
-    return {name: values[keep] for name, values in record.items()}
 
 
 def main():

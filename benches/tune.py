@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from benches.macro import check_log, macro_devices, post, read_record, run_folder
+from benches.macro import check_log, macro_devices, post, read_record, run_folder, window
 from weytone.measure import MeasureError, differential_power_dbm, tone, worst
 from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
 
@@ -13,38 +13,29 @@ BAND_GHZ = (121.0, 123.0)
 WINDOW = (1e-9, 2e-9)
 
 
-def read_transient(path, devices):
-    record = read_record(path)
-    for _, *nets in hbts(devices):
-        for net in nets:
-            voltage(record, net)
-    return record
-
-
 def main():
     folder = run_folder()
     check_log(folder)
     devices = macro_devices(folder)
+    core = [device for device in hbts(devices) if ".xcore." in device[0]]
     frequency, power, current, vce, vcb, oxide, trough, common = {}, {}, {}, {}, {}, {}, {}, {}
     for tune, label in TUNES.items():
         point = read_ascii_raw(os.path.join(folder, f"op_{tune}"))
-        record = read_transient(os.path.join(folder, f"tran_{tune}"), devices)
+        record = read_record(os.path.join(folder, f"tran_{tune}"))
+        steady = window(record, *WINDOW)
         t = record["time"]
         outp, outn = voltage(record, "outp"), voltage(record, "outn")
-        window = (t >= WINDOW[0]) & (t <= WINDOW[1])
-        tankp, tankn = voltage(record, "tankp")[window], voltage(record, "tankn")[window]
+        tankp, tankn = voltage(steady, "tankp"), voltage(steady, "tankn")
         common[label] = np.ptp(tankp + tankn) / 2 / np.ptp(tankp - tankn)
         if common[label] > 1:
             raise MeasureError(f"tank swings more in common mode than differentially at vtune {tune} V")
         frequency[label] = tone(t, outp - outn, *WINDOW)[0] / 1e9
         power[label] = differential_power_dbm(t, outp, outn, *WINDOW)
-        supply = -record["vcc#branch"]
-        current[label] = np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0]) * 1e3
+        time = steady["time"]
+        current[label] = -np.trapezoid(steady["vcc#branch"], time) / (time[-1] - time[0]) * 1e3
         vce[label] = worst_vce(devices, point)[0]
-        steady = {name: values[window] for name, values in record.items()}
         vcb[label] = worst_vcb(devices, steady)[0]
         oxide[label] = worst_oxide(devices, steady)[0]
-        core = [d for d in hbts(devices) if ".xcore." in d[0]]
         trough[label] = min(float(np.min(voltage(steady, c) - voltage(steady, e))) for _, c, b, e in core)
 
     for label, value in frequency.items():

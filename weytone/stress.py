@@ -129,13 +129,10 @@ def worst_vce(devices, operating_point):
                 for path, c, b, e in hbts(devices)))
 
 
-def worst_vcb(devices, record, nets=None):
+def worst_vcb(devices, record):
     """Largest collector-base voltage over a record, with the device."""
-    chosen = [device for device in hbts(devices) if nets is None or device[1] in nets]
-    if not chosen:
-        raise MeasureError("no HBT of the record to judge")
     return max(((float(np.max(voltage(record, c) - voltage(record, b))), path)
-                for path, c, b, e in chosen))
+                for path, c, b, e in hbts(devices)))
 
 
 def worst_oxide(devices, record):
