@@ -93,3 +93,130 @@ covers it. Findings are numbered as in the review of the plan.
      - Steady benches start from a differential kick into the tank and run 2 ns or
        less. Only the start-up and off benches start from noise.
      - recorded run times; CI prints its total time
+
+Second reading, frequency plan revision 2
+-----------------------------------------
+
+After the first cut was measured, the frequency and noise plan was revised and read again
+by reviewers with no part in it. Their findings and what now covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The loop bench's zero-phase frequency lies 3.5 to 19 GHz below the frequency at
+       which the noise-started macro grows, so its gain and the AC span are not the
+       circuit's.
+     - high
+     - The loop bench is rebuilt with the circuit closed and checked against the
+       growth frequency of the start-up record at every corner and tuning voltage.
+     - ``make loop-check`` (doc/loop_check.rst); ``make span`` factor table
+   * - DR13
+     - slow_hot and fast_hot differ by 5.7 dB of loop gain with core currents within
+       0.8 dB, so no loop-gain window can be met by current.
+     - high
+     - The window is dropped. The budget is the margin at each end of the band.
+     - ``covers`` row at every corner
+   * - DR14
+     - A core current share rising with temperature widens the spread and forward-biases
+       T1's collector junction at slow_hot.
+     - high
+     - Not adopted. vb2 now follows vb1 through a diode and a resistor in the bias
+       block, so T1's collector-base voltage no longer depends on vcc.
+     - ``hbt_vce`` row at fast_hot; T1 collector-base in doc/op_sweep.rst
+   * - DR15
+     - A KVCO window of 4 to 30 GHz/V allows a ratio of 7.5 against 4.
+     - high
+     - The ratio is judged by the model row. Segmented varactors are not built yet.
+     - model ``kvco_ratio`` (not built yet, listed in signoff/pending)
+   * - DR16
+     - 10 kohm gate feeds and a 3.3 kohm vvar source add about -77 dBc/Hz at 1 MHz.
+     - high
+     - Gate feeds are 250 ohm rppd. vvar comes from a Vbe multiplier behind a 50 kohm,
+       0.1 nF filter, 0.89 nV/rtHz at 1 MHz in .noise at typical (19.2 before).
+     - .noise of the bias block (doc/blocks.rst); model ``phase_noise`` (not built yet)
+   * - DR17
+     - The devices' own temperature term moves the frequency by -3.5 / +3.1 GHz.
+     - high
+     - vvar is now a Vbe multiplier with no rppd term, falling about 1.4 mV/K. That is
+       half the slope the plan asks for, because a pure multiple of Vbe cannot give more
+       slope at 1.1 V (see Failures).
+     - ``make span`` factor table; ``varactor_oxide`` rows at slow_cold
+   * - DR18
+     - The rppd and vcc terms act through T1's collector-base voltage, whose junction
+       conducts at the swing's peak at 3.13 V.
+     - high
+     - vb2 follows vb1, so T1's collector-base voltage is about 0.4 V at every corner
+       instead of -0.10 V (slow_cold) to 0.78 V (fast_hot).
+     - ``make span``; ``vce_trough_min_v`` in the tune bench
+   * - DR19
+     - T1's base moves 0.30 V between fast_hot and slow_cold, so a fixed collector-base
+       voltage leaves T2 no window.
+     - high
+     - The collector-base voltage was set so that T2 stays below 1.6 V at fast_hot. At
+       slow_cold the vb2 mirror runs short of headroom and T1's collector-base voltage
+       falls to about 0.2 V, which still keeps the junction off.
+     - ``hbt_vce`` row at fast_hot; ``make crossings`` (fast and hot at 3.13 V)
+   * - DR20
+     - slow_hot swings 6.6 dB below typical and vb1's 8.6 kohm source alone costs up to
+       -76 dBc/Hz.
+     - high
+     - vb2 is filtered against vb1 (0.5 nF from the vb2 follower's gate to vb1). The
+       difference of vb2 and vb1 is 10.9 nV/rtHz at 1 MHz (57.5 before), still above
+       the plan's few nV/rtHz.
+     - .noise of the bias block; model ``phase_noise`` (not built yet)
+   * - DR21
+     - A 19 to 25 GHz span costs 1.2 to 3.3 dB of loop gain and more core current.
+     - high
+     - The buffer bias no longer follows vcc or rppd, which freed current for the core
+       (tail 13 ohm). The wide-span resonator was tried and stopped oscillating at
+       slow_hot (see Failures).
+     - ``loop_gain`` and ``supply_current`` rows at typical
+
+Second review of the plan
+-------------------------
+
+A separate reading of the plan and the specification, with no simulation, found four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - Below the series resonance of L2 and the varactor the emitter branch is capacitive
+       again, so T1 may have a second mode near 50 GHz that every bench misses.
+     - high
+     - The start-up bench takes the settled frequency at each tuning voltage and fails
+       unless the output is one tone above 100 GHz on the spectrum from 1 GHz up. The
+       loop bench reports the highest gain at any other zero-phase crossing.
+     - startup bench; loop bench ``other_gain_max_db``
+   * - SR2
+     - Noise on vvar is common to both sides, so a differential .noise run misses it,
+       and it alone can break -78 dBc/Hz.
+     - high
+     - vvar is filtered to 0.89 nV/rtHz at 1 MHz. The model will add each bias line's
+       term to the Leeson result.
+     - .noise of the bias block; model ``phase_noise`` (not built yet)
+   * - SR3
+     - Breaking the loop at T1's base reads a ratio of two impedances, not a return ratio.
+     - high
+     - The loop bench now takes the return ratio of T1's transconductance with the
+       circuit closed.
+     - loop bench; ``make loop-check``
+   * - SR4
+     - Start-up and off had no stated tuning voltage. A weak end of the tuning range can
+       start late, and the oxide is most stressed at vtune 0 V.
+     - medium
+     - Start-up runs at 0, 0.6 and 1.2 V and reports the worst. Off runs at 0 V.
+     - startup and off benches

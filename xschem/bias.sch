@@ -64,7 +64,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l31 lab=vcc}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=vcc}
 T {vb1 stack, 1x} 2140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 1 {name=l33 lab=vvar}
+C {lab_pin.sym} 2420 30 0 1 {name=l33 lab=vmul}
 C {lab_pin.sym} 2380 0 0 0 {name=l34 lab=mirp}
 C {lab_pin.sym} 2420 -30 0 1 {name=l35 lab=vcc}
 C {lab_pin.sym} 2420 0 0 1 {name=l36 lab=vcc}
@@ -95,60 +95,30 @@ C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RC1 w=2e-6 l=9.7e-6 model=rppd body=gn
 C {lab_pin.sym} 1200 270 0 1 {name=l51 lab=vcc}
 C {lab_pin.sym} 1200 330 0 1 {name=l52 lab=col1}
 T {keeps QF1 Vce below 1.6 V} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=RVV w=1e-6 l=11.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 270 0 1 {name=l53 lab=vvar}
-C {lab_pin.sym} 1500 330 0 1 {name=l54 lab=lowv}
-T {trims vvar} 1540 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 300 0 0 {name=QV model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 270 0 1 {name=l55 lab=lowv}
-C {lab_pin.sym} 1780 300 0 0 {name=l56 lab=lowv}
-C {lab_pin.sym} 1820 330 0 1 {name=l57 lab=gnd}
-C {lab_pin.sym} 1820 300 0 1 {name=l58 lab=gnd}
-T {vvar diode} 1840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RVB2 w=1e-6 l=16.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l59 lab=vcc}
-C {lab_pin.sym} 0 630 0 1 {name=l60 lab=top2}
-T {trims vb2} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MR2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MR2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 1 {name=l61 lab=ref2}
 C {lab_pin.sym} 280 600 0 0 {name=l62 lab=ref2}
 C {lab_pin.sym} 320 570 0 1 {name=l63 lab=top2}
 C {lab_pin.sym} 320 600 0 1 {name=l64 lab=top2}
 T {level shift, 100 uA} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RU2 w=2e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 570 0 1 {name=l65 lab=vcc}
-C {lab_pin.sym} 600 630 0 1 {name=l66 lab=vb2}
-T {700 uA pull-up} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MF2 l=0.5u w=560u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=MF2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 1 {name=l67 lab=gnd}
 C {lab_pin.sym} 880 600 0 0 {name=l68 lab=ref2}
 C {lab_pin.sym} 920 570 0 1 {name=l69 lab=vb2}
 C {lab_pin.sym} 920 600 0 1 {name=l70 lab=vb2}
 T {7x density of MR2} 940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RVBF w=1e-6 l=22.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 570 0 1 {name=l71 lab=vcc}
-C {lab_pin.sym} 1200 630 0 1 {name=l72 lab=topf}
-T {trims vbf} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MRF l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MRF l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 1 {name=l73 lab=reff}
 C {lab_pin.sym} 1480 600 0 0 {name=l74 lab=reff}
 C {lab_pin.sym} 1520 570 0 1 {name=l75 lab=topf}
 C {lab_pin.sym} 1520 600 0 1 {name=l76 lab=topf}
 T {level shift, 100 uA} 1540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RUF w=1e-6 l=11.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 570 0 1 {name=l77 lab=vcc}
-C {lab_pin.sym} 1800 630 0 1 {name=l78 lab=vbf}
-T {200 uA pull-up} 1840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MFF l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MFF l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 630 0 1 {name=l79 lab=gnd}
 C {lab_pin.sym} 2080 600 0 0 {name=l80 lab=reff}
 C {lab_pin.sym} 2120 570 0 1 {name=l81 lab=vbf}
 C {lab_pin.sym} 2120 600 0 1 {name=l82 lab=vbf}
 T {2x density of MRF} 2140 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RVBC w=1e-6 l=10.95e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 570 0 1 {name=l83 lab=vcc}
-C {lab_pin.sym} 2400 630 0 1 {name=l84 lab=topc}
-T {trims vbc} 2440 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 600 0 0 {name=MRC l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 630 0 1 {name=l85 lab=refc}
 C {lab_pin.sym} 2680 600 0 0 {name=l86 lab=refc}
@@ -229,3 +199,119 @@ C {capa.sym} 1800 1200 0 0 {name=C7 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} 1800 1170 0 1 {name=l131 lab=en_buf}
 C {lab_pin.sym} 1800 1230 0 1 {name=l132 lab=gnd}
 T {wire estimate} 1840 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RVT w=1e-6 l=17e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 1 {name=l133 lab=vmul}
+C {lab_pin.sym} 0 1530 0 1 {name=l134 lab=vbv}
+T {sets vvar, 1.3 Vbe} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1500 0 0 {name=RVB w=1e-6 l=40e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 300 1470 0 1 {name=l135 lab=vbv}
+C {lab_pin.sym} 300 1530 0 1 {name=l136 lab=gnd}
+T {20 uA divider} 340 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=QV Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 1 {name=l137 lab=vmul}
+C {lab_pin.sym} 580 1500 0 0 {name=l138 lab=vbv}
+C {lab_pin.sym} 620 1530 0 1 {name=l139 lab=gnd}
+C {lab_pin.sym} 620 1500 0 1 {name=l140 lab=gnd}
+T {about -1.4 mV/K, no rppd term} 640 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=RVF w=0.5e-6 l=100e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 900 1470 0 1 {name=l141 lab=vmul}
+C {lab_pin.sym} 900 1530 0 1 {name=l142 lab=vvar}
+T {50 kohm filter} 940 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CVF1 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 1 {name=l143 lab=vvar}
+C {lab_pin.sym} 1200 1530 0 1 {name=l144 lab=gnd}
+T {0.1 nF with its four twins} 1240 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1500 0 0 {name=CVF2 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 1470 0 1 {name=l145 lab=vvar}
+C {lab_pin.sym} 1500 1530 0 1 {name=l146 lab=gnd}
+T {0.1 nF with its four twins} 1540 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CVF3 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 1470 0 1 {name=l147 lab=vvar}
+C {lab_pin.sym} 1800 1530 0 1 {name=l148 lab=gnd}
+T {0.1 nF with its four twins} 1840 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1500 0 0 {name=CVF4 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 1470 0 1 {name=l149 lab=vvar}
+C {lab_pin.sym} 2100 1530 0 1 {name=l150 lab=gnd}
+T {0.1 nF with its four twins} 2140 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1500 0 0 {name=CVF5 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2400 1470 0 1 {name=l151 lab=vvar}
+C {lab_pin.sym} 2400 1530 0 1 {name=l152 lab=gnd}
+T {0.1 nF with its four twins} 2440 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP3 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l153 lab=vcc}
+C {lab_pin.sym} -20 1800 0 0 {name=l154 lab=mirp}
+C {lab_pin.sym} 20 1830 0 1 {name=l155 lab=top2}
+C {lab_pin.sym} 20 1800 0 1 {name=l156 lab=vcc}
+T {200 uA, half to MR2} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 1800 0 0 {name=QR3 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 1 {name=l157 lab=top2}
+C {lab_pin.sym} 280 1800 0 0 {name=l158 lab=top2}
+C {lab_pin.sym} 320 1830 0 1 {name=l159 lab=low2}
+C {lab_pin.sym} 320 1800 0 1 {name=l160 lab=gnd}
+T {matches T2 Vbe drift} 340 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RX2 w=1e-6 l=26e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 600 1770 0 1 {name=l161 lab=low2}
+C {lab_pin.sym} 600 1830 0 1 {name=l162 lab=vb1}
+T {T1 collector-base about 0.4 V} 640 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1800 0 0 {name=MP4 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 1 {name=l163 lab=vcc}
+C {lab_pin.sym} 880 1800 0 0 {name=l164 lab=mirp}
+C {lab_pin.sym} 920 1830 0 1 {name=l165 lab=vb2}
+C {lab_pin.sym} 920 1800 0 1 {name=l166 lab=vcc}
+T {400 uA pull-up} 940 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MP5 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l167 lab=vcc}
+C {lab_pin.sym} 1180 1800 0 0 {name=l168 lab=mirp}
+C {lab_pin.sym} 1220 1830 0 1 {name=l169 lab=topf}
+C {lab_pin.sym} 1220 1800 0 1 {name=l170 lab=vcc}
+T {200 uA, half to MRF} 1240 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 1800 0 0 {name=QB1 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 1 {name=l171 lab=topf}
+C {lab_pin.sym} 1480 1800 0 0 {name=l172 lab=topf}
+C {lab_pin.sym} 1520 1830 0 1 {name=l173 lab=midf}
+C {lab_pin.sym} 1520 1800 0 1 {name=l174 lab=gnd}
+T {follower Vbe} 1540 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1800 0 0 {name=RRF w=1e-6 l=29e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1800 1770 0 1 {name=l175 lab=midf}
+C {lab_pin.sym} 1800 1830 0 1 {name=l176 lab=lowf}
+T {buffer tail replica} 1840 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 1800 0 0 {name=QB2 Nx=1 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=l177 lab=lowf}
+C {lab_pin.sym} 2080 1800 0 0 {name=l178 lab=lowf}
+C {lab_pin.sym} 2120 1830 0 1 {name=l179 lab=gnd}
+C {lab_pin.sym} 2120 1800 0 1 {name=l180 lab=gnd}
+T {pair Vbe} 2140 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1800 0 0 {name=MP6 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1770 0 1 {name=l181 lab=vcc}
+C {lab_pin.sym} 2380 1800 0 0 {name=l182 lab=mirp}
+C {lab_pin.sym} 2420 1830 0 1 {name=l183 lab=vbf}
+C {lab_pin.sym} 2420 1800 0 1 {name=l184 lab=vcc}
+T {200 uA pull-up} 2440 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 1800 0 0 {name=RDC1 w=1e-6 l=8e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 2700 1770 0 1 {name=l185 lab=vcc}
+C {lab_pin.sym} 2700 1830 0 1 {name=l186 lab=topc}
+T {splits the buffer stack} 2740 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 1800 0 0 {name=RDC2 w=1e-6 l=8e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 3000 1770 0 1 {name=l187 lab=topc}
+C {lab_pin.sym} 3000 1830 0 1 {name=l188 lab=vbf}
+T {equal to RDC1} 3040 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2100 0 0 {name=CX1 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 1 {name=l189 lab=ref2}
+C {lab_pin.sym} 1200 2130 0 1 {name=l190 lab=vb1}
+T {filters vb2 against vb1} 1240 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2100 0 0 {name=CX2 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 2070 0 1 {name=l191 lab=ref2}
+C {lab_pin.sym} 1500 2130 0 1 {name=l192 lab=vb1}
+T {filters vb2 against vb1} 1540 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 2100 0 0 {name=CX3 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 2070 0 1 {name=l193 lab=ref2}
+C {lab_pin.sym} 1800 2130 0 1 {name=l194 lab=vb1}
+T {filters vb2 against vb1} 1840 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2100 0 0 {name=CX4 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 2070 0 1 {name=l195 lab=ref2}
+C {lab_pin.sym} 2100 2130 0 1 {name=l196 lab=vb1}
+T {filters vb2 against vb1} 2140 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2100 0 0 {name=CX5 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2400 2070 0 1 {name=l197 lab=ref2}
+C {lab_pin.sym} 2400 2130 0 1 {name=l198 lab=vb1}
+T {filters vb2 against vb1} 2440 2140 0 0 0.2 0.2 {}

@@ -30,10 +30,10 @@ C {lab_pin.sym} 380 -500 0 0 {name=l6 sig_type=std_logic lab=bfp}
 C {lab_pin.sym} 420 -470 0 1 {name=l7 sig_type=std_logic lab=efp}
 C {lab_pin.sym} 420 -500 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {follower, 5 mA} 460 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -500 0 0 {name=RCFP w=5u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -500 0 0 {name=RCFP w=5u l=2.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -530 0 1 {name=l9 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 600 -470 0 1 {name=l10 sig_type=std_logic lab=cfp}
-T {keeps Vce below 1.6 V cold} 640 -550 0 0 0.2 0.2 {}
+T {drops vcc rise off the follower} 640 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -500 0 0 {name=CBP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -530 0 1 {name=l11 sig_type=std_logic lab=cfp}
 C {lab_pin.sym} 800 -470 0 1 {name=l12 sig_type=std_logic lab=gnd}
@@ -104,10 +104,10 @@ C {lab_pin.sym} 1780 -500 0 0 {name=l50 sig_type=std_logic lab=bfn}
 C {lab_pin.sym} 1820 -470 0 1 {name=l51 sig_type=std_logic lab=efn}
 C {lab_pin.sym} 1820 -500 0 1 {name=l52 sig_type=std_logic lab=gnd}
 T {follower, 5 mA} 1860 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 -500 0 0 {name=RCFN w=5u l=0.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 -500 0 0 {name=RCFN w=5u l=2.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -530 0 1 {name=l53 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2000 -470 0 1 {name=l54 sig_type=std_logic lab=cfn}
-T {keeps Vce below 1.6 V cold} 2040 -550 0 0 0.2 0.2 {}
+T {drops vcc rise off the follower} 2040 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 -500 0 0 {name=CBN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -530 0 1 {name=l55 sig_type=std_logic lab=cfn}
 C {lab_pin.sym} 2200 -470 0 1 {name=l56 sig_type=std_logic lab=gnd}

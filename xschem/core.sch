@@ -43,10 +43,10 @@ C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDp model=cap_cmim spiceprefix=X w=30
 C {lab_pin.sym} 600 -30 0 1 {name=l10 lab=l2p}
 C {lab_pin.sym} 600 30 0 1 {name=l11 lab=vgp}
 T {DC block, 4x varactor} 540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RVp w=0.5e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RVp w=2e-6 l=1.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l12 lab=vvar}
 C {lab_pin.sym} 800 30 0 1 {name=l13 lab=vgp}
-T {10k gate feed} 740 40 0 0 0.2 0.2 {}
+T {250 ohm gate feed, low noise} 740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 0 0 0 {name=MVp l=0.5u w=2u ng=2 m=70 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l14 lab=vtune}
 C {lab_pin.sym} 980 0 0 0 {name=l15 lab=vgp}
@@ -101,10 +101,10 @@ C {sg13g2_pr/cap_cmim.sym} 400 320 0 0 {name=CDn model=cap_cmim spiceprefix=X w=
 C {lab_pin.sym} 400 290 0 1 {name=l42 lab=l2n}
 C {lab_pin.sym} 400 350 0 1 {name=l43 lab=vgn}
 T {DC block, 4x varactor} 340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 320 0 0 {name=RVn w=0.5e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 320 0 0 {name=RVn w=2e-6 l=1.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 290 0 1 {name=l44 lab=vvar}
 C {lab_pin.sym} 600 350 0 1 {name=l45 lab=vgn}
-T {10k gate feed} 540 360 0 0 0.2 0.2 {}
+T {250 ohm gate feed, low noise} 540 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 320 0 0 {name=MVn l=0.5u w=2u ng=2 m=70 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 1 {name=l46 lab=vtune}
 C {lab_pin.sym} 780 320 0 0 {name=l47 lab=vgn}
@@ -139,10 +139,10 @@ C {capa.sym} 800 480 0 0 {name=CW_vgn m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 800 450 0 1 {name=l62 lab=vgn}
 C {lab_pin.sym} 800 510 0 1 {name=l63 lab=gnd}
 T {wire load} 740 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=RT w=10e-6 l=0.35e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=RT w=17e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 450 0 1 {name=l64 lab=tail}
 C {lab_pin.sym} 1000 510 0 1 {name=l65 lab=ts}
-T {16 ohm tail, 28 mA} 940 520 0 0 0.2 0.2 {}
+T {13 ohm tail, 31 mA} 940 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MSW l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l66 lab=ts}
 C {lab_pin.sym} 1180 480 0 0 {name=l67 lab=en_core}
