@@ -11,7 +11,7 @@ export PDK_ROOT PDK
 
 .PHONY: all netlists clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice) build/probes.inc
 
@@ -47,6 +47,26 @@ test: netlists
 # the macro at typical: frequency, power, current and stress
 typical: netlists
 	signoff sim signoff/weytone.toml tune --corner tt
+
+.PHONY: layout pictures
+
+# core and buffer drawn from the kit's PCells, one PCell at a time
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := core buffer
+export KLAYOUT_PATH
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r $< -rd out=$@
+
+# the pictures in doc/, committed
+pictures: layout
+	for block in $(DRAWN); do \
+	  $(KLAYOUT) -zz -r layout/picture.py -rd gds=build/gds/$$block.gds -rd png=doc/layout_$$block.png || exit 1; \
+	done
 
 .PHONY: span buffer-gain cold-runs
 
