@@ -156,4 +156,4 @@ for y in (-24.0, 34.0, 67.0):
     wire("Metal3", [(-40.0, y), (40.0, y)], 2.0)
 block.pin("Metal3", 0.0, -24.0, "gnd")
 
-block.write(os.environ.get("out") or globals().get("out") or "build/gds/buffer.gds")
+block.write(globals().get("out", "build/gds/buffer.gds"))

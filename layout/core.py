@@ -172,4 +172,4 @@ for y in (-76.0, 23.5, 58.0):
     wire("Metal3", [(-42.0, y), (42.0, y)], 2.0)
 block.pin("Metal3", 0.0, -76.0, "gnd")
 
-block.write(os.environ.get("out") or globals().get("out") or "build/gds/core.gds")
+block.write(globals().get("out", "build/gds/core.gds"))

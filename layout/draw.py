@@ -9,13 +9,11 @@ LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
     "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
-# npn13G2 terminals in the PCell's own frame (um): one emitter every 1.85 um
+# npn13G2 strips in the PCell's own frame (um), one emitter every 1.85 um on Metal2 between them
 NPN_PITCH = 1.85
 NPN_COLLECTOR = (1.02, 1.46)
 NPN_BASE = (-1.26, -1.02)
-NPN_EMITTER = (-0.785, 0.77)
 
 # MOS PCells: one source/drain stripe every l + 0.38 um, 0.16 um wide from x = 0.07
 STRIPE = 0.16
@@ -86,9 +84,6 @@ class Npn:
         block.place(block.pcell("npn13G2", Nx=nx), x, y, side)
         self.block, self.nx, self.x, self.y, self.side = block, nx, x, y, side
         self.left, self.right = x - 0.925, x + NPN_PITCH * nx - 0.925
-
-    def emitter_y(self):
-        return self.y + sum(NPN_EMITTER) / 2
 
     def collector(self, reach):
         """Metal1 from the collector strip up to y + reach, over its whole length."""

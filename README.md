@@ -29,7 +29,7 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 ## Results
 
 Every figure below comes from the schematic netlists (transistors with estimated wire
-loads), in a run of `.ci/run`, whose `make test` runs `signoff run signoff/weytone.toml`. Nothing is drawn or extracted yet, so no figure is extracted. Rows
+loads), in a run of `.ci/run`, whose `make test` runs `signoff run signoff/weytone.toml`. The core and buffer are drawn (doc/layout.rst), but this run still simulates their schematics, so no figure here is extracted. Rows
 that are not met, and parts not built yet, are listed in signoff/pending.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
@@ -93,6 +93,7 @@ Run the tests (measurement code with pytest, then the whole sign-off):
 | xschem/ | core, buffer and bias schematics |
 | netlist/ | hand-written top level and the lumped Q 15 inductor |
 | benches/ | ngspice decks and their post scripts |
+| layout/ | KLayout scripts that draw the core and buffer |
 | weytone/ | measurement code used by the post scripts |
 | tests/ | pytest cases and planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
