@@ -15,6 +15,7 @@ SIZES = {
     "RV": {"w": "0.5u", "l": "20u"},
     "MV": {"w": "2u", "l": "0.5u", "ng": 2, "m": 70},
     "RS": {"w": "10u", "l": "1.1u"},
+    # The PCell draws no rppd under 0.5 um (Rppd.e) and makes RT 0.5 um long, which LVS reports.
     "RT": {"w": "10u", "l": "0.35u"},
     "MSW": {"w": "200u", "l": "0.45u", "ng": 20},
     "CB1": {"w": "25u"},

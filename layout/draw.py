@@ -26,20 +26,17 @@ def um(text):
 
 class Block:
     def __init__(self, name):
-        self.library = pya.Library.library_by_name("SG13_dev")
-        if self.library is None:
+        if pya.Library.library_by_name("SG13_dev") is None:
             raise SystemExit("the SG13_dev library is not loaded: set KLAYOUT_PATH to the kit's klayout folder")
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.cells = {}
 
-    # placement
-
     def pcell(self, name, **parameters):
         key = (name, tuple(sorted(parameters.items())))
         if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", {k: v for k, v in parameters.items()})
+            cell = self.layout.create_cell(name, "SG13_dev", dict(parameters))
             if cell is None:
                 raise SystemExit(f"SG13_dev has no PCell {name}")
             self.cells[key] = cell
@@ -126,8 +123,8 @@ class Mos:
     """A MOS PCell with gate straps above its active area, sources and drains pulled out below and above.
 
     Even stripes reach down to a Metal1 bar at y - 0.6, odd ones up to a Metal1 bar above
-    the gate strap; with tied = True every stripe goes down. The gate strap ends in a
-    contact pad on each side, joined on Metal2 over the device.
+    the gate strap; with tied = True every stripe goes down. The poly gate strap ends in
+    a contacted Metal1 pad on each side.
     """
 
     def __init__(self, block, pcell, w, l, ng, x, y, side=1, tied=False, thick=False):
