@@ -39,16 +39,20 @@ clean:
 
 .PHONY: test typical
 
-# the tests: measurement code, then the whole sign-off
-test: netlists
+# the tests: measurement code, then every configuration whole; a failed
+# configuration does not stop the next, but fails the target
+CONFIGS := core buffer weytone
+test: netlists layout merged
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/weytone.toml
+	status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
 # the macro at typical: frequency, power, current and stress
 typical: netlists
 	signoff sim signoff/weytone.toml tune --corner tt
 
-.PHONY: layout pictures
+.PHONY: layout merged pictures
 
 # core and buffer drawn from the kit's PCells, one PCell at a time
 KLAYOUT ?= klayout
@@ -57,6 +61,17 @@ DRAWN := core buffer
 export KLAYOUT_PATH
 
 layout: $(DRAWN:%=build/gds/%.gds)
+
+# Magic's extraction gives every MOS finger its own instance, which slows the
+# macro's transients about tenfold, so the parallel fingers are merged first
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/lvs/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice layout/merge.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/merge.py $< $@
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)

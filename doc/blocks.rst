@@ -11,28 +11,29 @@ Core
 ----
 
 T1 (npn13G2, Nx=10) is a common-collector Colpitts transistor on each side. Its base
-reaches vb1 through L3 (32 pH), and the two L3s meet at l3mid, which sits behind a
+reaches vb1 through L3 (31 pH), and the two L3s meet at l3mid, which sits behind a
 49 ohm rppd to the decoupled vb1 line. In the differential mode l3mid is a virtual
 ground, so the resistor only damps the common mode. At each emitter are a fixed
 cap_cmim CE (11 um square), L1 (100 pH) to the shared tail, and L2 (28 pH) to a
 cap_cmim DC block and the varactor. The varactor is an sg13_lv_nmos with rfmode=1
-(w 2 um, l 0.5 um, ng 2, m 70) whose gate is fed from vvar through 10 kohm and whose
+(w 2 um, l 0.5 um, ng 2, m 70) whose gate is fed from vvar through 250 ohm and whose
 source and drain sit on vtune. With the gate near 1.1 V its C-V step falls inside the
 tuning range. T2 (Nx=10) is the common-base cascode on each T1 collector, with its base
 on the decoupled vb2 line and a collector load of L4 (5 pH) to the tap and L5 (15 pH)
-with a 36 ohm rppd to vcc. The tail is a 16 ohm rppd in series with a 200 um sg13_hv
+with a 36 ohm rppd to vcc. The tail is a 13 ohm rppd in series with a 200 um sg13_hv
 switch gated by en_core.
 
-At typical the core draws about 28 mA. The DC stack at 3.3 V is 0.70 V on the tail
+At typical the core draws about 31 mA. The DC stack at 3.3 V is 0.70 V on the tail
 node, 1.2 V across T1 and 1.35 V across T2.
 
 Buffer
 ------
 
 The tap drives, through a 55 fF cap_cmim, an emitter follower (Nx=2, about 5 mA) on
-each side whose base is biased from vbf through 660 ohm. A 40 ohm rppd with a 0.6 pF
-decoupling capacitor sits in each follower collector, which keeps its collector-emitter
-voltage below 1.6 V at cold. A 25 ohm damping resistor takes each follower emitter to a
+each side whose base is biased from vbf through 660 ohm. A 120 ohm rppd with a 0.6 pF
+decoupling capacitor sits in each follower collector. Since vbf no longer follows vcc,
+that resistor takes up most of the supply's rise and keeps the follower below 1.6 V
+collector-emitter at fast_hot. A 25 ohm damping resistor takes each follower emitter to a
 cascode pair (Nx=4 each, 20 mA tail), whose collectors carry L7 (70 pH) to vcc and feed
 the 50 ohm loads through a 38 fF series cap_cmim. A 590 ohm rppd on each output adds
 loss below the band, which keeps the stability factor above 1. The follower loads and
@@ -42,32 +43,54 @@ drives outp and is driven from the p side.
 Bias
 ----
 
-iref flows into a diode-connected sg13_hv nmos. Its copies feed three vcc-referenced
-lines (vb2, vbf and vbc), each made by a trim rppd from vcc, a diode-connected sg13_hv
-pmos and a pmos source follower, so the line sits a trim drop below vcc and follows the
-supply. A pmos mirror feeds the vb1 stack (npn diode, trim rppd, npn diode, and an npn
-follower with a collector rppd) and the vvar stack (trim rppd and npn diode). Two
-sg13_hv inverter stages make en_core and en_buf from en. The lines stay live whatever en
-does, so enabling the macro only closes the switches.
+iref flows into a diode-connected sg13_hv nmos, whose copies and a pmos mirror feed every
+line. The lines stay live whatever en does, so enabling the macro only closes the
+switches. Two sg13_hv inverter stages make en_core and en_buf from en.
 
-Each line is set by one trim resistor:
+vb1 is the old stack: an npn diode, a trim rppd and a second diode, buffered by an npn
+follower with a collector rppd. It puts 100 uA times an rppd on the core's tail node, so
+the tail current is a ratio of two rppd and does not follow the resistor corner.
 
-=======  ============  ==========================
-Line     At typical    Trim resistor (rppd, w 1 um)
-=======  ============  ==========================
-vb1      1.65 V        RVB1, 32.95 um
-vb2      vcc - 0.45 V  RVB2, 16.5 um
-vvar     1.10 V        RVV, 11.6 um
-vbf      vcc - 0.60 V  RVBF, 22.45 um
-vbc      vcc - 0.30 V  RVBC, 10.95 um
-=======  ============  ==========================
+vb2 is built on top of vb1. A 200 uA copy runs into a diode (QR3) and a resistor (RX2)
+that end on the vb1 line, and half of it is taken through a diode-connected pmos (MR2)
+by an nmos copy. A pmos follower four times MR2's size, with a 400 uA pull-up, repeats
+the top of that stack on vb2. QR3's Vbe stands in for T2's, so T1's collector sits
+about 0.4 V above its base at every corner and supply instead of following vcc. At
+slow_cold the pull-up runs short of headroom and the gap falls to about 0.2 V. Five
+0.1 nF cap_cmim from the follower's gate to vb1 keep the noise of vb2 against vb1 at
+10.9 nV/rtHz at 1 MHz.
+
+vvar is a Vbe multiplier (QV with RVT over RVB, about 1.3 Vbe) fed with 100 uA, so it has
+no rppd term and falls about 1.4 mV/K. A 50 kohm rppd and five 0.1 nF cap_cmim filter
+it to 0.89 nV/rtHz at 1 MHz. Each varactor gate is fed from it through 250 ohm.
+
+vbf is ground referenced: two npn diodes and a replica rppd (RRF), repeated by a pmos
+follower. The buffer's tail node then sits at 100 uA times RRF, so the pair's current
+is a ratio of rppd and follows neither vcc nor the resistor corner. vbc sits halfway
+between vcc and vbf (RDC1 and RDC2 through the old pmos follower), which splits the
+rest of the supply between the pair and its cascode.
+
+=======  ================  ==========================================
+Line     At typical        Set by
+=======  ================  ==========================================
+vb1      1.65 V            RVB1 (w 1 um, l 32.95 um)
+vb2      vb1 + 1.25 V      RX2 (w 1 um, l 26 um)
+vvar     1.08 V            RVT over RVB (17 and 40 um)
+vbf      2.6 V             RRF (w 1 um, l 29 um)
+vbc      (vcc + vbf) / 2   RDC1 and RDC2 (8 um each)
+=======  ================  ==========================================
+
+The noise figures come from .noise of the bias block alone at typical, with the T1
+and T2 base currents and the 25 um base-line caps as its load, output at vvar and at
+vb2 against vb1. That deck was run by hand and is not yet a bench of the project.
 
 Schematic conventions
 ---------------------
 
-Every device carries a short note with the reason for its size. Estimated wire loads
-are ideal capacitors marked ``lvs_ignore=open``, which stay in build/netlist (the
-netlists that are simulated) and drop out of build/lvs (the netlists a layout will be
-compared with). The MOS devices leave as, ad, ps and pd at 0, and IHP's sg13_lv and
+Every device carries a short note with the reason for its size. The core and the
+buffer are drawn (doc/layout.rst), and the macro's benches simulate their extracted
+netlists, so their schematics carry no wire estimates. The bias block stays schematic,
+and its estimated wire loads are ideal capacitors marked ``lvs_ignore=open``, which
+stay in build/netlist (the netlists that are simulated) and drop out of build/lvs. The MOS devices leave as, ad, ps and pd at 0, and IHP's sg13_lv and
 sg13_hv subcircuits then compute them from w and ng, as their model files show. The
 built netlists were read to confirm that no instance sets them.

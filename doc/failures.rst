@@ -4,27 +4,82 @@ Design failures
 Each entry gives what failed, why, what was changed, and the run that showed it. All
 figures come from the schematic netlists.
 
-Tuning range does not cover the corner spread (covers row, attempt 1)
----------------------------------------------------------------------
+Tuning range does not cover the corner spread (covers row)
+---------------------------------------------------------
 
-The tune bench covers 121 to 123 GHz at typical with 0.55 GHz to spare (120.05 to
-123.55 GHz), but the corners move the whole band further than the varactor tunes it.
-At slow_hot the macro runs at 108.7 to 114.6 GHz (cover margin -8.39 GHz), at
-slow_cold at 110.3 to 116.0 GHz (-7.04 GHz) and at fast_hot at 127.6 to 130.4 GHz
-(-6.55 GHz). The spread between those two
-corners is about 17 GHz, as the design review estimated, against a span of 3 to 6 GHz.
+The covers row asks for 121 to 123 GHz inside the tuning range at every corner. It holds
+at typical and misses at the other three corners after three attempts, so it stays in
+signoff/pending with its best figure, -7.64 GHz at slow_hot (attempt 2, schematic).
 
-The cause is the varactor's quality factor. The sg13_lv_nmos varactor with rfmode=1
-shows a Q of 2 to 5 at 122 GHz, and every GHz of span that the L2 branch buys loads the
-emitter with more loss. A wider span therefore costs loop gain, and the loop gain row
-asks for 6 dB at typical. We chose the widest span that keeps 6 dB (L2 28 pH, varactor
-length 0.5 um), which gives about 3.5 GHz in the transient and 6 GHz in the AC runs.
+.. list-table::
+   :header-rows: 1
 
-Figure of this attempt: -8.39 GHz at slow_hot, from the tune bench in ``signoff run
-signoff/weytone.toml``. Recorded span and spread: doc/span_spread.rst (``make span``).
-The row stays pending. Levers left for the next attempts: an lv pmos varactor with its
-well on vtune (Q 4 to 7.5 in a C-V run at 122 GHz, against 2 to 5 for the nmos), a core
-current that follows temperature, and a vvar slope.
+   * - Attempt
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - Run
+   * - 1, first cut
+     - 120.05 to 123.55 GHz (+0.55)
+     - 108.72 to 114.61 (-8.39)
+     - 110.28 to 115.96 (-7.04)
+     - 127.55 to 130.41 (-6.55)
+     - tune bench in ``signoff run``, schematic
+   * - 2, bias levers
+     - 120.19 to 123.84 (+0.81)
+     - 109.80 to 115.36 (-7.64)
+     - 112.38 to 117.62 (-5.38)
+     - 126.47 to 129.52 (-5.47)
+     - ``signoff sim signoff/weytone.toml tune --corner C``, schematic
+   * - 3, wide-span resonator
+     - 119.86 to 130.51
+     - no steady oscillation
+     - 116.66 to 127.53 (+4.13)
+     - 122.83 to 133.67 (-1.83)
+     - trial netlist, 1.2 ns transients (see below)
+
+Each cell gives the frequency at vtune 0 and 1.2 V and, in brackets, the cover margin.
+
+**Attempt 1.** The first cut's varactor (sg13_lv_nmos, rfmode=1, l 0.5 um, behind L2)
+tunes 3.5 GHz, while the corners spread the band over about 22 GHz. Its Q in
+inversion is about 1 at 122 GHz (C-V run of the device alone at 122 GHz), so every GHz of
+span it buys costs loop gain.
+
+**Attempt 2.** The plan's first two levers, which act on the bias rather than the
+resonator. vb2 now follows vb1 through a diode and a resistor, which holds T1's
+collector-base voltage near 0.4 V at every corner (it ranged from -0.10 V at slow_cold
+to 0.78 V at fast_hot), and vvar comes from a Vbe multiplier with no rppd term. The
+buffer bias was taken off vcc and rppd, and the current it freed went to the core.
+This moved slow_cold up 2.1 GHz and fast_hot down 1.5 GHz, and cut the spread from
+21.7 to 19.7 GHz, but the span stayed near 3.5 GHz. The vvar slope is -1.4 mV/K
+against the -2.1 to -2.7 mV/K that the plan asks for. A pure multiple of Vbe has a
+fixed ratio of voltage to slope, so at 1.1 V no multiplier gives more, and a steeper
+line needs a PTAT term (a delta-Vbe cell), which this attempt did not add.
+
+**Attempt 3.** Lever 3 and a wider span: a second varactor at each emitter (sg13_lv_nmos,
+rfmode=1, w 2 um, l 0.13 um, ng 4, m 30, behind a 20 um cap_cmim with its gate on vvar
+through 250 ohm), CE cut from 11 to 6 um square and L3 raised to 33 pH to recentre. In
+AC runs of the tank admittance the span grew from 3.6 to 11.2 GHz, while the negative
+conductance at the bases fell from 5.5 to 2.2 mS. In the transient it tunes 10.6 GHz at
+typical and covers 121 to 123 GHz at slow_cold, but slow_hot no longer oscillates
+steadily at any tuning voltage, even with the core tail widened to draw 12 mA more. The
+short-channel nmos still has a Q of 2 to 4 in inversion. These were runs of a trial
+copy of the schematic netlists with the tune bench's sources and loads (1.2 ns
+transients, frequency over the last 0.6 ns), made with plain ngspice outside the
+project's configuration, and the trial netlist was not kept. A pmos varactor
+(l 0.13 um) reaches a Q of 5 to 10 in the same C-V runs, but with its gate on vvar it
+tunes the other way, so its temperature compensation needs a vvar that rises with
+temperature.
+
+**What limits the row.** With the bias terms removed, the process terms remain: the
+HBT corner moves the running frequency by -4.4 / +5.5 GHz and the cap_cmim corner by
+-2.4 / +2.6 GHz at vtune 0.6 V (factor table in doc/span_spread.rst). No DC quantity
+tracks them, so the span must carry about 15 GHz plus 4 GHz of margin. Within the loop
+gain that slow_hot leaves, the varactors that the kit offers here give about a third of
+that. The levers left are a PTAT term in vvar (the temperature term), a pmos varactor
+at the emitter with a rising vvar, and more core current taken from the buffer once
+the phase-noise budget is known.
 
 First loop gain below 6 dB
 --------------------------

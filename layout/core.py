@@ -12,11 +12,10 @@ SIZES = {
     "Q2": {"Nx": 10},
     "CE": {"w": "11u"},
     "CD": {"w": "30u"},
-    "RV": {"w": "0.5u", "l": "20u"},
+    "RV": {"w": "2u", "l": "1.8u"},
     "MV": {"w": "2u", "l": "0.5u", "ng": 2, "m": 70},
     "RS": {"w": "10u", "l": "1.1u"},
-    # The PCell draws no rppd under 0.5 um (Rppd.e) and makes RT 0.5 um long, which LVS reports.
-    "RT": {"w": "10u", "l": "0.35u"},
+    "RT": {"w": "17u", "l": "0.5u"},
     "MSW": {"w": "200u", "l": "0.45u", "ng": 20},
     "CB1": {"w": "25u"},
     "RCM": {"w": "10u", "l": "1.6u"},

@@ -1,7 +1,7 @@
 * Weytone 122 GHz VCO macro, top level
 
 * lumped inductors, Q 15, outside the layout
-.param l1_tail=100p l2_line=28p l3_base=31p l4_tap=5p l5_tap=15p l7_load=70p
+.param l1_tail=100p l2_line=28p l3_base=30.7p l4_tap=5p l5_tap=15p l7_load=70p
 
 .subckt weytone vcc gnd vtune iref en outp outn
 xvco vcc gnd vtune iref en outp outn b1p b1n b1p b1n e1p e1n weytone_open

@@ -72,24 +72,6 @@ C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=RSHP w=1u l=2u model=rppd body=gnd sp
 C {lab_pin.sym} 1200 -230 0 1 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 -170 0 1 {name=l32 sig_type=std_logic lab=gnd}
 T {loss below the band for mu} 1240 -250 0 0 0.2 0.2 {}
-C {capa.sym} 0 100 0 0 {name=CW1P m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 0 70 0 1 {name=l33 sig_type=std_logic lab=bfp}
-C {lab_pin.sym} 0 130 0 1 {name=l34 sig_type=std_logic lab=gnd}
-C {capa.sym} 200 100 0 0 {name=CW2P m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 200 70 0 1 {name=l35 sig_type=std_logic lab=efp}
-C {lab_pin.sym} 200 130 0 1 {name=l36 sig_type=std_logic lab=gnd}
-C {capa.sym} 400 100 0 0 {name=CW3P m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 400 70 0 1 {name=l37 sig_type=std_logic lab=b1p}
-C {lab_pin.sym} 400 130 0 1 {name=l38 sig_type=std_logic lab=gnd}
-C {capa.sym} 600 100 0 0 {name=CW4P m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 600 70 0 1 {name=l39 sig_type=std_logic lab=e2p}
-C {lab_pin.sym} 600 130 0 1 {name=l40 sig_type=std_logic lab=gnd}
-C {capa.sym} 800 100 0 0 {name=CW5P m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 800 70 0 1 {name=l41 sig_type=std_logic lab=colp}
-C {lab_pin.sym} 800 130 0 1 {name=l42 sig_type=std_logic lab=gnd}
-C {capa.sym} 1000 100 0 0 {name=CW6P m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1000 70 0 1 {name=l43 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1000 130 0 1 {name=l44 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1400 -500 0 0 {name=CINN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -530 0 1 {name=l45 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1400 -470 0 1 {name=l46 sig_type=std_logic lab=bfn}
@@ -146,24 +128,6 @@ C {sg13g2_pr/rppd.sym} 2600 -200 0 0 {name=RSHN w=1u l=2u model=rppd body=gnd sp
 C {lab_pin.sym} 2600 -230 0 1 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2600 -170 0 1 {name=l76 sig_type=std_logic lab=gnd}
 T {loss below the band for mu} 2640 -250 0 0 0.2 0.2 {}
-C {capa.sym} 1400 100 0 0 {name=CW1N m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1400 70 0 1 {name=l77 sig_type=std_logic lab=bfn}
-C {lab_pin.sym} 1400 130 0 1 {name=l78 sig_type=std_logic lab=gnd}
-C {capa.sym} 1600 100 0 0 {name=CW2N m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1600 70 0 1 {name=l79 sig_type=std_logic lab=efn}
-C {lab_pin.sym} 1600 130 0 1 {name=l80 sig_type=std_logic lab=gnd}
-C {capa.sym} 1800 100 0 0 {name=CW3N m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1800 70 0 1 {name=l81 sig_type=std_logic lab=b1n}
-C {lab_pin.sym} 1800 130 0 1 {name=l82 sig_type=std_logic lab=gnd}
-C {capa.sym} 2000 100 0 0 {name=CW4N m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2000 70 0 1 {name=l83 sig_type=std_logic lab=e2n}
-C {lab_pin.sym} 2000 130 0 1 {name=l84 sig_type=std_logic lab=gnd}
-C {capa.sym} 2200 100 0 0 {name=CW5N m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 2200 70 0 1 {name=l85 sig_type=std_logic lab=coln}
-C {lab_pin.sym} 2200 130 0 1 {name=l86 sig_type=std_logic lab=gnd}
-C {capa.sym} 2400 100 0 0 {name=CW6N m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 70 0 1 {name=l87 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2400 130 0 1 {name=l88 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RT w=11u l=1u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l89 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 330 0 1 {name=l90 sig_type=std_logic lab=st}
@@ -182,6 +146,3 @@ C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CVBF model=cap_cmim w=25u l=25u m=1
 C {lab_pin.sym} 600 270 0 1 {name=l97 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 600 330 0 1 {name=l98 sig_type=std_logic lab=gnd}
 T {follower bias decoupling} 640 250 0 0 0.2 0.2 {}
-C {capa.sym} 800 300 0 0 {name=CWT m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 800 270 0 1 {name=l99 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 800 330 0 1 {name=l100 sig_type=std_logic lab=gnd}

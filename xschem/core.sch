@@ -57,30 +57,6 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RSp w=10e-6 l=1.1e-6 model=rppd body=gnd
 C {lab_pin.sym} 1200 -30 0 1 {name=l18 lab=tapp}
 C {lab_pin.sym} 1200 30 0 1 {name=l19 lab=vcc}
 T {36 ohm, damps T2 load} 1140 40 0 0 0.2 0.2 {}
-C {capa.sym} 0 160 0 0 {name=CW_e1p m=1 value=6f lvs_ignore=open}
-C {lab_pin.sym} 0 130 0 1 {name=l20 lab=e1p}
-C {lab_pin.sym} 0 190 0 1 {name=l21 lab=gnd}
-T {wire load} -60 200 0 0 0.2 0.2 {}
-C {capa.sym} 200 160 0 0 {name=CW_b1p m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 200 130 0 1 {name=l22 lab=b1p}
-C {lab_pin.sym} 200 190 0 1 {name=l23 lab=gnd}
-T {wire load} 140 200 0 0 0.2 0.2 {}
-C {capa.sym} 400 160 0 0 {name=CW_c1p m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 400 130 0 1 {name=l24 lab=c1p}
-C {lab_pin.sym} 400 190 0 1 {name=l25 lab=gnd}
-T {wire load} 340 200 0 0 0.2 0.2 {}
-C {capa.sym} 600 160 0 0 {name=CW_c2p m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 600 130 0 1 {name=l26 lab=c2p}
-C {lab_pin.sym} 600 190 0 1 {name=l27 lab=gnd}
-T {wire load} 540 200 0 0 0.2 0.2 {}
-C {capa.sym} 800 160 0 0 {name=CW_tapp m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 800 130 0 1 {name=l28 lab=tapp}
-C {lab_pin.sym} 800 190 0 1 {name=l29 lab=gnd}
-T {wire load} 740 200 0 0 0.2 0.2 {}
-C {capa.sym} 1000 160 0 0 {name=CW_vgp m=1 value=8f lvs_ignore=open}
-C {lab_pin.sym} 1000 130 0 1 {name=l30 lab=vgp}
-C {lab_pin.sym} 1000 190 0 1 {name=l31 lab=gnd}
-T {wire load} 940 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 160 0 0 {name=Q1n model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1220 130 0 1 {name=l32 lab=c1n}
 C {lab_pin.sym} 1180 160 0 0 {name=l33 lab=b1n}
@@ -115,30 +91,6 @@ C {sg13g2_pr/rppd.sym} 1000 320 0 0 {name=RSn w=10e-6 l=1.1e-6 model=rppd body=g
 C {lab_pin.sym} 1000 290 0 1 {name=l50 lab=tapn}
 C {lab_pin.sym} 1000 350 0 1 {name=l51 lab=vcc}
 T {36 ohm, damps T2 load} 940 360 0 0 0.2 0.2 {}
-C {capa.sym} 1200 320 0 0 {name=CW_e1n m=1 value=6f lvs_ignore=open}
-C {lab_pin.sym} 1200 290 0 1 {name=l52 lab=e1n}
-C {lab_pin.sym} 1200 350 0 1 {name=l53 lab=gnd}
-T {wire load} 1140 360 0 0 0.2 0.2 {}
-C {capa.sym} 0 480 0 0 {name=CW_b1n m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 0 450 0 1 {name=l54 lab=b1n}
-C {lab_pin.sym} 0 510 0 1 {name=l55 lab=gnd}
-T {wire load} -60 520 0 0 0.2 0.2 {}
-C {capa.sym} 200 480 0 0 {name=CW_c1n m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 200 450 0 1 {name=l56 lab=c1n}
-C {lab_pin.sym} 200 510 0 1 {name=l57 lab=gnd}
-T {wire load} 140 520 0 0 0.2 0.2 {}
-C {capa.sym} 400 480 0 0 {name=CW_c2n m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 400 450 0 1 {name=l58 lab=c2n}
-C {lab_pin.sym} 400 510 0 1 {name=l59 lab=gnd}
-T {wire load} 340 520 0 0 0.2 0.2 {}
-C {capa.sym} 600 480 0 0 {name=CW_tapn m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 600 450 0 1 {name=l60 lab=tapn}
-C {lab_pin.sym} 600 510 0 1 {name=l61 lab=gnd}
-T {wire load} 540 520 0 0 0.2 0.2 {}
-C {capa.sym} 800 480 0 0 {name=CW_vgn m=1 value=8f lvs_ignore=open}
-C {lab_pin.sym} 800 450 0 1 {name=l62 lab=vgn}
-C {lab_pin.sym} 800 510 0 1 {name=l63 lab=gnd}
-T {wire load} 740 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=RT w=17e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 450 0 1 {name=l64 lab=tail}
 C {lab_pin.sym} 1000 510 0 1 {name=l65 lab=ts}
@@ -165,7 +117,3 @@ C {sg13g2_pr/cap_cmim.sym} 600 640 0 0 {name=CVT model=cap_cmim spiceprefix=X w=
 C {lab_pin.sym} 600 610 0 1 {name=l76 lab=vtune}
 C {lab_pin.sym} 600 670 0 1 {name=l77 lab=gnd}
 T {tuning line filter} 540 680 0 0 0.2 0.2 {}
-C {capa.sym} 800 640 0 0 {name=CW_tail m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 800 610 0 1 {name=l78 lab=tail}
-C {lab_pin.sym} 800 670 0 1 {name=l79 lab=gnd}
-T {wire load} 740 680 0 0 0.2 0.2 {}
