@@ -63,7 +63,7 @@ export KLAYOUT_PATH
 layout: $(DRAWN:%=build/gds/%.gds)
 
 # Magic's extraction gives every MOS finger its own instance, which slows the
-# macro's transients about tenfold, so the parallel fingers are merged first
+# macro's transients more than tenfold, so the parallel fingers are merged first
 merged: $(DRAWN:%=build/merged/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/lvs/%.spice signoff/%.toml
