@@ -58,11 +58,12 @@ the top of that stack on vb2. QR3's Vbe stands in for T2's, so T1's collector si
 about 0.4 V above its base at every corner and supply instead of following vcc. At
 slow_cold the pull-up runs short of headroom and the gap falls to about 0.2 V. Five
 0.1 nF cap_cmim from the follower's gate to vb1 keep the noise of vb2 against vb1 at
-10.9 nV/rtHz at 1 MHz.
+11 nV/rtHz at 1 MHz at typical (20 nV/rtHz at slow_hot).
 
 vvar is a Vbe multiplier (QV with RVT over RVB, about 1.3 Vbe) fed with 100 uA, so it has
-no rppd term and falls about 1.4 mV/K. A 50 kohm rppd and five 0.1 nF cap_cmim filter
-it to 0.89 nV/rtHz at 1 MHz. Each varactor gate is fed from it through 250 ohm.
+no rppd term and falls about 1.4 mV/K. A 100 kohm rppd and eight 21 pF cap_cmim filter
+it to 0.74 nV/rtHz at 1 MHz at typical (0.82 at worst). Each varactor gate is fed from
+it through 250 ohm.
 
 vbf is ground referenced: two npn diodes and a replica rppd (RRF), repeated by a pmos
 follower. The buffer's tail node then sits at 100 uA times RRF, so the pair's current
@@ -80,9 +81,19 @@ vbf      2.6 V             RRF (w 1 um, l 29 um)
 vbc      (vcc + vbf) / 2   RDC1 and RDC2 (8 um each)
 =======  ================  ==========================================
 
-The noise figures come from .noise of the bias block alone at typical, with the T1
-and T2 base currents and the 25 um base-line caps as its load, output at vvar and at
-vb2 against vb1. That deck was run by hand and is not yet a bench of the project.
+The noise figures come from the bias_noise bench: .noise of the whole enabled macro
+at 1 MHz, read at vvar, at a varactor gate, at vb2 against vb1, at vb1 and at the
+on-chip vtune node, in ``signoff sim signoff/weytone.toml bias_noise`` at each corner.
+
+=====================  ======  ========  =========  ========
+Node (nV/rtHz)         tt      slow_hot  slow_cold  fast_hot
+=====================  ======  ========  =========  ========
+vvar                   0.74    0.82      0.67       0.80
+varactor gate          2.21    2.64      2.02       2.43
+vb2 against vb1        11.0    19.6      17.3       15.9
+vb1                    47.7    54.7      45.0       47.0
+vtune (1 kohm source)  4.07    4.69      3.59       4.69
+=====================  ======  ========  =========  ========
 
 Schematic conventions
 ---------------------

@@ -138,9 +138,10 @@ by reviewers with no part in it. Their findings and what now covers each:
    * - DR16
      - 10 kohm gate feeds and a 3.3 kohm vvar source add about -77 dBc/Hz at 1 MHz.
      - high
-     - Gate feeds are 250 ohm rppd. vvar comes from a Vbe multiplier behind a 50 kohm,
-       0.1 nF filter, 0.89 nV/rtHz at 1 MHz in .noise at typical (19.2 before).
-     - .noise of the bias block (doc/blocks.rst); model ``phase_noise`` (not built yet)
+     - Gate feeds are 250 ohm rppd. vvar comes from a Vbe multiplier behind a 100 kohm,
+       0.17 nF filter, 0.74 nV/rtHz at 1 MHz at typical and 0.82 at worst (19.2
+       before).
+     - bias_noise bench at every corner; model ``phase_noise`` (not built yet)
    * - DR17
      - The devices' own temperature term moves the frequency by -3.5 / +3.1 GHz.
      - high
@@ -205,9 +206,9 @@ A separate reading of the plan and the specification, with no simulation, found 
      - Noise on vvar is common to both sides, so a differential .noise run misses it,
        and it alone can break -78 dBc/Hz.
      - high
-     - vvar is filtered to 0.89 nV/rtHz at 1 MHz. The model will add each bias line's
-       term to the Leeson result.
-     - .noise of the bias block; model ``phase_noise`` (not built yet)
+     - vvar is filtered to 0.82 nV/rtHz or less at 1 MHz. The model will add each bias
+       line's term to the Leeson result.
+     - bias_noise bench; model ``phase_noise`` (not built yet)
    * - SR3
      - Breaking the loop at T1's base reads a ratio of two impedances, not a return ratio.
      - high

@@ -213,30 +213,30 @@ C {lab_pin.sym} 580 1500 0 0 {name=l138 lab=vbv}
 C {lab_pin.sym} 620 1530 0 1 {name=l139 lab=gnd}
 C {lab_pin.sym} 620 1500 0 1 {name=l140 lab=gnd}
 T {about -1.4 mV/K, no rppd term} 640 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=RVF w=0.5e-6 l=100e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=RVF w=0.5e-6 l=200e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 900 1470 0 1 {name=l141 lab=vmul}
 C {lab_pin.sym} 900 1530 0 1 {name=l142 lab=vvar}
-T {50 kohm filter} 940 1540 0 0 0.2 0.2 {}
+T {100 kohm filter} 940 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CVF1 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 1 {name=l143 lab=vvar}
 C {lab_pin.sym} 1200 1530 0 1 {name=l144 lab=gnd}
-T {0.1 nF with its four twins} 1240 1540 0 0 0.2 0.2 {}
+T {with its seven twins, 0.17 nF} 1240 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1500 0 0 {name=CVF2 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1500 1470 0 1 {name=l145 lab=vvar}
 C {lab_pin.sym} 1500 1530 0 1 {name=l146 lab=gnd}
-T {0.1 nF with its four twins} 1540 1540 0 0 0.2 0.2 {}
+T {with its seven twins, 0.17 nF} 1540 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CVF3 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1800 1470 0 1 {name=l147 lab=vvar}
 C {lab_pin.sym} 1800 1530 0 1 {name=l148 lab=gnd}
-T {0.1 nF with its four twins} 1840 1540 0 0 0.2 0.2 {}
+T {with its seven twins, 0.17 nF} 1840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1500 0 0 {name=CVF4 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 1470 0 1 {name=l149 lab=vvar}
 C {lab_pin.sym} 2100 1530 0 1 {name=l150 lab=gnd}
-T {0.1 nF with its four twins} 2140 1540 0 0 0.2 0.2 {}
+T {with its seven twins, 0.17 nF} 2140 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1500 0 0 {name=CVF5 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2400 1470 0 1 {name=l151 lab=vvar}
 C {lab_pin.sym} 2400 1530 0 1 {name=l152 lab=gnd}
-T {0.1 nF with its four twins} 2440 1540 0 0 0.2 0.2 {}
+T {with its seven twins, 0.17 nF} 2440 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MP3 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l153 lab=vcc}
 C {lab_pin.sym} -20 1800 0 0 {name=l154 lab=mirp}
@@ -315,3 +315,15 @@ C {sg13g2_pr/cap_cmim.sym} 2400 2100 0 0 {name=CX5 w=120e-6 l=120e-6 m=1 model=c
 C {lab_pin.sym} 2400 2070 0 1 {name=l197 lab=ref2}
 C {lab_pin.sym} 2400 2130 0 1 {name=l198 lab=vb1}
 T {filters vb2 against vb1} 2440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CVF6 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 1 {name=l199 lab=vvar}
+C {lab_pin.sym} 1200 2430 0 1 {name=l200 lab=gnd}
+T {with its seven twins, 0.17 nF} 1240 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2400 0 0 {name=CVF7 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 2370 0 1 {name=l201 lab=vvar}
+C {lab_pin.sym} 1500 2430 0 1 {name=l202 lab=gnd}
+T {with its seven twins, 0.17 nF} 1540 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 2400 0 0 {name=CVF8 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 2370 0 1 {name=l203 lab=vvar}
+C {lab_pin.sym} 1800 2430 0 1 {name=l204 lab=gnd}
+T {with its seven twins, 0.17 nF} 1840 2440 0 0 0.2 0.2 {}
