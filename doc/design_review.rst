@@ -169,9 +169,11 @@ by reviewers with no part in it. Their findings and what now covers each:
        -76 dBc/Hz.
      - high
      - vb2 is filtered against vb1 (0.5 nF from the vb2 follower's gate to vb1). The
-       difference of vb2 and vb1 is 10.9 nV/rtHz at 1 MHz (57.5 before), still above
-       the plan's few nV/rtHz.
-     - .noise of the bias block; model ``phase_noise`` (not built yet)
+       difference of vb2 and vb1 is 11 nV/rtHz at 1 MHz at typical and 20 at
+       slow_hot (57.5 before), still above the plan's few nV/rtHz. The slow_hot
+       swing is now 9.1 dB below typical in the output power (tune bench), so the
+       phase-noise term there is open until the model is built.
+     - bias_noise bench; model ``phase_noise`` (not built yet)
    * - DR21
      - A 19 to 25 GHz span costs 1.2 to 3.3 dB of loop gain and more core current.
      - high
