@@ -13,7 +13,7 @@ export PDK_ROOT PDK
 
 all: netlists
 
-netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice) build/probes.inc
+netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice) build/probes.inc build/loop.inc
 
 # xschem exits 1 with no netlist where HOME has no .xschem, so give it its own
 build/netlist/%.spice: xschem/%.sch
@@ -32,6 +32,11 @@ build/lvs/%.spice: xschem/%.sch
 # nets that the stress figures read, from the netlists just built
 build/probes.inc: $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice weytone/stress.py
 	$(PYTHON) -m weytone.stress $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice > $@.tmp
+	mv $@.tmp $@
+
+# the loop bench's test currents across each T1 and its copies of T1, from the same netlists
+build/loop.inc: $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice weytone/stress.py
+	$(PYTHON) -m weytone.stress --loop $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice > $@.tmp
 	mv $@.tmp $@
 
 clean:

@@ -300,7 +300,7 @@ def test_zero_phase_gain_fails_on_garbled_input():
         measure.zero_phase_gain(frequency, loop, 122e9)
 
 
-# Return ratio of the transistor's transadmittance
+# Return ratio of the transistor's transconductance, from a test current across it
 
 def hybrid_pi(frequency, gm=0.4, c_pi=150e-15, r_pi=1e3, c_mu=8e-15, c_e=90e-15, r_e=2e3,
               l_base=30e-12, r_base=1.5):
@@ -310,25 +310,27 @@ def hybrid_pi(frequency, gm=0.4, c_pi=150e-15, r_pi=1e3, c_mu=8e-15, c_e=90e-15,
     return y_pi, y_mu, y_e, gm, z_resonator
 
 
-def two_port(y_pi, y_mu, y_e, gm):
-    # base and emitter nodes, collector at ground
-    y = np.array([[y_pi + y_mu, -y_pi], [-(y_pi + gm), y_pi + gm + y_e]])
-    return np.linalg.inv(np.moveaxis(y, -1, 0))
+def nodal(y_pi, y_mu, y_e, g, z_resonator):
+    # base and emitter nodes of a Colpitts, collector at AC ground, resonator on the base
+    y = np.array([[y_pi + y_mu + 1 / z_resonator, -y_pi + 0 * y_pi], [-(y_pi + g), y_pi + g + y_e]])
+    return np.moveaxis(y, -1, 0)
 
 
-def test_return_difference_is_the_ratio_of_determinants():
+def circuit_response(y_pi, y_mu, y_e, gm, z_resonator):
+    """Base-emitter voltage over a test current from collector (ground) into the emitter."""
+    z = np.linalg.inv(nodal(y_pi, y_mu, y_e, gm, z_resonator))
+    # the test current leaves the collector and enters the emitter node
+    return z[:, 0, 1] - z[:, 1, 1]
+
+
+def test_return_ratio_is_blackmans_return_difference():
     frequency = np.linspace(40e9, 250e9, 211)
     y_pi, y_mu, y_e, gm, z_resonator = hybrid_pi(frequency)
-    z = two_port(y_pi, y_mu, y_e, gm)
-    loop = measure.return_ratio(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], z_resonator)
-
-    # Blackman: 1 - loop is the nodal determinant over the one with gm set to zero
-    y_resonator = 1 / z_resonator
-
-    def determinant(g):
-        return (y_pi + y_mu + y_resonator) * (y_pi + g + y_e) - y_pi * (y_pi + g)
-
-    np.testing.assert_allclose(1 - loop, determinant(gm) / determinant(0), rtol=1e-9)
+    response = circuit_response(y_pi, y_mu, y_e, gm, z_resonator)
+    loop = measure.transconductance_return_ratio(np.full(len(frequency), gm), response)
+    determinant = np.linalg.det(nodal(y_pi, y_mu, y_e, gm, z_resonator))
+    reference = np.linalg.det(nodal(y_pi, y_mu, y_e, 0.0, z_resonator))
+    np.testing.assert_allclose(1 - loop, determinant / reference, rtol=1e-9)
 
 
 def test_return_ratio_of_a_lossless_colpitts_at_resonance():
@@ -336,15 +338,49 @@ def test_return_ratio_of_a_lossless_colpitts_at_resonance():
     resonance = 1 / (2 * np.pi * np.sqrt(l_base * c_pi * c_e / (c_pi + c_e)))
     frequency = np.linspace(80e9, 200e9, 1201)
     y_pi, y_mu, y_e, _, z_resonator = hybrid_pi(frequency, gm, c_pi, 1e12, 1e-21, c_e, 1e12, l_base, r_base)
-    z = two_port(y_pi, y_mu, y_e, gm)
-    loop = measure.return_ratio(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], z_resonator)
+    response = circuit_response(y_pi, y_mu, y_e, gm, z_resonator)
+    loop = measure.transconductance_return_ratio(np.full(len(frequency), gm), response)
     gain, at = measure.zero_phase_gain(frequency, loop, 122e9)
     expected = gm / ((2 * np.pi * resonance) ** 2 * c_pi * c_e * r_base)
     assert at == pytest.approx(resonance, rel=1e-3)
     assert gain == pytest.approx(20 * math.log10(expected), abs=0.05)
 
 
-def test_return_ratio_of_a_singular_two_port_fails():
-    ones = np.ones(3)
+def test_return_ratio_of_mismatched_vectors_fails():
     with pytest.raises(MeasureError):
-        measure.return_ratio(ones, ones, ones, ones, ones)
+        measure.transconductance_return_ratio(np.ones(3), np.ones(4))
+    with pytest.raises(MeasureError):
+        measure.transconductance_return_ratio(np.ones(3), np.array([1, np.nan, 1]))
+
+
+def test_every_zero_phase_crossing_in_order():
+    # zero phase at 50 GHz (gain 0.5) and at 122 GHz (gain 2), 180 degrees nowhere
+    frequency = np.linspace(30e9, 200e9, 1701)
+    phase = 3 / 11700 * (frequency / 1e9 - 50) * (frequency / 1e9 - 122)
+    magnitude = np.interp(frequency, [50e9, 122e9], [0.5, 2.0])
+    found = measure.zero_phase_crossings(frequency, magnitude * np.exp(-1j * phase))
+    assert [at / 1e9 for at, _ in found] == [pytest.approx(50, rel=1e-4), pytest.approx(122, rel=1e-4)]
+    assert [gain for _, gain in found] == [pytest.approx(20 * math.log10(0.5), abs=0.01),
+                                          pytest.approx(20 * math.log10(2.0), abs=0.01)]
+
+
+def test_natural_frequency_of_a_growing_mode():
+    # a loop of gain 2 round a resonance of Q 5: 1 - L(s) = 0 at a pole in the right half plane
+    centre, q, gain = 121.3e9, 5.0, 2.0
+    frequency = np.linspace(80e9, 170e9, 901)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * centre
+    loop = gain * (s * w0 / q) / (s ** 2 + s * w0 / q + w0 ** 2)
+    response = 1 / (1 - loop)
+    at, rate = min(measure.natural_frequencies(frequency, response), key=lambda pole: abs(pole[0] - centre))
+    # s^2 + s w0 (1 - gain)/q + w0^2 = 0
+    damping = (1 - gain) / (2 * q)
+    assert rate == pytest.approx(-damping * w0, rel=1e-4)
+    assert at == pytest.approx(centre * math.sqrt(1 - damping ** 2), rel=1e-5)
+
+
+def test_natural_frequency_of_a_poor_fit_fails():
+    frequency = np.linspace(80e9, 170e9, 901)
+    noise = np.random.default_rng(5).standard_normal(901) + 1j * np.random.default_rng(6).standard_normal(901)
+    with pytest.raises(MeasureError, match="fit"):
+        measure.natural_frequencies(frequency, noise, orders=(2, 4))

@@ -18,7 +18,12 @@ class MeasureError(Exception):
 
 # Records
 
-def read_wrdata(path, names, min_rows=100, scale="time"):
+def read_wrdata(path, names, min_rows=100, scale="time", max_step=None):
+    """The scale and the named columns of a wrdata record, after checking it whole.
+
+    max_step is the deck's largest time step: a longer step between two rows is a
+    gap, which is damage to the record, never a measurement.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     if isinstance(names, str):
@@ -66,6 +71,14 @@ def read_wrdata(path, names, min_rows=100, scale="time"):
     if np.any(step <= 0):
         number = int(np.argmax(step <= 0)) + 3
         raise MeasureError(f"{path}: {scale} does not increase at line {number}")
+    if max_step is not None:
+        if not max_step > 0:
+            raise MeasureError(f"largest step {max_step} is not positive")
+        # ngspice may round a step a little above its limit, never by a tenth of a percent
+        if np.any(step > max_step * (1 + 1e-3)):
+            number = int(np.argmax(step > max_step * (1 + 1e-3))) + 3
+            raise MeasureError(f"{path}: gap of {step[number - 3]:.4g} at line {number}, "
+                               f"the deck's largest step is {max_step:.4g}")
 
     record = {scale: time}
     record.update({name: values[:, index] for name, index in columns.items()})
@@ -149,24 +162,71 @@ def envelope(t, v, frequency_hz):
 
 # Start-up
 
-def settle_time(t, v, t_edge, window=1e-9, tolerance=0.01, level=0.9):
+def cycles(t, v, start=None, stop=None):
+    """Mid time, frequency and fundamental swing of each whole cycle in a window.
+
+    A cycle runs between two rising crossings, and its swing is the fundamental
+    over that cycle alone, so a drift or a ring of the envelope or the frequency
+    shows cycle by cycle.
+    """
+    t, v = _signal(t, v, start, stop)
+    crossings = _rising_crossings(t, v)
+    if len(crossings) < 2:
+        raise MeasureError("no whole cycle in the window")
+    periods = np.diff(crossings)
+    swings = np.array([abs(_phasors(t, v, begin, 1, period)[0])
+                       for begin, period in zip(crossings[:-1], periods)])
+    return crossings[:-1] + periods / 2, 1 / periods, swings
+
+
+def settled(t, v, window=1e-9, swing_tolerance=0.01, frequency_tolerance=5e-4):
+    """Final swing and frequency of a record, with the frequency drift over its last window.
+
+    Both count as final only when they have stopped moving: the mean swing over the
+    last window is within swing_tolerance of the window before, and every cycle of
+    the last window is within swing_tolerance of that swing and frequency_tolerance
+    of the mean frequency. An envelope or a frequency that still drifts or rings fails.
+    """
+    t, v = _signal(t, v)
+    end = t[-1]
+    if end - 2 * window < t[0]:
+        raise MeasureError(f"record is shorter than {2 * window * 1e9:g} ns")
+    times, frequency, swing = cycles(t, v, end - 2 * window, end)
+    last = times >= end - window
+    if np.count_nonzero(last) < MIN_CYCLES or np.count_nonzero(~last) < MIN_CYCLES:
+        raise MeasureError(f"fewer than {MIN_CYCLES} cycles in each of the last two windows")
+    final, before = np.mean(swing[last]), np.mean(swing[~last])
+    change = abs(final - before) / final
+    if not change < swing_tolerance:
+        raise MeasureError(
+            f"swing has not settled, last {window * 1e9:g} ns differs from the "
+            f"one before by {change:.2%} (limit {swing_tolerance:.2%})")
+    spread = np.max(np.abs(swing[last] - final)) / final
+    if not spread < swing_tolerance:
+        raise MeasureError(
+            f"swing moves by {spread:.2%} cycle by cycle over the last {window * 1e9:g} ns "
+            f"(limit {swing_tolerance:.2%})")
+    f_final = np.mean(frequency[last])
+    drift = np.polyfit(times[last] - end, frequency[last], 1)[0] * window
+    spread = np.max(np.abs(frequency[last] - f_final)) / f_final
+    if not spread < frequency_tolerance:
+        raise MeasureError(
+            f"frequency moves by {spread:.3%} cycle by cycle over the last {window * 1e9:g} ns "
+            f"(limit {frequency_tolerance:.3%}), drift {drift / 1e6:.1f} MHz")
+    return float(final), float(f_final), float(drift)
+
+
+def settle_time(t, v, t_edge, window=1e-9, tolerance=0.01, level=0.9,
+                frequency_tolerance=5e-4):
+    """Time from t_edge to level of the settled swing; fails on a record that has not settled."""
     t, v = _signal(t, v)
     end = t[-1]
     if end - 2 * window < t_edge:
         raise MeasureError(
             f"record ends {(end - t_edge) * 1e9:.2f} ns after the edge, "
             f"{2 * window * 1e9:.2f} ns needed")
-
-    frequency, _ = tone(t, v, start=end - window)
+    final, frequency, _ = settled(t, v, window, tolerance, frequency_tolerance)
     times, swing = envelope(t, v, frequency)
-    final = np.mean(swing[times >= end - window])
-    before = np.mean(swing[(times >= end - 2 * window) & (times < end - window)])
-    change = abs(final - before) / final
-    if not change < tolerance:
-        raise MeasureError(
-            f"swing has not settled, last {window * 1e9:g} ns differs from the "
-            f"one before by {change:.1%} (limit {tolerance:.1%})")
-
     times, swing = times[times >= t_edge], swing[times >= t_edge]
     target = level * final
     below = np.flatnonzero(swing < target)
@@ -177,6 +237,83 @@ def settle_time(t, v, t_edge, window=1e-9, tolerance=0.01, level=0.9):
         raise MeasureError(f"swing ends below {level:.0%} of its final value")
     fraction = (target - swing[k]) / (swing[k + 1] - swing[k])
     return float(times[k] + fraction * (times[k + 1] - times[k]) - t_edge)
+
+
+def spectrum(t, v, start=None, stop=None):
+    """Frequencies and one-sided amplitudes of a Hann-windowed record on an even grid."""
+    t, v = _signal(t, v, start, stop)
+    step = np.min(np.diff(t))
+    count = int(np.ceil((t[-1] - t[0]) / step)) + 1
+    grid = np.linspace(t[0], t[-1], count)
+    samples = np.interp(grid, t, v)
+    samples = samples - np.mean(samples)
+    window = np.hanning(count)
+    amplitude = 2 * np.abs(np.fft.rfft(samples * window)) / np.sum(window)
+    return np.fft.rfftfreq(count, grid[1] - grid[0]), amplitude
+
+
+def one_tone(t, v, start=None, stop=None, lowest_hz=100e9, floor_hz=1e9, spur_dbc=-20.0):
+    """Frequency of the one tone in a window, judged on its spectrum from floor_hz up.
+
+    The strongest line must lie above lowest_hz, and every line that is not a harmonic
+    of it must stay spur_dbc below it, so that a low mode whose harmonic dominates the
+    output, or a second tone, fails.
+    """
+    frequency, amplitude = spectrum(t, v, start, stop)
+    resolution = frequency[1]
+    if floor_hz < resolution:
+        raise MeasureError(f"window resolves {resolution / 1e9:.2g} GHz, too coarse for {floor_hz / 1e9:g} GHz")
+    above = frequency >= floor_hz
+    if not np.any(amplitude[above] > 0):
+        raise MeasureError("no signal in the window")
+    k = np.flatnonzero(above)[np.argmax(amplitude[above])]
+    main = frequency[k]
+    if main < lowest_hz:
+        raise MeasureError(f"strongest line at {main / 1e9:.1f} GHz, below {lowest_hz / 1e9:g} GHz")
+    # a line is a harmonic of the main one when it lies within four bins of n times it
+    harmonic = np.zeros(len(frequency), dtype=bool)
+    for n in range(1, int(frequency[-1] / main) + 2):
+        harmonic |= np.abs(frequency - n * main) <= 4 * resolution
+    others = above & ~harmonic
+    if np.any(others):
+        worst = np.flatnonzero(others)[np.argmax(amplitude[others])]
+        level = 20 * math.log10(max(amplitude[worst], 1e-300) / amplitude[k])
+        if not level < spur_dbc:
+            raise MeasureError(f"not one tone: a line at {frequency[worst] / 1e9:.1f} GHz is at "
+                               f"{level:.1f} dBc of the one at {main / 1e9:.1f} GHz "
+                               f"(limit {spur_dbc:g} dBc)")
+    return float(main)
+
+
+def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9):
+    """Frequency and growth rate of a noise-started oscillation as it passes level of its final swing.
+
+    The window runs from level/span to level*span of the final swing, read from the
+    envelope. Zero crossings of a growing sine stay evenly spaced, so the frequency is
+    the slope of every crossing in the window; the rate is the slope of the log of the
+    half-cycle peaks.
+    """
+    t, v = _signal(t, v)
+    frequency, final = tone(t, v, start=t[-1] - final_window)
+    times, swing = envelope(t, v, frequency)
+    first = np.flatnonzero(swing >= level * span * final)
+    if first.size == 0:
+        raise MeasureError(f"swing never reaches {level * span:.1%} of its final value")
+    stop = times[first[0]]
+    before = np.flatnonzero((swing < level / span * final) & (times < stop))
+    if before.size == 0:
+        raise MeasureError(f"swing starts above {level / span:.2%} of its final value")
+    begin = times[before[-1]]
+    t, v = _signal(t, v, begin, stop)
+    x = v - np.mean(v)
+    k = np.flatnonzero(np.sign(x[:-1]) * np.sign(x[1:]) < 0)
+    if len(k) < 5:
+        raise MeasureError(f"{len(k)} half cycles between {level / span:.2%} and {level * span:.1%}, at least 5 needed")
+    crossings = t[k] + (t[k + 1] - t[k]) * (-x[k]) / (x[k + 1] - x[k])
+    half_period = np.polyfit(np.arange(len(crossings)), crossings, 1)[0]
+    peaks = np.array([np.max(np.abs(x[(t >= a) & (t < b)])) for a, b in zip(crossings[:-1], crossings[1:])])
+    rate = np.polyfit((crossings[:-1] + crossings[1:]) / 2, np.log(peaks), 1)[0]
+    return float(1 / (2 * half_period)), float(rate), float((begin + stop) / 2)
 
 
 # Power
@@ -227,18 +364,23 @@ def band_power_dbm(t, vp, vn, low_hz, high_hz, start=None, stop=None):
 
 # Loop gain
 
-def zero_phase_gain(frequency_hz, loop, target_hz):
-    """Gain in dB and frequency of the loop's zero-phase crossing nearest target_hz.
-
-    A crossing is where the imaginary part changes sign while the real part is
-    positive, so a 180 degree crossing is never taken for one.
-    """
+def _loop_record(frequency_hz, loop):
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if frequency_hz.ndim != 1 or frequency_hz.shape != loop.shape or len(frequency_hz) < 2:
         raise MeasureError("loop record needs matching frequency and gain vectors")
     if not np.all(np.isfinite(loop)) or np.any(np.diff(frequency_hz) <= 0):
         raise MeasureError("loop record holds non-finite values or unsorted frequencies")
+    return frequency_hz, loop
+
+
+def zero_phase_crossings(frequency_hz, loop):
+    """Frequency and gain in dB of every zero-phase crossing of a loop, lowest first.
+
+    A crossing is where the imaginary part changes sign while the real part is
+    positive, so a 180 degree crossing is never taken for one.
+    """
+    frequency_hz, loop = _loop_record(frequency_hz, loop)
     imaginary = loop.imag
     found = []
     for k in np.flatnonzero(np.sign(imaginary[:-1]) * np.sign(imaginary[1:]) <= 0):
@@ -246,37 +388,79 @@ def zero_phase_gain(frequency_hz, loop, target_hz):
             continue
         fraction = imaginary[k] / (imaginary[k] - imaginary[k + 1])
         crossing = loop[k] + fraction * (loop[k + 1] - loop[k])
-        if crossing.real > 0:
-            at = frequency_hz[k] + fraction * (frequency_hz[k + 1] - frequency_hz[k])
-            found.append((abs(at - target_hz), at, 20 * math.log10(crossing.real)))
+        at = frequency_hz[k] + fraction * (frequency_hz[k + 1] - frequency_hz[k])
+        if crossing.real > 0 and not (found and abs(found[-1][0] - at) < 1e-9 * at):
+            found.append((float(at), 20 * math.log10(crossing.real)))
+    return found
+
+
+def zero_phase_gain(frequency_hz, loop, target_hz):
+    """Gain in dB and frequency of the loop's zero-phase crossing nearest target_hz."""
+    found = zero_phase_crossings(frequency_hz, loop)
     if not found:
         raise MeasureError("the loop never crosses zero phase")
-    _, at, gain = min(found)
+    at, gain = min(found, key=lambda crossing: abs(crossing[0] - target_hz))
     return gain, at
 
 
-def return_ratio(z11, z21, z12, z22, z_resonator):
-    """Return ratio of a transistor's base-emitter transadmittance, 1 at oscillation.
+def transconductance_return_ratio(transadmittance, response):
+    """Return ratio of a transistor's transconductance, 1 at oscillation, from the closed circuit.
 
-    The z-parameters describe the transistor with its emitter network as a two-port
-    between base and emitter, and z_resonator is the impedance on the base. Their
-    y-parameters split into a base-emitter branch, a base branch to ground (mostly the
-    collector-base capacitance), the emitter network and the transadmittance, and the
-    return ratio is that of the transadmittance in this circuit.
+    transadmittance is the transistor's y21 - y12 (collector current from base-emitter
+    voltage, less the reverse part), measured on a copy at the same operating point.
+    response is the base-emitter voltage over a test current from collector to emitter,
+    in parallel with the controlled source, in the closed circuit. The test current and
+    the controlled current add, so the response is H0/(1 - g H0), where H0 is the
+    response with the transconductance set to zero, and the return ratio g H0 is
+    g H/(1 + g H).
     """
-    z11, z21, z12, z22, z_resonator = (np.asarray(z, dtype=complex)
-                                       for z in (z11, z21, z12, z22, z_resonator))
-    determinant = z11 * z22 - z12 * z21
-    if np.any(determinant == 0) or np.any(z_resonator == 0):
-        raise MeasureError("singular two-port or shorted resonator")
-    y11, y12, y21, y22 = z22 / determinant, -z12 / determinant, -z21 / determinant, z11 / determinant
-    base_emitter = -y12
-    base = y11 + y12
-    emitter = y22 + y21
-    transadmittance = y12 - y21
-    resonator = 1 / z_resonator
-    return -transadmittance * (base + resonator) / (
-        (base_emitter + emitter) * (base_emitter + base + resonator) - base_emitter ** 2)
+    g = np.asarray(transadmittance, dtype=complex)
+    h = np.asarray(response, dtype=complex)
+    if g.shape != h.shape:
+        raise MeasureError("transadmittance and response differ in shape")
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(h))):
+        raise MeasureError("transadmittance or response holds non-finite values")
+    difference = 1 + g * h
+    if np.any(np.abs(difference) < 1e-12 * (1 + np.abs(g * h))):
+        raise MeasureError("the circuit without the transconductance has a pole on the frequency axis")
+    return g * h / difference
+
+
+def natural_frequencies(frequency_hz, response, orders=(2, 4, 6, 8, 10), tolerance=1e-3):
+    """Poles of a response measured along the frequency axis, as (frequency in Hz, growth in 1/s).
+
+    A rational function is fitted to the response by Sanathanan-Koerner iteration, of
+    the lowest order in orders that meets the tolerance, and its poles with a positive
+    frequency are returned, lowest frequency first. A pole with a positive growth rate
+    is a mode that starts from noise: its frequency is that of the start-up, where a
+    return ratio's zero-phase crossing may lie elsewhere when its magnitude slopes.
+    """
+    frequency_hz, response = _loop_record(frequency_hz, response)
+    centre = np.sqrt(frequency_hz[0] * frequency_hz[-1])
+    s = 1j * frequency_hz / centre
+    misses = []
+    for order in orders:
+        if len(frequency_hz) < 4 * (order + 1):
+            raise MeasureError(f"{len(frequency_hz)} points for a fit of order {order}")
+        powers = np.vander(s, order + 1, increasing=True)
+        weight = np.ones(len(s))
+        for _ in range(30):
+            a = np.hstack([powers, -response[:, None] * powers[:, 1:]]) / weight[:, None]
+            b = response / weight
+            x = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)[0]
+            numerator, denominator = x[:order + 1], np.concatenate(([1.0], x[order + 1:]))
+            new = np.abs(powers @ denominator)
+            if np.allclose(new, weight, rtol=1e-10):
+                break
+            weight = new
+        fit = (powers @ numerator) / (powers @ denominator)
+        error = np.max(np.abs(fit - response)) / np.max(np.abs(response))
+        if error < tolerance:
+            poles = np.roots(denominator[::-1]) * centre
+            # s was scaled as j f / centre, so a pole p holds growth/(2 pi) + j f
+            return sorted((float(p.imag), float(2 * np.pi * p.real)) for p in poles if p.imag > 0)
+        misses.append(f"{error:.1e} at order {order}")
+    raise MeasureError(f"no rational fit meets {tolerance:g}: {', '.join(misses)}")
 
 
 # Corners and seeds

@@ -48,6 +48,11 @@ def _nodes_and_model(tokens):
 
 def flatten(subcircuits, top, instance, top_nets):
     """Kit devices under one instance of `top`, as (path, model, nodes) with ngspice's flat names."""
+    return [device[:3] for device in flatten_with_parameters(subcircuits, top, instance, top_nets)]
+
+
+def flatten_with_parameters(subcircuits, top, instance, top_nets):
+    """Kit devices under one instance of `top`, as (path, model, nodes, parameters)."""
     if top not in subcircuits:
         raise MeasureError(f"no subcircuit {top!r} in the netlists")
     ports, body = subcircuits[top]
@@ -60,9 +65,9 @@ def flatten(subcircuits, top, instance, top_nets):
         nets = [mapping.get(node, f"{instance}.{node}") for node in nodes]
         path = f"{instance}.{tokens[0]}"
         if model in subcircuits:
-            devices += flatten(subcircuits, model, path, nets)
+            devices += flatten_with_parameters(subcircuits, model, path, nets)
         else:
-            devices.append((path, model, nets))
+            devices.append((path, model, nets, [token for token in tokens[1:] if "=" in token]))
     return devices
 
 
@@ -162,6 +167,71 @@ def probe_lines(devices, extra=()):
     return "\n".join(lines) + "\n"
 
 
+# Loop bench: T1 of each side, its test currents and its copies
+
+LOOP_BASES = ("tankp", "tankn")
+LOOP_EMITTERS = ("emitp", "emitn")
+GROUND = ("0", "gnd")
+
+
+def loop_transistors(devices, base, emitter):
+    """The npn13G2 whose base and emitter are the given deck nets, as (path, model, nets, parameters).
+
+    Several in parallel count as one transistor; they must share their collector.
+    """
+    found = [device for device in devices
+             if device[1] in HBT_MODELS and device[2][1] == base and device[2][2] == emitter]
+    if not found:
+        raise MeasureError(f"no npn13G2 has its base on {base} and its emitter on {emitter}")
+    if len({device[2][0] for device in found}) != 1:
+        raise MeasureError(f"the npn13G2s from {base} to {emitter} have different collectors")
+    for path, _, _, parameters in found:
+        if any("{" in token or "'" in token for token in parameters):
+            raise MeasureError(f"{path}: an expression among its parameters, which a copy can't follow")
+    return found
+
+
+def loop_lines(devices, bases=LOOP_BASES, emitters=LOOP_EMITTERS):
+    """Include of the loop bench: test currents across each T1, and copies of T1 for its y-parameters.
+
+    Each test current runs from a T1 collector to its emitter, in parallel with its
+    transconductance: 0.5 A a side, the n side times loop_sign (-1 differential,
+    +1 common mode), all times loop_test. Two copies of the p side's T1 sit at its
+    operating point, each terminal following T1's own through a unity VCVS; one has
+    loop_copy volts on its base, the other on its collector, so that their VCVS
+    currents give the transadmittance while the circuit carries no test current.
+    """
+    sides = [loop_transistors(devices, base, emitter) for base, emitter in zip(bases, emitters)]
+    collectors = [side[0][2][0] for side in sides]
+    lines = ["* Loop bench: T1 of each side, found in the block netlists by python3 -m weytone.stress --loop"]
+    for side in sides:
+        for path, model, nets, parameters in side:
+            lines.append(f"* {path}: {model} {' '.join(parameters)}, collector {nets[0]}, "
+                         f"base {nets[1]}, emitter {nets[2]}")
+    lines += [".param loop_test=0 loop_sign=-1 loop_copy=0",
+              f"iloop_p {collectors[0]} {emitters[0]} dc 0 ac {{0.5*loop_test}}",
+              f"iloop_n {collectors[1]} {emitters[1]} dc 0 ac {{0.5*loop_test*loop_sign}}"]
+    _, model, nets, _ = sides[0][0]
+    for copy, driven in (("b", 1), ("c", 0)):
+        terminals = []
+        for index, net in enumerate(nets):
+            if net in GROUND:
+                terminals.append("0")
+                continue
+            node = f"loop_{copy}{index}"
+            if index == driven:
+                lines.append(f"eloop_{copy}{index} {node}f 0 {net} 0 1")
+                lines.append(f"vloop_{copy}{index} {node} {node}f dc 0 ac {{loop_copy}}")
+            else:
+                lines.append(f"eloop_{copy}{index} {node} 0 {net} 0 1")
+            terminals.append(node)
+        for number, (_, model, _, parameters) in enumerate(sides[0]):
+            lines.append(f"xloop_{copy}{number} {' '.join(terminals)} {model} {' '.join(parameters)}".rstrip())
+    lines.append("* transadmittance y21 - y12 of T1 from the copies, for loop_copy = 1:")
+    lines.append("*   -i(eloop_b0) - (-i(eloop_c1))")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m weytone.stress")
@@ -169,8 +239,14 @@ def main(argv=None):
     parser.add_argument("--top", default="weytone_open")
     parser.add_argument("--nets", default="vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn",
                         help="deck nets on the top's ports")
+    parser.add_argument("--loop", action="store_true",
+                        help="write the loop bench's test currents and T1 copies instead of the probes")
     args = parser.parse_args(argv)
-    devices = flatten(read_subcircuits(*args.netlists), args.top, "x1", args.nets.split())
+    subcircuits = read_subcircuits(*args.netlists)
+    if args.loop:
+        print(loop_lines(flatten_with_parameters(subcircuits, args.top, "x1", args.nets.split())), end="")
+        return 0
+    devices = flatten(subcircuits, args.top, "x1", args.nets.split())
     print(probe_lines(devices, extra=["outp", "outn", "vtune"]), end="")
     return 0
 
