@@ -53,7 +53,7 @@ test: netlists
 typical: netlists
 	signoff sim signoff/weytone.toml tune --corner tt
 
-.PHONY: span buffer-gain cold-runs
+.PHONY: span buffer-gain cold-runs loop-check
 
 # recorded outside CI, tables in doc/
 span: netlists
@@ -64,3 +64,7 @@ buffer-gain: netlists
 
 cold-runs: netlists
 	$(PYTHON) -m benches.record cold
+
+# the loop bench against noise-started transients at every corner, doc/loop_check.rst
+loop-check: netlists
+	$(PYTHON) -m benches.loop_check

@@ -49,13 +49,18 @@ def other_crossings(frequency, differential, common, main_hz):
 
 
 def pole(frequency, response, near_hz):
-    """Frequency and growth rate of the closed circuit's pole nearest a frequency."""
+    """Frequency and growth rate of the closed circuit's dominant pole near a frequency.
+
+    The response is fitted from 0.7 to 1.4 times the frequency, and the pole with the
+    highest peak on the frequency axis within that band is the mode of the loop.
+    """
     keep = (frequency >= FIT_BAND[0] * near_hz) & (frequency <= FIT_BAND[1] * near_hz)
     poles = natural_frequencies(frequency[keep], response[keep])
     inside = [p for p in poles if FIT_BAND[0] * near_hz < p[0] < FIT_BAND[1] * near_hz]
     if not inside:
         raise MeasureError(f"no pole near {near_hz / 1e9:.1f} GHz")
-    return min(inside, key=lambda p: abs(p[0] - near_hz))
+    at, rate, _ = max(inside, key=lambda p: p[2])
+    return at, rate
 
 
 def main():

@@ -39,10 +39,10 @@ def macro_devices(folder):
     return flatten(subcircuits, "weytone_open", "x1", TOP_NETS)
 
 
-def read_record(path):
-    """Every column of a wrdata record, under the names in its header."""
+def read_record(path, max_step=None):
+    """Every column of a wrdata record, under the names in its header; max_step as read_wrdata."""
     header = open(path).readline().split() if os.path.isfile(path) else []
-    return read_wrdata(path, [name for name in header if name != "time"])
+    return read_wrdata(path, [name for name in header if name != "time"], max_step=max_step)
 
 
 def window(record, start, stop):

@@ -1,4 +1,4 @@
-Weytone disabled: en low from power-up, then a running macro disabled
+Weytone disabled at 0 V tuning: en low from power-up, then a running macro disabled
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
@@ -8,10 +8,12 @@ Weytone disabled: en low from power-up, then a running macro disabled
 vcc vcc 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
-* low until 1.5 ns, high until 5 ns, then low again, 50 ps edges
+* low until 1.5 ns, high until 5 ns, then low again, 50 ps edges. The transient's first
+* 0.1 ns holds a numerical step of the NQS varactors (doc/benches.rst), which no figure reads
 ven en_drive 0 pwl(0 {enabled*vdd} 1.5n {enabled*vdd} 1.55n {vdd} 5n {vdd} 5.05n 0)
 ren en_drive en 1k
-vtune tune_drive 0 0.6
+* 0 V tuning puts the largest voltage across the varactor oxide
+vtune tune_drive 0 0
 rtune tune_drive vtune 1k
 x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp 0 50
@@ -36,7 +38,7 @@ setplot noise1
 let density = inoise_spectrum
 let rms = density/sqrt(2*0.5p)
 let density_pa = density*1e12
-echo "tank_noise_pa_rthz = $&density_pa"
+echo "tank noise density: $&density_pa pA/rtHz"
 alterparam noise_rms=$&rms
 
 * disabled from power-up

@@ -1,28 +1,23 @@
 Weytone buffer stability, differential mu from 1 to 400 GHz
 * S-parameters against 60 ohm (the tap) and 100 ohm (the loads) from a forward and a reverse copy
 
-.lib cornerHBT.lib hbt_typ
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
 .include ../build/netlist/buffer.spice
+.include ../build/netlist/bias.spice
 .param vdd=3.3
 
-* supply and bias lines
+* supply, and a bias block for each copy, fed as in the macro benches: 100 uA into
+* iref with 1 pF, en through 1 kohm. signoff supplies the corner's models.
 vcc vcc 0 {vdd}
-vbf vbf_src 0 {vdd-0.6}
-vbc vbc_src 0 {vdd-0.3}
 ven en_src 0 {vdd}
 
 * forward copy
-rbff vbf_src vbf_fwd 1k
-rbcf vbc_src vbc_fwd 1k
+ireff 0 iref_fwd dc 100u
+creff iref_fwd 0 1p
 renf en_src en_fwd 1k
-xbuf vcc 0 inp_fwd inn_fwd vbf_fwd vbc_fwd en_fwd outp_fwd outn_fwd colp_fwd coln_fwd buffer
+xbias_fwd vcc 0 iref_fwd en_fwd vb1_fwd vb2_fwd vvar_fwd vbf_fwd vbc_fwd en_core_fwd en_buf_fwd bias
+xbuf vcc 0 inp_fwd inn_fwd vbf_fwd vbc_fwd en_buf_fwd outp_fwd outn_fwd colp_fwd coln_fwd buffer
 xl7p_fwd colp_fwd vcc ind_q15 l={l7_load}
 xl7n_fwd coln_fwd vcc ind_q15 l={l7_load}
 vtapp tapp 0 dc 0 ac 0.5
@@ -33,10 +28,11 @@ rloadp_fwd outp_fwd 0 50
 rloadn_fwd outn_fwd 0 50
 
 * reverse copy
-rbfr vbf_src vbf_rev 1k
-rbcr vbc_src vbc_rev 1k
+irefr 0 iref_rev dc 100u
+crefr iref_rev 0 1p
 renr en_src en_rev 1k
-xbuf_rev vcc 0 inp_rev inn_rev vbf_rev vbc_rev en_rev outp_rev outn_rev colp_rev coln_rev buffer
+xbias_rev vcc 0 iref_rev en_rev vb1_rev vb2_rev vvar_rev vbf_rev vbc_rev en_core_rev en_buf_rev bias
+xbuf_rev vcc 0 inp_rev inn_rev vbf_rev vbc_rev en_buf_rev outp_rev outn_rev colp_rev coln_rev buffer
 xl7p_rev colp_rev vcc ind_q15 l={l7_load}
 xl7n_rev coln_rev vcc ind_q15 l={l7_load}
 rsrcp_rev inp_rev 0 30

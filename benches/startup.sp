@@ -1,16 +1,18 @@
-Weytone start-up from tank noise after enable
+Weytone start-up from tank noise after enable, at 0, 0.6 and 1.2 V tuning
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
 
-.param vdd=3.3 enabled=0 noise_rms=0
+.param vdd=3.3 vt=0 enabled=0 noise_rms=0 t_edge=0.5n
 
 vcc vcc 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
-ven en_drive 0 pwl(0 {enabled*vdd} 0.2n {enabled*vdd} 0.25n {vdd})
+* en low until t_edge, 50 ps edge; the transient's first 0.1 ns holds a numerical
+* step of the NQS varactors (doc/benches.rst), over long before the edge
+ven en_drive 0 pwl(0 {enabled*vdd} {t_edge} {enabled*vdd} {t_edge+50p} {vdd})
 ren en_drive en 1k
-vtune tune_drive 0 0.6
+vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
 x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp 0 50
@@ -24,24 +26,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* tank noise density with the macro enabled
-alterparam enabled=1
-reset
-op
-noise v(tankp, tankn) inoise lin 1 122G 122G
-setplot noise1
-let density = inoise_spectrum
-let rms = density/sqrt(2*0.5p)
-let density_pa = density*1e12
-echo "tank_noise_pa_rthz = $&density_pa"
-alterparam noise_rms=$&rms
+foreach tune 0 0.6 1.2
+  * tank noise density with the macro enabled
+  alterparam vt=$tune
+  alterparam enabled=1
+  alterparam noise_rms=0
+  reset
+  op
+  noise v(tankp, tankn) inoise lin 1 122G 122G
+  setplot noise1
+  let density = inoise_spectrum
+  let rms = density/sqrt(2*0.5p)
+  let density_pa = density*1e12
+  echo "tank noise density at vtune $tune V: $&density_pa pA/rtHz"
+  alterparam noise_rms=$&rms
 
-* enable at 0.2 ns from a disabled operating point
-alterparam enabled=0
-reset
-save v(outp) v(outn) v(en)
-tran 0.1p 8n 0 0.1p
-wrdata startup.txt v(outp) v(outn) v(en)
+  * enable at t_edge from a disabled operating point
+  alterparam enabled=0
+  reset
+  save v(outp) v(outn) v(en) v(vtune)
+  tran 0.1p 8n 0 0.1p
+  wrdata startup_$tune v(outp) v(outn) v(en) v(vtune)
+  destroy all
+end
 .endc
 
 .end

@@ -2,13 +2,27 @@ Benches
 =======
 
 Every bench is a plain ngspice deck in benches/, run by ``signoff`` at each corner of
-signoff/weytone.toml with the kit's model libraries. The decks instantiate the macro
-with its base loop brought out (``weytone_open``), and close the loop at the deck's
-own tank nets, so that the same netlist serves the loop, start-up and off benches. The
-macro is fed through real source impedances: vtune and en through 1 kohm, iref from a
-100 uA source with 1 pF, and each output into 50 ohm. A post script in Python reads
-what the deck wrote and prints the figures, and it fails on a missing record, a failed
-measure, an aborted simulation or an operating point that fell back to a transient one.
+signoff/weytone.toml with the kit's model libraries, which signoff supplies: no deck
+carries model lines of its own. The decks instantiate the macro with its base loop
+brought out (``weytone_open``), and close the loop at the deck's own tank nets, so that
+the same netlist serves the loop, start-up and off benches. The macro is fed through
+real source impedances: vtune and en through 1 kohm, iref from a 100 uA source with
+1 pF, and each output into 50 ohm. A post script in Python reads what the deck wrote
+and prints the figures, and it fails on a missing record, a failed measure, an aborted
+simulation or an operating point that fell back to a transient one.
+
+A deck names no device and no net of the macro but the ports of ``weytone_open`` and
+the nets that ``python3 -m weytone.stress`` finds in the block netlists at build time
+(build/probes.inc for the stress figures, build/loop.inc for the loop bench), so a
+redesign of the blocks needs no edit of the benches.
+
+Records
+-------
+
+The transient decks step at most 0.1 ps, and their post scripts pass that step to
+``read_wrdata``, which rejects a record with a longer step between two rows: a gap is
+damage to the record, never a measurement. It also rejects a cut last row, a row of
+the wrong width, a non-numeric or non-finite value and a time that does not increase.
 
 Steady running
 --------------
@@ -27,8 +41,12 @@ tune       frequency at vtune 0, 0.6 and 1.2 V, the cover margin of 121 to
            collector-base and varactor oxide voltages in the swing, the lowest
            core collector-emitter voltage in the swing, and the ratio of the
            tank's common-mode swing to its differential swing
-pair       output power, side imbalance and frequency at vtune 0.6 V for one
-           mismatch sample (the row asks for ten)
+pair       output power, frequency, and the balance of outp against outn at
+           vtune 0.6 V for one mismatch sample (the row asks for ten): the
+           amplitude imbalance in dB (``imbalance_db``) and the phase
+           imbalance in degrees from 180 (``phase_imbalance_deg``), both from
+           the fundamental phasors of the two sides over the same whole cycles
+           of their difference
 pull       the largest frequency shift into a VSWR 2 load at eight phases,
            each side loaded by R in series with L or C at 122 GHz
 =========  ==================================================================
@@ -41,42 +59,173 @@ the same netlist that was simulated, so a device that the probes miss fails the 
 Loop gain
 ---------
 
-The loop bench breaks the differential loop between L3 and the T1 bases. Two AC runs
-give the z-parameters of T1 with its emitter network, seen as a two-port between base
-and emitter: the first drives the bases through the break (and gives the resonator's
-impedance as well), the second drives the emitters with the bases open for AC. From
-their y-parameters the post script separates the base-emitter branch, the base branch
-to ground (mostly the collector-base capacitance), the emitter network and the
-transadmittance, and computes the return ratio of that transadmittance with the
-resonator on the base. It is 1 at oscillation, and its zero phase falls at the series
-resonance of the loop. The figure is its gain at the zero-phase crossing nearest
-122 GHz.
+The loop bench leaves the circuit closed and takes the return ratio of T1's
+transconductance. A break at T1's base can't give it: the base meets only L3, and the
+feedback runs inside T1 through its base-emitter capacitance, so any break there reads
+a ratio of two impedances (for 5+j70 ohm of L3 against -20-j70 ohm at the base, 0.3 dB
+at a zero phase away from the oscillation). Inside T1 nothing can be reached either:
+the npn13G2 is a VBIC subcircuit whose internal nodes no source can be tied to.
 
-Base and emitter resistances count as loss in this loop, because the transadmittance
-is referred to the terminals, so the figure is lower than a return ratio taken at the
-intrinsic transistor. The loop sees only the differential mode; the tune bench guards
-the common mode.
+So the bench works at T1's terminals. The build finds T1 of each side in the block
+netlists as the npn13G2 whose base and emitter are the base and emitter ports
+(``python3 -m weytone.stress --loop``), and writes build/loop.inc with
 
-Start-up and off
-----------------
+* a test current from each T1 collector to its emitter, in parallel with the
+  transistor's own collector current: 0.5 A a side, opposite on the two sides for the
+  differential mode and alike for the common mode;
+* two copies of T1, same model and parameters, whose every terminal follows T1's own
+  through a unity VCVS, so they sit at T1's operating point at every corner; one has a
+  1 V AC source on its base, the other on its collector.
 
-Both benches start from a disabled operating point with seeded Gaussian current noise
-(``trrandom``, 0.5 ps steps) between the tank nets. Its density is the tank's input
-noise density from a .noise run of the enabled macro at 122 GHz, printed as
-``tank_noise_pa_rthz``, so the oscillation grows from the circuit's own noise and from
-nothing larger. The start-up bench raises en at 0.2 ns with 50 ps edges and runs 8 ns.
-Its figure is the time from the 50% point of en at the pin to 90% of the settled
-differential swing, and it fails unless the swing over the last nanosecond is within
-1% of the nanosecond before.
+Three AC runs from 1 to 300 GHz (0.1 GHz steps) follow. The first drives only the
+copies and gives T1's transadmittance g = y21 - y12, its collector current from its
+base-emitter voltage less the reverse part. The others drive only the test currents
+and give the base-emitter response H of each mode. The test current and the controlled
+current g vbe add at the collector, so H = H0/(1 - g H0), where H0 is the response with
+the transconductance set to zero, and the return ratio of the transconductance is
+L = g H0 = g H/(1 + g H) (``transconductance_return_ratio``). 1 - L is Blackman's
+return difference, the circuit's determinant over the one without g, and L = 1 at a
+pole on the frequency axis; tests/test_measure.py checks both on a hybrid-pi Colpitts.
 
-The off bench holds en low until 1.5 ns, runs the macro until 5 ns and disables it
-again. Its output figure is the larger of the output powers within 90 to 160 GHz over
-0.5 to 1.5 ns and 6.0 to 7.5 ns, from a Hann-windowed spectrum against the bench's own
-noise floor. The stress figures cover both disabled windows.
+The bench prints
+
+* ``gain_db`` and ``f_zero_phase_ghz``: the differential return ratio at its
+  zero-phase crossing nearest 122 GHz (the ``loop_gain`` row);
+* ``f_pole_ghz`` and ``growth_per_ns``: the closed circuit's pole, from a rational fit
+  of the differential response H over 0.7 to 1.4 times the crossing frequency
+  (``natural_frequencies``; the pole with the highest peak on the frequency axis);
+* ``other_gain_max_db``: the highest gain at any zero-phase crossing other than the
+  main one, differential or common mode, from 1 to 300 GHz, and ``other_crossings``,
+  their count; each is listed in the log. The project row ``loop_other_modes`` holds
+  it below 0 dB. With no other crossing it reads -99.
+
+The pole, not the zero-phase crossing, is where the start-up grows.
+doc/loop_check.rst (``make loop-check``) compares both with noise-started transients at
+every corner and tuning: the pole lies within 0.1 GHz of the growth frequency, with the
+same growth rate, while the zero-phase crossing lies 1.3 to 7.8 GHz below it. That is
+no fault of the measure but of the criterion: this loop grows fast (50 to 70 per ns at
+typical, a negative damping of about 0.08), and a return ratio whose magnitude slopes
+crosses zero phase away from its pole. To first order the pole sits
+sigma (d ln|L|/d omega)/(d phase/d omega) above the crossing: at typical and 0.6 V,
+sigma is 62.5 per ns and |L| falls from 2.8 at 100 GHz to 1.1 at 130 GHz, which puts the
+pole 5.5 GHz above the crossing at 114.7 GHz (fitted: 121.3 GHz). A return ratio taken
+at the intrinsic transistor slopes as steeply, so no choice of the controlled source
+moves the crossing onto the pole; the two meet only as the gain falls to 0 dB (with the
+planted tail fault, 1.1 dB, they lie 0.7 GHz apart).
+
+Two planted changes check the bench. The core tail resistor ten times too long
+(tests/faults/core_tail_length.patch) takes the gain at typical to 1.1 dB, below the
+6 dB row. Shorting the 49 ohm rppd that damps the common mode at the L3 midpoint
+(l3mid straight to vb1, as in the first cut) shows a common-mode crossing above 0 dB at
+every tuning: 5.0, 4.5 and 3.4 dB at typical (120.0, 121.3 and 125.2 GHz) and 3.8, 3.3
+and 2.0 dB at slow_cold (116.1 GHz at 0 V, the mode that the first cut showed there).
+With the resistor in place no common-mode crossing is left at typical.
+
+The copies follow the schematic netlists that the build reads; an extracted netlist
+that renames or splits T1 needs build/loop.inc written from it.
+
+Start-up
+--------
+
+The start-up bench runs at vtune 0, 0.6 and 1.2 V. Each run starts from the disabled
+operating point with seeded Gaussian current noise (``trrandom``, 0.5 ps steps) between
+the tank nets, whose density is the tank's input noise density from a .noise run of the
+enabled macro at 122 GHz at that tuning (written to the log), so the oscillation grows
+from the circuit's own noise and from nothing larger. en rises at 0.5 ns with a 50 ps
+edge, after the transient's numerical start (below) is over, and each run lasts 8 ns.
+
+For each tuning the post script prints the settled frequency (``f_settled_0v0_ghz``
+and so on), the frequency drift over the last nanosecond (``f_drift_0v0_mhz``, from a
+line fitted to the frequency of each cycle) and the drift of the on-chip vtune node
+over the same nanosecond (``vtune_drift_0v0_mv``), then the time from the 50% point of
+en at the pin to 90% of the settled differential swing (``t90_0v0_ns``), and the worst
+of the three as ``t90_ns``. The drift lines come first and always, so that a drift
+shows even when the run fails.
+
+A final value counts only when both the swing and the frequency have stopped moving
+(``weytone.measure.settled``), judged on each cycle between two rising crossings of the
+output:
+
+* the mean swing over the last nanosecond is within 1% of the nanosecond before;
+* every cycle of the last nanosecond is within 1% of that swing, so an envelope that
+  rings or steps late fails even when the two means agree;
+* every cycle of the last nanosecond is within 0.05% (about 60 MHz) of the mean
+  frequency, so a frequency that still drifts or rings fails.
+
+The settled output must then be one tone above 100 GHz (``one_tone``): on the
+Hann-windowed spectrum of the last nanosecond from 1 GHz up, the strongest line lies
+above 100 GHz, and every line that is not one of its harmonics stays 20 dB below it.
+A low mode whose harmonic dominates the output therefore fails, though its crossings
+may read a frequency above 100 GHz. The spectrum's peak must also agree with the
+crossings' frequency.
+
+After enable the emitter falls by about 0.5 V (it floats near 1.4 V while disabled),
+and that step reaches the varactor gates through the DC blocks and the on-chip vtune
+node through the varactor channels. At typical and 0 V the varactor gates fall from
+1.10 to 0.72 V, vtune to -0.32 V, and both creep back: vtune with about 2 ns, the gates
+far slower, through their 10 kohm feed from vvar. At 0 V the frequency hardly depends on
+them and settles (120.22 GHz, drift 1.6 MHz over the last nanosecond), but at 0.6 and
+1.2 V it still falls by 108 and 50 MHz in the last nanosecond of the 8 ns run, 2.4 GHz
+above the tune bench's 120.8 GHz at 0.6 V, and the bench fails. The record is as long
+as a run allows (an 8 ns run takes about four minutes at slow_cold); the drift is the
+circuit's, and a shorter time constant of the gate feed is the cure.
+
+Off
+---
+
+The off bench runs at vtune 0 V, where the varactor oxide sees its largest voltage. It
+holds en low until 1.5 ns, runs the macro until 5 ns and disables it again, with the
+start-up bench's seeded tank noise. Its output figure is the larger of the output
+powers within 90 to 160 GHz over 0.5 to 1.5 ns and 6.0 to 7.5 ns, from a Hann-windowed
+spectrum against the bench's own noise floor.
+
+The disabled state from power-up is static: nothing moves but noise. Its stress
+figures are those of the disabled operating point, and the post script checks that
+every HBT and varactor net stays within 10 mV of that point from 0.5 to 1.5 ns. The
+window after the running macro is disabled, 5.0 to 7.5 ns, is read whole. The printed
+``vox_max_v`` is the largest of the two; ``vox_op_v`` and ``vox_after_disable_max_v``
+give each.
+
+The numerical step at the start of a transient
+----------------------------------------------
+
+In the first cut the off bench's oxide maximum came from the first femtoseconds of the
+transient, where vtune jumped in one step while no source moved (3.21 V across the
+oxide at 0 V and typical, against 1.10 V at the operating point). The cause is none of
+the deck's sequence (``op``, ``alterparam``, ``reset``), the trrandom source, the kick
+or an .ic. It is the varactors' model: with ``rfmode=1`` the kit's sg13_lv_nmos uses
+the NQS PSP model (``pspnqs103va``, ``swnqs = 5``), and at the first time step of every
+transient ngspice starts that model's NQS charge states away from the operating point,
+so a charge lands on vtune and on the gates in one step. The evidence:
+
+* a deck of one varactor (sg13_lv_nmos w=2u l=0.5u ng=2 m=70 rfmode=1, channel at 0.6 V
+  through 1 kohm, gate at 1.3 V through 10 kohm), two DC sources and a bare ``tran``,
+  with no op, reset, noise source or .ic, steps its channel node from 0.600 to 0.432 V
+  and its gate from 1.30 to 1.89 V in the first time step;
+* the step has the same size with a 0.1 fs or a 1 fs first step and with gear
+  integration, so it is a charge, not a slope;
+* it vanishes with the channel at the gate's voltage or above it (no inversion charge,
+  so no NQS charge), and with ``rfmode=0`` (the quasi-static model): the macro's
+  disabled transient then moves vtune by 4e-12 V over 3 ns, with the same operating
+  point;
+* in the macro at 0 V and typical, vtune reads -2.17 V after 1 fs, -0.13 V at 1 ps,
+  within 0.5 mV of its operating point by 0.1 ns, and stays there (0.24 to 0.49 mV from
+  0.1 to 1.5 ns, against 0.05 mV at the operating point); the tank rings with it for
+  about 30 ps.
+
+The cause is in the simulator's start of the NQS model, and the varactor's instance
+(xschem/core.sch) is outside the benches; ``rfmode=0`` would remove the step but changes
+the varactor's model. The benches therefore read no figure from the first 0.5 ns of a
+transient: the off bench takes the disabled state from its operating point and checks
+the record against it from 0.5 ns on, and the start-up bench raises en at 0.5 ns. The
+steady benches (tune, pair, pull) read only their last nanosecond.
 
 Buffer stability
 ----------------
 
 The stability bench drives the buffer alone as a differential two-port, with a 30 ohm
 tap source and the 2 x 50 ohm load, and prints the smallest Edwards-Sinsky factor from
-1 to 400 GHz. Its bias lines come from sources that follow vcc through 1 kohm.
+1 to 400 GHz. Each of its two copies (forward and reverse) takes its bias lines from its
+own bias block, fed as in the macro benches (100 uA into iref with 1 pF, en through
+1 kohm); the buffer's en_buf is the bias block's. The deck checks the buffer's operating
+point (tail 0.3 to 1.6 V, follower collector-emitter 0.5 to 2.0 V) before the AC run.

@@ -1,12 +1,13 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
 from weytone import measure
 from weytone.measure import (
-    MeasureError, dbm, differential_power_dbm, envelope, read_wrdata,
-    settle_time, tone, worst)
+    MeasureError, dbm, differential_power_dbm, envelope, growth, one_tone, read_wrdata,
+    settle_time, settled, side_phasors, tone, worst)
 
 FREQUENCY = 121.7e9
 AMPLITUDE = 0.3
@@ -137,6 +138,141 @@ def test_settle_time_fails_on_short_record():
         settle_time(t, v, EDGE)
 
 
+# Settled swing and frequency, cycle by cycle over the last nanosecond
+
+def steady(t, swing=AMPLITUDE, frequency=FREQUENCY):
+    # frequency may vary: the phase is its integral
+    if np.ndim(frequency):
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.diff(t) * (frequency[1:] + frequency[:-1]) / 2)))
+    else:
+        phase = 2 * np.pi * frequency * t
+    return swing * np.sin(phase + 0.4) + 0.1 * swing * np.sin(2 * phase + 1.1)
+
+
+def test_settled_record_gives_its_swing_and_frequency():
+    t = time_grid(3e-9)
+    swing, frequency, drift = settled(t, steady(t))
+    assert swing == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-5)
+    assert abs(drift) < 1e6
+
+
+def test_drifting_envelope_fails():
+    # 1.5% a nanosecond: the last two nanoseconds differ by 1.5%
+    t = time_grid(3e-9)
+    swing = AMPLITUDE * (1 + 0.015e9 * np.maximum(t - 1e-9, 0))
+    with pytest.raises(MeasureError, match="swing has not settled.*by 1.4"):
+        settled(t, steady(t, swing))
+
+
+def test_late_step_of_the_envelope_fails():
+    # a 1.5% step 0.2 ns before the end moves the means by 0.3% only
+    t = time_grid(3e-9)
+    swing = AMPLITUDE * np.where(t > 2.8e-9, 1.015, 1.0)
+    with pytest.raises(MeasureError, match="swing moves"):
+        settled(t, steady(t, swing))
+
+
+def test_ringing_envelope_fails():
+    # a 2% ring at 3 GHz leaves the nanosecond means equal
+    t = time_grid(3e-9)
+    swing = AMPLITUDE * (1 + 0.02 * np.sin(2 * np.pi * 3e9 * t))
+    with pytest.raises(MeasureError, match="swing moves"):
+        settled(t, steady(t, swing))
+
+
+def test_drifting_frequency_fails_with_its_drift():
+    # 200 MHz per ns, 0.16% of the frequency
+    t = time_grid(3e-9)
+    frequency = FREQUENCY + 0.2e18 * t
+    with pytest.raises(MeasureError, match="frequency drifts by 200"):
+        settled(t, steady(t, frequency=frequency))
+
+
+def test_ringing_frequency_fails():
+    # 0.1% at 1.5 GHz leaves no drift over the last nanosecond
+    t = time_grid(3e-9)
+    frequency = FREQUENCY * (1 + 0.001 * np.cos(2 * np.pi * 1.5e9 * (t - 2e-9)))
+    with pytest.raises(MeasureError, match="frequency moves"):
+        settled(t, steady(t, frequency=frequency))
+
+
+def test_cycle_jitter_of_the_record_is_no_drift():
+    # each period off by 0.04% at random, as a noisy ngspice record
+    t = time_grid(3e-9)
+    rng = np.random.default_rng(8)
+    edges = np.cumsum(rng.normal(1, 0.0004, 400) / FREQUENCY)
+    frequency = np.interp(t, edges, 1 / np.diff(edges, prepend=0))
+    _, measured, _ = settled(t, steady(t, frequency=frequency))
+    assert measured == pytest.approx(FREQUENCY, rel=2e-4)
+
+
+def test_slow_frequency_drift_is_settled_and_measured():
+    # 20 MHz per ns stays within 0.05%, and the drift reads 20 MHz
+    t = time_grid(3e-9)
+    _, frequency, drift = settled(t, steady(t, frequency=FREQUENCY + 0.02e18 * t))
+    assert frequency == pytest.approx(FREQUENCY + 0.02e18 * 2.5e-9, rel=2e-5)
+    assert drift == pytest.approx(20e6, rel=0.05)
+
+
+# One tone above 100 GHz, from 1 GHz up
+
+def test_one_tone_of_a_distorted_sine():
+    t = time_grid(1e-9)
+    assert one_tone(t, distorted_sine(t)) == pytest.approx(FREQUENCY, abs=1e9)
+
+
+def test_low_mode_with_a_dominant_harmonic_fails():
+    # a 40.6 GHz mode whose third harmonic, at 121.7 GHz, is the larger line
+    t = time_grid(1e-9)
+    low = 0.1 * np.sin(2 * np.pi * FREQUENCY / 3 * t) + 0.3 * np.sin(2 * np.pi * FREQUENCY * t)
+    with pytest.raises(MeasureError, match="not one tone: a line at 4[01]"):
+        one_tone(t, low)
+
+
+def test_low_mode_above_its_harmonic_fails():
+    t = time_grid(1e-9)
+    low = 0.3 * np.sin(2 * np.pi * 45e9 * t) + 0.1 * np.sin(2 * np.pi * 135e9 * t)
+    with pytest.raises(MeasureError, match="strongest line at 45"):
+        one_tone(t, low)
+
+
+def test_second_tone_fails():
+    t = time_grid(1e-9)
+    with pytest.raises(MeasureError, match="not one tone"):
+        one_tone(t, distorted_sine(t) + 0.05 * np.sin(2 * np.pi * 150e9 * t))
+
+
+# Growth of a noise-started oscillation
+
+def test_growth_of_a_noise_started_sine():
+    # grows at 60 per ns from 1e-5 of its final swing, then saturates
+    t = time_grid(1.5e-9)
+    rate, final = 60e9, 0.4
+    envelope_ = final / np.sqrt(1 + np.exp(-2 * rate * (t - 0.4e-9)))
+    noise = 1e-7 * np.random.default_rng(7).standard_normal(len(t))
+    v = envelope_ * np.sin(2 * np.pi * 120.3e9 * t + 0.3) + noise
+    frequency, measured, at = growth(t, v)
+    assert frequency == pytest.approx(120.3e9, abs=0.1e9)
+    assert measured == pytest.approx(rate, rel=0.05)
+    # the envelope passes 1% at ln(100)/rate before 0.4 ns
+    assert at == pytest.approx(0.4e-9 - math.log(100) / rate, abs=20e-12)
+
+
+# Side balance of a pair
+
+@pytest.mark.parametrize("ratio, skew", [(1.1, 3.0), (1 / 1.1, -3.0)])
+def test_side_phasors_give_amplitude_and_phase_balance(ratio, skew):
+    t = time_grid(0.5e-9)
+    omega = 2 * np.pi * FREQUENCY
+    vp = 2.0 + 0.2 * ratio * np.sin(omega * t) + 0.02 * np.sin(2 * omega * t)
+    vn = 2.0 + 0.2 * np.sin(omega * t + math.pi + math.radians(skew))
+    p, n = side_phasors(t, vp, vn)
+    assert abs(p) / abs(n) == pytest.approx(ratio, rel=1e-3)
+    expected = math.degrees(np.angle(np.exp(-1j * math.radians(180 + skew))))
+    assert math.degrees(np.angle(p / n)) == pytest.approx(expected, abs=0.05)
+
+
 # Power
 
 def test_dbm():
@@ -222,6 +358,30 @@ def test_time_must_increase(record):
     record.write_text("".join(lines))
     with pytest.raises(MeasureError, match="time does not increase"):
         read_wrdata(record, ["v(outp)"])
+
+
+def test_record_with_a_gap_fails(tmp_path):
+    t = time_grid(0.2e-9)
+    t = np.concatenate((t[t < 0.1e-9], t[t > 0.1003e-9]))
+    vp, vn = outputs(t, distorted_sine(t))
+    path = tmp_path / "gap.txt"
+    write_wrdata(path, t, {"v(outp)": vp, "v(outn)": vn})
+    read_wrdata(path, ["v(outp)"])
+    with pytest.raises(MeasureError, match="gap of 3.9"):
+        read_wrdata(path, ["v(outp)"], max_step=0.1e-12)
+
+
+def test_record_within_its_step_passes(record):
+    assert len(read_wrdata(record, ["v(outp)"], max_step=0.1e-12)["time"]) > 100
+
+
+def test_stored_record_with_a_gap_fails():
+    # a piece of an ngspice record with 0.35 ps missing after 20 fs
+    path = os.path.join(os.path.dirname(__file__), "cases", "gap.txt")
+    with pytest.raises(MeasureError, match="gap"):
+        read_wrdata(path, ["v(outp)", "v(outn)"], min_rows=10, max_step=0.1e-12)
+    whole = os.path.join(os.path.dirname(__file__), "cases", "whole.txt")
+    assert len(read_wrdata(whole, ["v(outp)", "v(outn)"], min_rows=10, max_step=0.1e-12)["time"]) == 12
 
 
 def test_command_line(record, capsys):
@@ -372,7 +532,7 @@ def test_natural_frequency_of_a_growing_mode():
     w0 = 2 * np.pi * centre
     loop = gain * (s * w0 / q) / (s ** 2 + s * w0 / q + w0 ** 2)
     response = 1 / (1 - loop)
-    at, rate = min(measure.natural_frequencies(frequency, response), key=lambda pole: abs(pole[0] - centre))
+    at, rate, _ = max(measure.natural_frequencies(frequency, response), key=lambda pole: pole[2])
     # s^2 + s w0 (1 - gain)/q + w0^2 = 0
     damping = (1 - gain) / (2 * q)
     assert rate == pytest.approx(-damping * w0, rel=1e-4)
@@ -384,3 +544,11 @@ def test_natural_frequency_of_a_poor_fit_fails():
     noise = np.random.default_rng(5).standard_normal(901) + 1j * np.random.default_rng(6).standard_normal(901)
     with pytest.raises(MeasureError, match="fit"):
         measure.natural_frequencies(frequency, noise, orders=(2, 4))
+
+
+def test_growth_without_a_final_swing_fails():
+    # still growing when the record ends
+    t = time_grid(2e-9)
+    v = 1e-3 * np.exp(1e9 * t) * np.sin(2 * np.pi * 120.3e9 * t)
+    with pytest.raises(MeasureError, match="no final swing"):
+        growth(t, v)

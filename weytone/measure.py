@@ -10,6 +10,7 @@ import numpy as np
 MIN_CYCLES = 20
 POINTS_PER_CYCLE = 64
 MAX_PERIOD_SPREAD = 0.05
+FREQUENCY_CYCLES = 8
 
 
 class MeasureError(Exception):
@@ -148,6 +149,25 @@ def tone(t, v, start=None, stop=None, min_cycles=MIN_CYCLES):
     return float(1 / slope), float(amplitude)
 
 
+def side_phasors(t, vp, vn, start=None, stop=None, min_cycles=MIN_CYCLES):
+    """Fundamental phasors of two sides over the same whole cycles of their difference.
+
+    The cycles are those of vp - vn, so both phasors share one time base, and their
+    ratio gives the amplitude and phase balance of the pair.
+    """
+    t = np.asarray(t, dtype=float)
+    vp, vn = np.asarray(vp, dtype=float), np.asarray(vn, dtype=float)
+    if vp.shape != t.shape or vn.shape != t.shape:
+        raise MeasureError("time and sides differ in shape")
+    tw, difference = _signal(t, vp - vn, start, stop)
+    crossings = _rising_crossings(tw, difference)
+    cycles = len(crossings) - 1
+    if cycles < min_cycles:
+        raise MeasureError(f"{max(cycles, 0)} cycles in the window, at least {min_cycles} needed")
+    period = (crossings[-1] - crossings[0]) / cycles
+    return tuple(complex(np.mean(_phasors(t, side, crossings[0], cycles, period))) for side in (vp, vn))
+
+
 def envelope(t, v, frequency_hz):
     t, v = _signal(t, v)
     if not frequency_hz > 0:
@@ -208,11 +228,19 @@ def settled(t, v, window=1e-9, swing_tolerance=0.01, frequency_tolerance=5e-4):
             f"(limit {swing_tolerance:.2%})")
     f_final = np.mean(frequency[last])
     drift = np.polyfit(times[last] - end, frequency[last], 1)[0] * window
-    spread = np.max(np.abs(frequency[last] - f_final)) / f_final
+    if not abs(drift) < frequency_tolerance * f_final:
+        raise MeasureError(
+            f"frequency drifts by {drift / 1e6:.1f} MHz over the last {window * 1e9:g} ns "
+            f"(limit {frequency_tolerance:.3%}, {frequency_tolerance * f_final / 1e6:.0f} MHz)")
+    # a single period carries the record's own jitter of a few hundredths of a percent,
+    # so the cycles are judged as a running mean of FREQUENCY_CYCLES
+    running = np.convolve(frequency[last], np.ones(FREQUENCY_CYCLES) / FREQUENCY_CYCLES, mode="valid")
+    spread = np.max(np.abs(running - f_final)) / f_final
     if not spread < frequency_tolerance:
         raise MeasureError(
             f"frequency moves by {spread:.3%} cycle by cycle over the last {window * 1e9:g} ns "
-            f"(limit {frequency_tolerance:.3%}), drift {drift / 1e6:.1f} MHz")
+            f"(running mean of {FREQUENCY_CYCLES} cycles, limit {frequency_tolerance:.3%}), "
+            f"drift {drift / 1e6:.1f} MHz")
     return float(final), float(f_final), float(drift)
 
 
@@ -261,9 +289,9 @@ def one_tone(t, v, start=None, stop=None, lowest_hz=100e9, floor_hz=1e9, spur_db
     """
     frequency, amplitude = spectrum(t, v, start, stop)
     resolution = frequency[1]
-    if floor_hz < resolution:
+    if resolution > 1.5 * floor_hz:
         raise MeasureError(f"window resolves {resolution / 1e9:.2g} GHz, too coarse for {floor_hz / 1e9:g} GHz")
-    above = frequency >= floor_hz
+    above = frequency >= min(floor_hz, resolution)
     if not np.any(amplitude[above] > 0):
         raise MeasureError("no signal in the window")
     k = np.flatnonzero(above)[np.argmax(amplitude[above])]
@@ -296,6 +324,10 @@ def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9):
     t, v = _signal(t, v)
     frequency, final = tone(t, v, start=t[-1] - final_window)
     times, swing = envelope(t, v, frequency)
+    before = np.mean(swing[(times >= t[-1] - 2 * final_window) & (times < t[-1] - final_window)])
+    if not abs(before - final) < 0.05 * final:
+        raise MeasureError(f"swing still moves by {abs(before - final) / final:.0%} at the end, "
+                           "so the record holds no final swing")
     first = np.flatnonzero(swing >= level * span * final)
     if first.size == 0:
         raise MeasureError(f"swing never reaches {level * span:.1%} of its final value")
@@ -304,8 +336,10 @@ def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9):
     if before.size == 0:
         raise MeasureError(f"swing starts above {level / span:.2%} of its final value")
     begin = times[before[-1]]
+    # the level before the oscillation grew, so the window's own mean shifts no crossing
+    offset = np.median(v[t <= begin])
     t, v = _signal(t, v, begin, stop)
-    x = v - np.mean(v)
+    x = v - offset
     k = np.flatnonzero(np.sign(x[:-1]) * np.sign(x[1:]) < 0)
     if len(k) < 5:
         raise MeasureError(f"{len(k)} half cycles between {level / span:.2%} and {level * span:.1%}, at least 5 needed")
@@ -427,11 +461,13 @@ def transconductance_return_ratio(transadmittance, response):
 
 
 def natural_frequencies(frequency_hz, response, orders=(2, 4, 6, 8, 10), tolerance=1e-3):
-    """Poles of a response measured along the frequency axis, as (frequency in Hz, growth in 1/s).
+    """Poles of a response measured along the frequency axis, as (frequency in Hz, growth in 1/s, peak).
 
     A rational function is fitted to the response by Sanathanan-Koerner iteration, of
     the lowest order in orders that meets the tolerance, and its poles with a positive
-    frequency are returned, lowest frequency first. A pole with a positive growth rate
+    frequency are returned, lowest frequency first, each with the height of its peak on
+    the frequency axis (its residue over its distance from the axis), in the response's
+    unit: a pole that the fit adds for its own sake has a small one. A pole with a positive growth rate
     is a mode that starts from noise: its frequency is that of the start-up, where a
     return ratio's zero-phase crossing may lie elsewhere when its magnitude slopes.
     """
@@ -456,9 +492,16 @@ def natural_frequencies(frequency_hz, response, orders=(2, 4, 6, 8, 10), toleran
         fit = (powers @ numerator) / (powers @ denominator)
         error = np.max(np.abs(fit - response)) / np.max(np.abs(response))
         if error < tolerance:
-            poles = np.roots(denominator[::-1]) * centre
-            # s was scaled as j f / centre, so a pole p holds growth/(2 pi) + j f
-            return sorted((float(p.imag), float(2 * np.pi * p.real)) for p in poles if p.imag > 0)
+            found = []
+            for p in np.roots(denominator[::-1]):
+                if p.imag <= 0:
+                    continue
+                # the pole's peak on the frequency axis: its residue over its distance
+                residue = np.polyval(numerator[::-1], p) / np.polyval(np.polyder(denominator[::-1]), p)
+                # s was scaled as j f / centre, so a pole p holds (growth/(2 pi) + j f)/centre
+                found.append((float(p.imag * centre), float(2 * np.pi * p.real * centre),
+                              float(abs(residue) / max(abs(p.real), 1e-12))))
+            return sorted(found)
         misses.append(f"{error:.1e} at order {order}")
     raise MeasureError(f"no rational fit meets {tolerance:g}: {', '.join(misses)}")
 
