@@ -58,7 +58,7 @@ let rms = 1e-3*inoise_spectrum/sqrt(2*0.5p)
 alterparam noise_rms=$&rms
 reset
 save v(outp) v(outn)
-tran 0.1p 5n 0 0.1p
+tran 0.1p STOP 0 0.1p
 wrdata growth.txt v(outp) v(outn)
 .endc
 
@@ -66,12 +66,20 @@ wrdata growth.txt v(outp) v(outn)
 """
 
 
-def run_growth(corner, tune):
+def record_length(rate):
+    """Seconds for the swing to grow from 60 dB below the tank noise and settle, at a growth rate."""
+    if not rate > 0:
+        raise MeasureError(f"the loop's pole does not grow ({rate / 1e9:.1f} per ns)")
+    return min(max(1e-9 + 40 / rate, 3e-9), 15e-9)
+
+
+def run_growth(corner, tune, rate):
     folder = os.path.join(FOLDER, corner, f"{tune:.1f}", "growth")
     os.makedirs(folder, exist_ok=True)
     template = os.path.join(folder, "growth.sp")
     with open(template, "w") as handle:
-        handle.write(GROWTH_DECK.replace(" vt=0.6 ", f" vt={tune} "))
+        handle.write(GROWTH_DECK.replace(" vt=0.6 ", f" vt={tune} ")
+                     .replace("STOP", f"{record_length(rate) * 1e9:.1f}n"))
     ngspice(corner_deck(template, corner), folder)
     record = read_wrdata(os.path.join(folder, "growth.txt"), ["v(outp)", "v(outn)"], max_step=0.1e-12)
     return growth(record["time"], record["v(outp)"] - record["v(outn)"])
@@ -94,13 +102,19 @@ def attempt(job, *args):
         return None
 
 
+def run_point(corner, tune):
+    """The loop bench, then a transient long enough for the growth rate of its pole."""
+    loop = attempt(run_loop, corner, tune)
+    grown = attempt(run_growth, corner, tune, loop[3]) if loop else None
+    return loop, grown
+
+
 def rows():
     points = [(corner, tune) for corner in CORNERS for tune in TUNES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        loops = {point: pool.submit(attempt, run_loop, *point) for point in points}
-        growths = {point: pool.submit(attempt, run_growth, *point) for point in points}
+        results = {point: pool.submit(run_point, *point) for point in points}
         for point in points:
-            yield point, loops[point].result(), growths[point].result()
+            yield (point, *results[point].result())
 
 
 def main():
@@ -142,7 +156,8 @@ def write(table, verdict):
              "less 60 dB. With the circuit's own noise the swing passes 1 % within three cycles "
              "of the start, while the noise still moves its crossings by several GHz; 60 dB "
              "lower, the growing mode passes 1 % some ten cycles later, 60 dB clear of the "
-             "noise. The growth frequency and "
+             "noise. Each transient runs 1 ns plus 40 over the pole's growth rate (3 to 15 ns), so "
+             "that its swing has grown and settled. The growth frequency and "
              "rate are read over the cycles where the differential output passes from 1/3 % to "
              "3 % of its final swing (``weytone.measure.growth``). The zero phase is that of the "
              "return ratio of T1's transconductance nearest 122 GHz, with its gain; the pole is "

@@ -11,6 +11,7 @@ from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb
 TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
 BAND_GHZ = (121.0, 123.0)
 WINDOW = (1e-9, 2e-9)
+MAX_STEP = 0.1e-12
 
 
 def main():
@@ -21,7 +22,7 @@ def main():
     frequency, power, current, vce, vcb, oxide, trough, common = {}, {}, {}, {}, {}, {}, {}, {}
     for tune, label in TUNES.items():
         point = read_ascii_raw(os.path.join(folder, f"op_{tune}"))
-        record = read_record(os.path.join(folder, f"tran_{tune}"))
+        record = read_record(os.path.join(folder, f"tran_{tune}"), MAX_STEP)
         steady = window(record, *WINDOW)
         t = record["time"]
         outp, outn = voltage(record, "outp"), voltage(record, "outn")

@@ -102,10 +102,12 @@ The bench prints
 The pole, not the zero-phase crossing, is where the start-up grows.
 doc/loop_check.rst (``make loop-check``) compares both with noise-started transients at
 every corner and tuning: the pole lies within 0.1 GHz of the growth frequency, with the
-same growth rate, while the zero-phase crossing lies 1.3 to 7.8 GHz below it. That is
-no fault of the measure but of the criterion: this loop grows fast (50 to 70 per ns at
+same growth rate, while the zero-phase crossing lies 0.25 to 7.8 GHz below it, so the
+zero-phase crossing misses the 1 GHz agreement at ten of the twelve points. That is no
+fault of the measure but of the criterion: this loop grows fast (50 to 70 per ns at
 typical, a negative damping of about 0.08), and a return ratio whose magnitude slopes
-crosses zero phase away from its pole. To first order the pole sits
+crosses zero phase away from its pole. The miss follows the growth rate: 0.25 GHz at
+slow_hot and 1.2 V (4 per ns, 0.5 dB), 7.3 GHz at typical and 0 V (67 per ns, 7.4 dB). To first order the pole sits
 sigma (d ln|L|/d omega)/(d phase/d omega) above the crossing: at typical and 0.6 V,
 sigma is 62.5 per ns and |L| falls from 2.8 at 100 GHz to 1.1 at 130 GHz, which puts the
 pole 5.5 GHz above the crossing at 114.7 GHz (fitted: 121.3 GHz). A return ratio taken
@@ -119,7 +121,13 @@ Two planted changes check the bench. The core tail resistor ten times too long
 (l3mid straight to vb1, as in the first cut) shows a common-mode crossing above 0 dB at
 every tuning: 5.0, 4.5 and 3.4 dB at typical (120.0, 121.3 and 125.2 GHz) and 3.8, 3.3
 and 2.0 dB at slow_cold (116.1 GHz at 0 V, the mode that the first cut showed there).
-With the resistor in place no common-mode crossing is left at typical.
+With the resistor in place the loop check's runs show no zero-phase crossing but the
+main one, differential or common mode, at any corner or tuning.
+
+No circuit change tried here made a second differential mode near 50 GHz (a smaller
+varactor, a longer L2, L1 or L3): the crossings stay single. The search that would catch
+one is the same as for the common mode, and tests/test_measure.py checks it on a loop
+with crossings at 50 and 122 GHz.
 
 The copies follow the schematic netlists that the build reads; an extracted netlist
 that renames or splits T1 needs build/loop.inc written from it.
@@ -149,8 +157,11 @@ output:
 * the mean swing over the last nanosecond is within 1% of the nanosecond before;
 * every cycle of the last nanosecond is within 1% of that swing, so an envelope that
   rings or steps late fails even when the two means agree;
-* every cycle of the last nanosecond is within 0.05% (about 60 MHz) of the mean
-  frequency, so a frequency that still drifts or rings fails.
+* the frequency, fitted to a line over the cycles of the last nanosecond, moves by
+  less than 0.05% (about 60 MHz) over it, so a frequency that still drifts fails;
+* a running mean of eight cycles stays within 0.05% of the mean frequency, so a
+  frequency that rings fails. A single period carries the record's own jitter, about
+  0.03% (40 MHz) rms at slow_cold, which the running mean averages out.
 
 The settled output must then be one tone above 100 GHz (``one_tone``): on the
 Hann-windowed spectrum of the last nanosecond from 1 GHz up, the strongest line lies
@@ -163,12 +174,17 @@ After enable the emitter falls by about 0.5 V (it floats near 1.4 V while disabl
 and that step reaches the varactor gates through the DC blocks and the on-chip vtune
 node through the varactor channels. At typical and 0 V the varactor gates fall from
 1.10 to 0.72 V, vtune to -0.32 V, and both creep back: vtune with about 2 ns, the gates
-far slower, through their 10 kohm feed from vvar. At 0 V the frequency hardly depends on
-them and settles (120.22 GHz, drift 1.6 MHz over the last nanosecond), but at 0.6 and
-1.2 V it still falls by 108 and 50 MHz in the last nanosecond of the 8 ns run, 2.4 GHz
-above the tune bench's 120.8 GHz at 0.6 V, and the bench fails. The record is as long
-as a run allows (an 8 ns run takes about four minutes at slow_cold); the drift is the
-circuit's, and a shorter time constant of the gate feed is the cure.
+far slower, through their 10 kohm feed from vvar. At typical and 0 V the frequency
+hardly depends on them and settles (120.22 GHz, drift 1.6 MHz over the last nanosecond,
+t90 0.36 ns), but at 0.6 and 1.2 V it still falls by 108 and 50 MHz in the last
+nanosecond of the 8 ns run, and at 0.6 V it sits 2.4 GHz above the tune bench's
+120.8 GHz, which starts from the enabled operating point. At slow_cold the 0.6 V run
+settles (115.79 GHz, drift -19 MHz), while at 0 V the swing and frequency still wander
+after the edge (107.4 to 110.8 GHz from one nanosecond to the next, -281 MHz over the
+last) and at 1.2 V the frequency rises by 160 MHz in the last 0.6 ns. The bench fails
+at both corners: the drift is the circuit's, and a shorter time constant of the gate
+feed is the cure. The record stays 8 ns: the three runs take 333 s at slow_cold on one
+thread, and a record long enough for the gates to settle would be several times longer.
 
 Off
 ---
