@@ -109,14 +109,19 @@ damaged record never gives a figure.
 
 | Function | Returns |
 |---|---|
-| `read_wrdata(path, names)` | the scale and the named columns, after checking the header, every row and that the scale increases |
+| `read_wrdata(path, names, max_step)` | the scale and the named columns, after checking the header, every row, that the scale increases and that no step exceeds the deck's maximum |
 | `tone(t, v, start, stop)` | frequency and peak amplitude of the fundamental over the window (at least 20 cycles) |
-| `envelope(t, v, frequency_hz)` | fundamental amplitude of each cycle |
-| `settle_time(t, v, t_edge)` | time from the enable edge to 90% of the final swing |
+| `side_phasors(t, vp, vn)` | fundamental phasors of both sides over the same whole cycles, for the pair's balance |
+| `cycles(t, v)` | mid time, frequency and swing of each whole cycle |
+| `settled(t, v)` | final swing and frequency, failing while either still moves over the last nanosecond |
+| `settle_time(t, v, t_edge)` | time from the enable edge to 90% of the settled swing |
+| `one_tone(t, v)` | frequency of the one tone above 100 GHz, judged on the spectrum from 1 GHz up |
+| `growth(t, v)` | frequency and growth rate of a noise-started oscillation near 1% of its final swing |
 | `differential_power_dbm(t, vp, vn)` | fundamental power of `vp - vn` across 100 ohm |
 | `band_power_dbm(t, vp, vn, low, high)` | power of `vp - vn` across 100 ohm within a band, for a disabled output |
-| `return_ratio(z11, z21, z12, z22, z_resonator)` | return ratio of T1's transadmittance with the resonator on its base |
-| `zero_phase_gain(frequency, loop, target)` | loop gain at the zero-phase crossing nearest the target |
+| `transconductance_return_ratio(g, h)` | return ratio of T1's transconductance from the closed circuit's response to a test current |
+| `zero_phase_crossings(frequency, loop)` | every zero-phase crossing of a loop with its gain |
+| `natural_frequencies(frequency, response)` | the closed loop's poles, fitted to a response along the frequency axis |
 | `worst(values, kind)` | the lowest or highest of several named figures |
 | `weytone.stress` | HBT and varactor terminals of the flattened macro, and the worst Vce, Vcb and oxide voltage |
 
@@ -125,8 +130,8 @@ noise near zero add no crossings. Amplitude is taken from the fundamental over a
 number of periods, which keeps the DC offset and the harmonics out of it. A record with
 a period spread above 5% is rejected as noise rather than measured.
 
-The start-up figure takes the mean swing over the last nanosecond as its final value,
-and fails when that differs from the nanosecond before by 1% or more, because a short
+The start-up figure counts a swing as final only when both the swing and the frequency
+have stopped moving, judged cycle by cycle over the last nanosecond, because a short
 record would otherwise report an early t90. For example, a start-up settling with a
 1.45 ns time constant has a t90 of 3.34 ns, which a 12 ns record reports as 3.33 ns,
 and a 5 ns record fails.
