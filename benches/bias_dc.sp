@@ -27,13 +27,13 @@ x1 vcc1 0 iref1 en1 vb1_1 vb2_1 vvar_1 vbf_1 vbc_1 en_core1 en_buf1 bias
 ccore1 en_core1 0 0.5p
 cbuf1 en_buf1 0 0.5p
 
-* base currents at beta 100, varactor gates through 10 kohm
+* base currents at beta 100, varactor gates through 250 ohm
 iload_vb1 vb1_1 0 200u
 iload_vb2 vb2_1 0 200u
 iload_vbf vbf_1 0 50u
 iload_vbc vbc_1 0 100u
-rvar_p vvar_1 var_gate_p 10k
-rvar_n vvar_1 var_gate_n 10k
+rvar_p vvar_1 var_gate_p 250
+rvar_n vvar_1 var_gate_n 250
 cvar_p var_gate_p 0 0.3p
 cvar_n var_gate_n 0 0.3p
 
@@ -62,18 +62,26 @@ let vbc_droop_mv = 1e3 * (v(vbc_0) - v(vbc_1))
 let idd_op_ma = -1e3 * i(vcc0)
 let idd_loaded_ma = -1e3 * i(vcc1)
 
-* npn13G2 stress: QR1, QR2 and QV are diodes with Vcb = 0, QF1 is the vb1 follower
+* npn13G2 stress: QR1 to QR3, QB1 and QB2 are diodes with Vcb = 0, QV is the vvar
+* multiplier and QF1 the vb1 follower
 let vce_qf1 = v(x0.col1) - v(vb1_0)
 let vce_qf1_loaded = v(x1.col1) - v(vb1_1)
 let vcb_qf1 = v(x0.col1) - v(x0.ref1)
 let vcb_qf1_loaded = v(x1.col1) - v(x1.ref1)
 let vce_max = v(x0.ref1) - v(x0.mid1)
 let vce_max = (vce_max + v(x0.low1) + abs(vce_max - v(x0.low1))) / 2
-let vce_max = (vce_max + v(x0.lowv) + abs(vce_max - v(x0.lowv))) / 2
+let vce_max = (vce_max + v(x0.vmul) + abs(vce_max - v(x0.vmul))) / 2
+let vce_qr3 = v(x0.top2) - v(x0.low2)
+let vce_max = (vce_max + vce_qr3 + abs(vce_max - vce_qr3)) / 2
+let vce_qb1 = v(x0.topf) - v(x0.midf)
+let vce_max = (vce_max + vce_qb1 + abs(vce_max - vce_qb1)) / 2
+let vce_max = (vce_max + v(x0.lowf) + abs(vce_max - v(x0.lowf))) / 2
 let vce_max = (vce_max + vce_qf1 + abs(vce_max - vce_qf1)) / 2
 let vce_max = (vce_max + vce_qf1_loaded + abs(vce_max - vce_qf1_loaded)) / 2
 let vce_min = (vce_qf1 + vce_qf1_loaded - abs(vce_qf1 - vce_qf1_loaded)) / 2
 let vcb_max = (vcb_qf1 + vcb_qf1_loaded + abs(vcb_qf1 - vcb_qf1_loaded)) / 2
+let vcb_qv = v(x0.vmul) - v(x0.vbv)
+let vcb_max = (vcb_max + vcb_qv + abs(vcb_max - vcb_qv)) / 2
 let vcb_max = (vcb_max + abs(vcb_max)) / 2
 
 if vb1_v < 0

@@ -91,7 +91,7 @@ C {lab_pin.sym} 880 300 0 0 {name=l48 lab=ref1}
 C {lab_pin.sym} 920 330 0 1 {name=l49 lab=vb1}
 C {lab_pin.sym} 920 300 0 1 {name=l50 lab=gnd}
 T {4x density of QR1} 940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RC1 w=2e-6 l=9.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RC1 w=2e-6 l=12.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 1 {name=l51 lab=vcc}
 C {lab_pin.sym} 1200 330 0 1 {name=l52 lab=col1}
 T {keeps QF1 Vce below 1.6 V} 1240 340 0 0 0.2 0.2 {}
