@@ -48,11 +48,17 @@ test: netlists
 typical: netlists
 	signoff sim signoff/weytone.toml tune --corner tt
 
-.PHONY: span buffer-gain cold-runs
+.PHONY: span op-sweep crossings buffer-gain cold-runs
 
-# recorded outside CI, tables in doc/
+# recorded outside CI through signoff/record.toml, tables in doc/
 span: netlists
 	$(PYTHON) -m benches.record span
+
+op-sweep: netlists
+	$(PYTHON) -m benches.record op-sweep
+
+crossings: netlists
+	$(PYTHON) -m benches.record crossings
 
 buffer-gain: netlists
 	$(PYTHON) -m benches.record buffer

@@ -4,7 +4,6 @@ Weytone bias generator: line values, droop, supply current and enable edges
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .param vdd=3.3
 .include ../build/netlist/bias.spice
 

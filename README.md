@@ -84,7 +84,16 @@ Run the tests (measurement code with pytest, then the whole sign-off):
 
     make test
 
-`make span` records the tuning span and corner spread outside CI (doc/span_spread.rst).
+Records too long for CI run through their own configuration, signoff/record.toml, and
+write a table in doc/ that names its command:
+
+| Target | Record |
+|---|---|
+| `make span` | frequency factors, corners and crossings, transient and small-signal (doc/span_spread.rst) |
+| `make op-sweep` | operating point at every corner from -40 to 125 C (doc/op_sweep.rst) |
+| `make crossings` | each block's shortest bench at the crossings (doc/crossings.rst) |
+| `make buffer-gain` | buffer gain over corners (doc/buffer_gain.rst) |
+| `make cold-runs` | start-up, off and tune at slow_cold with their run times (doc/cold_runs.rst) |
 
 ## Layout of the tree
 
