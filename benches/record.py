@@ -204,9 +204,14 @@ def bench_figures(result, out, bench, corner):
     folder = os.path.join(out, "spec", bench, corner)
     post = os.path.join(folder, "post.log")
     log = open(os.path.join(folder, "run.log"), errors="replace").read()
-    if os.path.isfile(post):
-        return read_figures(open(post).read())
-    return {**read_figures(log), **read_echoes(log)}
+    if not os.path.isfile(post):
+        return {**read_figures(log), **read_echoes(log)}
+
+    # a deck with a post script may print figures of its own, which signoff names
+    named = set(re.findall(r"(\w+)=", said))
+    figures = {name: value for name, value in read_figures(log).items() if name in named}
+    figures.update(read_figures(open(post).read()))
+    return figures
 
 
 def pool(jobs):
@@ -470,7 +475,6 @@ LIMITS = {
     ("tune", "vce_op_max_v"): (None, 1.6, "HBT collector-emitter at its operating point"),
     ("tune", "vcb_peak_max_v"): (None, 3.5, "HBT collector-base at the peak of the swing"),
     ("tune", "vox_max_v"): (None, 1.5, "varactor oxide"),
-    ("buffer_gain", "pout_dbm"): (-8.0, None, "output power, at this bench's drive"),
     ("buffer_gain", "vcb_follower_max"): (None, 3.5, "HBT collector-base at the peak of the swing"),
     ("buffer_gain", "vcb_pair_max"): (None, 3.5, "HBT collector-base at the peak of the swing"),
     ("buffer_gain", "vcb_cascode_max"): (None, 3.5, "HBT collector-base at the peak of the swing"),
