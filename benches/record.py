@@ -450,7 +450,8 @@ def op_sweep():
         "ngspice takes a transient operating point as its last resort without an error, which "
         "leaves the bias lines at whatever the ramp ended on, so a point that needed it (transient) "
         "or stopped (aborted) counts as failed. The table gives the method at each temperature, "
-        "once where the three tuning voltages agree.",
+        "once where the three tuning voltages agree. slow_hot and slow_cold differ only in "
+        "temperature, so their tables agree once the sweep sets it.",
         "The block currents are the currents out of each block's ground, which benches/record.py "
         "brings out through 0 V sources on a copy of the netlists (weytone_sense). The supply "
         "current is the current into vcc. The tail is the core's tail node. The lines are shown "
