@@ -138,9 +138,10 @@ by reviewers with no part in it. Their findings and what now covers each:
    * - DR16
      - 10 kohm gate feeds and a 3.3 kohm vvar source add about -77 dBc/Hz at 1 MHz.
      - high
-     - Gate feeds are 250 ohm rppd. vvar comes from a Vbe multiplier behind a 50 kohm,
-       0.1 nF filter, 0.89 nV/rtHz at 1 MHz in .noise at typical (19.2 before).
-     - .noise of the bias block (doc/blocks.rst); model ``phase_noise`` (not built yet)
+     - Gate feeds are 250 ohm rppd. vvar comes from a Vbe multiplier behind a 100 kohm,
+       0.17 nF filter, 0.74 nV/rtHz at 1 MHz at typical and 0.82 at worst (19.2
+       before).
+     - bias_noise bench at every corner; model ``phase_noise`` (not built yet)
    * - DR17
      - The devices' own temperature term moves the frequency by -3.5 / +3.1 GHz.
      - high
@@ -168,9 +169,11 @@ by reviewers with no part in it. Their findings and what now covers each:
        -76 dBc/Hz.
      - high
      - vb2 is filtered against vb1 (0.5 nF from the vb2 follower's gate to vb1). The
-       difference of vb2 and vb1 is 10.9 nV/rtHz at 1 MHz (57.5 before), still above
-       the plan's few nV/rtHz.
-     - .noise of the bias block; model ``phase_noise`` (not built yet)
+       difference of vb2 and vb1 is 11 nV/rtHz at 1 MHz at typical and 20 at
+       slow_hot (57.5 before), still above the plan's few nV/rtHz. The slow_hot
+       swing is now 9.1 dB below typical in the output power (tune bench), so the
+       phase-noise term there is open until the model is built.
+     - bias_noise bench; model ``phase_noise`` (not built yet)
    * - DR21
      - A 19 to 25 GHz span costs 1.2 to 3.3 dB of loop gain and more core current.
      - high
@@ -205,9 +208,9 @@ A separate reading of the plan and the specification, with no simulation, found 
      - Noise on vvar is common to both sides, so a differential .noise run misses it,
        and it alone can break -78 dBc/Hz.
      - high
-     - vvar is filtered to 0.89 nV/rtHz at 1 MHz. The model will add each bias line's
-       term to the Leeson result.
-     - .noise of the bias block; model ``phase_noise`` (not built yet)
+     - vvar is filtered to 0.82 nV/rtHz or less at 1 MHz. The model will add each bias
+       line's term to the Leeson result.
+     - bias_noise bench; model ``phase_noise`` (not built yet)
    * - SR3
      - Breaking the loop at T1's base reads a ratio of two impedances, not a return ratio.
      - high

@@ -1,12 +1,13 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
 from weytone import measure
 from weytone.measure import (
-    MeasureError, dbm, differential_power_dbm, envelope, read_wrdata,
-    settle_time, tone, worst)
+    MeasureError, dbm, differential_power_dbm, envelope, growth, one_tone, read_wrdata,
+    settle_time, settled, side_phasors, tone, worst)
 
 FREQUENCY = 121.7e9
 AMPLITUDE = 0.3
@@ -137,6 +138,141 @@ def test_settle_time_fails_on_short_record():
         settle_time(t, v, EDGE)
 
 
+# Settled swing and frequency, cycle by cycle over the last nanosecond
+
+def steady(t, swing=AMPLITUDE, frequency=FREQUENCY):
+    # frequency may vary: the phase is its integral
+    if np.ndim(frequency):
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.diff(t) * (frequency[1:] + frequency[:-1]) / 2)))
+    else:
+        phase = 2 * np.pi * frequency * t
+    return swing * np.sin(phase + 0.4) + 0.1 * swing * np.sin(2 * phase + 1.1)
+
+
+def test_settled_record_gives_its_swing_and_frequency():
+    t = time_grid(3e-9)
+    swing, frequency, drift = settled(t, steady(t))
+    assert swing == pytest.approx(AMPLITUDE, rel=1e-3)
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-5)
+    assert abs(drift) < 1e6
+
+
+def test_drifting_envelope_fails():
+    # 1.5% a nanosecond: the last two nanoseconds differ by 1.5%
+    t = time_grid(3e-9)
+    swing = AMPLITUDE * (1 + 0.015e9 * np.maximum(t - 1e-9, 0))
+    with pytest.raises(MeasureError, match="swing has not settled.*by 1.4"):
+        settled(t, steady(t, swing))
+
+
+def test_late_step_of_the_envelope_fails():
+    # a 1.5% step 0.2 ns before the end moves the means by 0.3% only
+    t = time_grid(3e-9)
+    swing = AMPLITUDE * np.where(t > 2.8e-9, 1.015, 1.0)
+    with pytest.raises(MeasureError, match="swing moves"):
+        settled(t, steady(t, swing))
+
+
+def test_ringing_envelope_fails():
+    # a 2% ring at 3 GHz leaves the nanosecond means equal
+    t = time_grid(3e-9)
+    swing = AMPLITUDE * (1 + 0.02 * np.sin(2 * np.pi * 3e9 * t))
+    with pytest.raises(MeasureError, match="swing moves"):
+        settled(t, steady(t, swing))
+
+
+def test_drifting_frequency_fails_with_its_drift():
+    # 200 MHz per ns, 0.16% of the frequency
+    t = time_grid(3e-9)
+    frequency = FREQUENCY + 0.2e18 * t
+    with pytest.raises(MeasureError, match="frequency drifts by 200"):
+        settled(t, steady(t, frequency=frequency))
+
+
+def test_ringing_frequency_fails():
+    # 0.1% at 1.5 GHz leaves no drift over the last nanosecond
+    t = time_grid(3e-9)
+    frequency = FREQUENCY * (1 + 0.001 * np.cos(2 * np.pi * 1.5e9 * (t - 2e-9)))
+    with pytest.raises(MeasureError, match="frequency moves"):
+        settled(t, steady(t, frequency=frequency))
+
+
+def test_cycle_jitter_of_the_record_is_no_drift():
+    # each period off by 0.04% at random, as a noisy ngspice record
+    t = time_grid(3e-9)
+    rng = np.random.default_rng(8)
+    edges = np.cumsum(rng.normal(1, 0.0004, 400) / FREQUENCY)
+    frequency = np.interp(t, edges, 1 / np.diff(edges, prepend=0))
+    _, measured, _ = settled(t, steady(t, frequency=frequency))
+    assert measured == pytest.approx(FREQUENCY, rel=2e-4)
+
+
+def test_slow_frequency_drift_is_settled_and_measured():
+    # 20 MHz per ns stays within 0.05%, and the drift reads 20 MHz
+    t = time_grid(3e-9)
+    _, frequency, drift = settled(t, steady(t, frequency=FREQUENCY + 0.02e18 * t))
+    assert frequency == pytest.approx(FREQUENCY + 0.02e18 * 2.5e-9, rel=2e-5)
+    assert drift == pytest.approx(20e6, rel=0.05)
+
+
+# One tone above 100 GHz, from 1 GHz up
+
+def test_one_tone_of_a_distorted_sine():
+    t = time_grid(1e-9)
+    assert one_tone(t, distorted_sine(t)) == pytest.approx(FREQUENCY, abs=1e9)
+
+
+def test_low_mode_with_a_dominant_harmonic_fails():
+    # a 40.6 GHz mode whose third harmonic, at 121.7 GHz, is the larger line
+    t = time_grid(1e-9)
+    low = 0.1 * np.sin(2 * np.pi * FREQUENCY / 3 * t) + 0.3 * np.sin(2 * np.pi * FREQUENCY * t)
+    with pytest.raises(MeasureError, match="not one tone: a line at 4[01]"):
+        one_tone(t, low)
+
+
+def test_low_mode_above_its_harmonic_fails():
+    t = time_grid(1e-9)
+    low = 0.3 * np.sin(2 * np.pi * 45e9 * t) + 0.1 * np.sin(2 * np.pi * 135e9 * t)
+    with pytest.raises(MeasureError, match="strongest line at 45"):
+        one_tone(t, low)
+
+
+def test_second_tone_fails():
+    t = time_grid(1e-9)
+    with pytest.raises(MeasureError, match="not one tone"):
+        one_tone(t, distorted_sine(t) + 0.05 * np.sin(2 * np.pi * 150e9 * t))
+
+
+# Growth of a noise-started oscillation
+
+def test_growth_of_a_noise_started_sine():
+    # grows at 60 per ns from 1e-5 of its final swing, then saturates
+    t = time_grid(1.5e-9)
+    rate, final = 60e9, 0.4
+    envelope_ = final / np.sqrt(1 + np.exp(-2 * rate * (t - 0.4e-9)))
+    noise = 1e-7 * np.random.default_rng(7).standard_normal(len(t))
+    v = envelope_ * np.sin(2 * np.pi * 120.3e9 * t + 0.3) + noise
+    frequency, measured, at = growth(t, v)
+    assert frequency == pytest.approx(120.3e9, abs=0.1e9)
+    assert measured == pytest.approx(rate, rel=0.05)
+    # the envelope passes 1% at ln(100)/rate before 0.4 ns
+    assert at == pytest.approx(0.4e-9 - math.log(100) / rate, abs=20e-12)
+
+
+# Side balance of a pair
+
+@pytest.mark.parametrize("ratio, skew", [(1.1, 3.0), (1 / 1.1, -3.0)])
+def test_side_phasors_give_amplitude_and_phase_balance(ratio, skew):
+    t = time_grid(0.5e-9)
+    omega = 2 * np.pi * FREQUENCY
+    vp = 2.0 + 0.2 * ratio * np.sin(omega * t) + 0.02 * np.sin(2 * omega * t)
+    vn = 2.0 + 0.2 * np.sin(omega * t + math.pi + math.radians(skew))
+    p, n = side_phasors(t, vp, vn)
+    assert abs(p) / abs(n) == pytest.approx(ratio, rel=1e-3)
+    expected = math.degrees(np.angle(np.exp(-1j * math.radians(180 + skew))))
+    assert math.degrees(np.angle(p / n)) == pytest.approx(expected, abs=0.05)
+
+
 # Power
 
 def test_dbm():
@@ -224,6 +360,30 @@ def test_time_must_increase(record):
         read_wrdata(record, ["v(outp)"])
 
 
+def test_record_with_a_gap_fails(tmp_path):
+    t = time_grid(0.2e-9)
+    t = np.concatenate((t[t < 0.1e-9], t[t > 0.1003e-9]))
+    vp, vn = outputs(t, distorted_sine(t))
+    path = tmp_path / "gap.txt"
+    write_wrdata(path, t, {"v(outp)": vp, "v(outn)": vn})
+    read_wrdata(path, ["v(outp)"])
+    with pytest.raises(MeasureError, match="gap of 3.9"):
+        read_wrdata(path, ["v(outp)"], max_step=0.1e-12)
+
+
+def test_record_within_its_step_passes(record):
+    assert len(read_wrdata(record, ["v(outp)"], max_step=0.1e-12)["time"]) > 100
+
+
+def test_stored_record_with_a_gap_fails():
+    # a piece of an ngspice record with 0.35 ps missing after 20 fs
+    path = os.path.join(os.path.dirname(__file__), "cases", "gap.txt")
+    with pytest.raises(MeasureError, match="gap"):
+        read_wrdata(path, ["v(outp)", "v(outn)"], min_rows=10, max_step=0.1e-12)
+    whole = os.path.join(os.path.dirname(__file__), "cases", "whole.txt")
+    assert len(read_wrdata(whole, ["v(outp)", "v(outn)"], min_rows=10, max_step=0.1e-12)["time"]) == 12
+
+
 def test_command_line(record, capsys):
     assert measure.main([str(record)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -300,7 +460,7 @@ def test_zero_phase_gain_fails_on_garbled_input():
         measure.zero_phase_gain(frequency, loop, 122e9)
 
 
-# Return ratio of the transistor's transadmittance
+# Return ratio of the transistor's transconductance, from a test current across it
 
 def hybrid_pi(frequency, gm=0.4, c_pi=150e-15, r_pi=1e3, c_mu=8e-15, c_e=90e-15, r_e=2e3,
               l_base=30e-12, r_base=1.5):
@@ -310,25 +470,27 @@ def hybrid_pi(frequency, gm=0.4, c_pi=150e-15, r_pi=1e3, c_mu=8e-15, c_e=90e-15,
     return y_pi, y_mu, y_e, gm, z_resonator
 
 
-def two_port(y_pi, y_mu, y_e, gm):
-    # base and emitter nodes, collector at ground
-    y = np.array([[y_pi + y_mu, -y_pi], [-(y_pi + gm), y_pi + gm + y_e]])
-    return np.linalg.inv(np.moveaxis(y, -1, 0))
+def nodal(y_pi, y_mu, y_e, g, z_resonator):
+    # base and emitter nodes of a Colpitts, collector at AC ground, resonator on the base
+    y = np.array([[y_pi + y_mu + 1 / z_resonator, -y_pi + 0 * y_pi], [-(y_pi + g), y_pi + g + y_e]])
+    return np.moveaxis(y, -1, 0)
 
 
-def test_return_difference_is_the_ratio_of_determinants():
+def circuit_response(y_pi, y_mu, y_e, gm, z_resonator):
+    """Base-emitter voltage over a test current from collector (ground) into the emitter."""
+    z = np.linalg.inv(nodal(y_pi, y_mu, y_e, gm, z_resonator))
+    # the test current leaves the collector and enters the emitter node
+    return z[:, 0, 1] - z[:, 1, 1]
+
+
+def test_return_ratio_is_blackmans_return_difference():
     frequency = np.linspace(40e9, 250e9, 211)
     y_pi, y_mu, y_e, gm, z_resonator = hybrid_pi(frequency)
-    z = two_port(y_pi, y_mu, y_e, gm)
-    loop = measure.return_ratio(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], z_resonator)
-
-    # Blackman: 1 - loop is the nodal determinant over the one with gm set to zero
-    y_resonator = 1 / z_resonator
-
-    def determinant(g):
-        return (y_pi + y_mu + y_resonator) * (y_pi + g + y_e) - y_pi * (y_pi + g)
-
-    np.testing.assert_allclose(1 - loop, determinant(gm) / determinant(0), rtol=1e-9)
+    response = circuit_response(y_pi, y_mu, y_e, gm, z_resonator)
+    loop = measure.transconductance_return_ratio(np.full(len(frequency), gm), response)
+    determinant = np.linalg.det(nodal(y_pi, y_mu, y_e, gm, z_resonator))
+    reference = np.linalg.det(nodal(y_pi, y_mu, y_e, 0.0, z_resonator))
+    np.testing.assert_allclose(1 - loop, determinant / reference, rtol=1e-9)
 
 
 def test_return_ratio_of_a_lossless_colpitts_at_resonance():
@@ -336,15 +498,57 @@ def test_return_ratio_of_a_lossless_colpitts_at_resonance():
     resonance = 1 / (2 * np.pi * np.sqrt(l_base * c_pi * c_e / (c_pi + c_e)))
     frequency = np.linspace(80e9, 200e9, 1201)
     y_pi, y_mu, y_e, _, z_resonator = hybrid_pi(frequency, gm, c_pi, 1e12, 1e-21, c_e, 1e12, l_base, r_base)
-    z = two_port(y_pi, y_mu, y_e, gm)
-    loop = measure.return_ratio(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1], z_resonator)
+    response = circuit_response(y_pi, y_mu, y_e, gm, z_resonator)
+    loop = measure.transconductance_return_ratio(np.full(len(frequency), gm), response)
     gain, at = measure.zero_phase_gain(frequency, loop, 122e9)
     expected = gm / ((2 * np.pi * resonance) ** 2 * c_pi * c_e * r_base)
     assert at == pytest.approx(resonance, rel=1e-3)
     assert gain == pytest.approx(20 * math.log10(expected), abs=0.05)
 
 
-def test_return_ratio_of_a_singular_two_port_fails():
-    ones = np.ones(3)
+def test_return_ratio_of_mismatched_vectors_fails():
     with pytest.raises(MeasureError):
-        measure.return_ratio(ones, ones, ones, ones, ones)
+        measure.transconductance_return_ratio(np.ones(3), np.ones(4))
+    with pytest.raises(MeasureError):
+        measure.transconductance_return_ratio(np.ones(3), np.array([1, np.nan, 1]))
+
+
+def test_every_zero_phase_crossing_in_order():
+    # zero phase at 50 GHz (gain 0.5) and at 122 GHz (gain 2), 180 degrees nowhere
+    frequency = np.linspace(30e9, 200e9, 1701)
+    phase = 3 / 11700 * (frequency / 1e9 - 50) * (frequency / 1e9 - 122)
+    magnitude = np.interp(frequency, [50e9, 122e9], [0.5, 2.0])
+    found = measure.zero_phase_crossings(frequency, magnitude * np.exp(-1j * phase))
+    assert [at / 1e9 for at, _ in found] == [pytest.approx(50, rel=1e-4), pytest.approx(122, rel=1e-4)]
+    assert [gain for _, gain in found] == [pytest.approx(20 * math.log10(0.5), abs=0.01),
+                                          pytest.approx(20 * math.log10(2.0), abs=0.01)]
+
+
+def test_natural_frequency_of_a_growing_mode():
+    # a loop of gain 2 round a resonance of Q 5: 1 - L(s) = 0 at a pole in the right half plane
+    centre, q, gain = 121.3e9, 5.0, 2.0
+    frequency = np.linspace(80e9, 170e9, 901)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * centre
+    loop = gain * (s * w0 / q) / (s ** 2 + s * w0 / q + w0 ** 2)
+    response = 1 / (1 - loop)
+    at, rate, _ = max(measure.natural_frequencies(frequency, response), key=lambda pole: pole[2])
+    # s^2 + s w0 (1 - gain)/q + w0^2 = 0
+    damping = (1 - gain) / (2 * q)
+    assert rate == pytest.approx(-damping * w0, rel=1e-4)
+    assert at == pytest.approx(centre * math.sqrt(1 - damping ** 2), rel=1e-5)
+
+
+def test_natural_frequency_of_a_poor_fit_fails():
+    frequency = np.linspace(80e9, 170e9, 901)
+    noise = np.random.default_rng(5).standard_normal(901) + 1j * np.random.default_rng(6).standard_normal(901)
+    with pytest.raises(MeasureError, match="fit"):
+        measure.natural_frequencies(frequency, noise, orders=(2, 4))
+
+
+def test_growth_without_a_final_swing_fails():
+    # still growing when the record ends
+    t = time_grid(2e-9)
+    v = 1e-3 * np.exp(1e9 * t) * np.sin(2 * np.pi * 120.3e9 * t)
+    with pytest.raises(MeasureError, match="no final swing"):
+        growth(t, v)
