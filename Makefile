@@ -88,11 +88,17 @@ pictures: layout
 	  $(KLAYOUT) -zz -r layout/picture.py -rd gds=build/gds/$$block.gds -rd png=doc/layout_$$block.png || exit 1; \
 	done
 
-.PHONY: span buffer-gain cold-runs loop-check
+.PHONY: span op-sweep crossings buffer-gain cold-runs loop-check
 
-# recorded outside CI, tables in doc/
+# recorded outside CI through signoff/record.toml, tables in doc/
 span: netlists
 	$(PYTHON) -m benches.record span
+
+op-sweep: netlists
+	$(PYTHON) -m benches.record op-sweep
+
+crossings: netlists
+	$(PYTHON) -m benches.record crossings
 
 buffer-gain: netlists
 	$(PYTHON) -m benches.record buffer
