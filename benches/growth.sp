@@ -1,0 +1,37 @@
+Weytone growth from tank noise at the enabled operating point
+
+.include ../netlist/inductors.spice
+.include ../netlist/weytone.spice
+
+.param vdd=3.3 vt=0.6 noise_rms=0
+
+vcc vcc 0 {vdd}
+iref 0 iref dc 100u
+ciref iref 0 1p
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vtune tune_drive 0 {vt}
+rtune tune_drive vtune 1k
+x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
+rloadp outp 0 50
+rloadn outn 0 50
+* the tank's own noise density less 60 dB, from 0.1 ns on, after the transient's numerical
+* start: the growing mode then passes 1% of its final swing 60 dB clear of the noise
+inoise tankn tankp dc 0 ac 1 trrandom(2 0.5p 0.1n {noise_rms})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+noise v(tankp, tankn) inoise lin 1 122G 122G
+setplot noise1
+let rms = 1e-3*inoise_spectrum/sqrt(2*0.5p)
+alterparam noise_rms=$&rms
+reset
+save v(outp) v(outn)
+tran 0.1p 10n 0 0.1p
+wrdata growth.txt v(outp) v(outn)
+.endc
+
+.end
