@@ -169,9 +169,9 @@ class RunFailed(Exception):
     pass
 
 
-def simulate(benches, corner, out, netlists=None, at=None):
+def simulate(benches, corner, out, netlists=None, at=None, config=CONFIG):
     """One signoff sim call on one worker, with its output and wall time."""
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", "1", "--out", out]
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", "1", "--out", out]
     if netlists:
         command += ["-D", f"netlists={netlists}"]
     if at:

@@ -327,3 +327,11 @@ C {sg13g2_pr/cap_cmim.sym} 1800 2400 0 0 {name=CVF8 w=120e-6 l=120e-6 m=1 model=
 C {lab_pin.sym} 1800 2370 0 1 {name=l203 lab=vvar}
 C {lab_pin.sym} 1800 2430 0 1 {name=l204 lab=gnd}
 T {with its seven twins, 0.17 nF} 1840 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CQ1 w=115e-6 l=115e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 2370 0 1 {name=l205 lab=vb1}
+C {lab_pin.sym} 2100 2430 0 1 {name=l206 lab=gnd}
+T {20 pF, damps vb1 after enable} 2140 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2400 0 0 {name=CQ2 w=115e-6 l=115e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 1 {name=l207 lab=vb2}
+C {lab_pin.sym} 2400 2430 0 1 {name=l208 lab=gnd}
+T {20 pF, damps vb2 after enable} 2440 2440 0 0 0.2 0.2 {}
