@@ -28,6 +28,8 @@ noise v(tankp, tankn) inoise lin 1 122G 122G
 setplot noise1
 let rms = 1e-3*inoise_spectrum/sqrt(2*0.5p)
 alterparam noise_rms=$&rms
+let rms_pa = rms*1e12
+echo "noise_rms_pa = $&rms_pa"
 reset
 save v(outp) v(outn)
 tran 0.1p 10n 0 0.1p
