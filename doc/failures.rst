@@ -155,3 +155,25 @@ GHz at slow_hot and 1.2 V, 0.5 dB). A return ratio taken inside the transistor s
 just as steeply, so the bench keeps the terminal one and prints the pole
 (``f_pole_ghz``, ``growth_per_ns``) beside it. The comparison stays a listed miss in
 signoff/pending. Run: ``make loop-check``.
+
+Frequency still moving at the end of the start-up record
+--------------------------------------------------------
+
+The start-up bench counts a final value only when the swing and the frequency have
+both stopped moving over the last nanosecond. On the first cut the frequency still fell
+by 108 MHz in the last nanosecond of the 8 ns record at typical and 0.6 V, and by 281
+MHz at slow_cold and 0 V. Enabling the macro drops the emitters by about 0.5 V, which
+pulled the varactor gates from 1.10 to 0.72 V through the DC blocks, and the 10 kohm
+gate feeds brought them back over tens of nanoseconds. The feeds are now 250 ohm, and
+the gates recover within a nanosecond.
+
+The first run with the new feeds still failed at three corners, by 61 to 95 MHz in the
+last nanosecond against limits of 55 to 63 MHz. A 20 ns run at fast_hot and 0 V showed
+why: vb1 and vb2 rang by a few millivolts with a period near 3 ns for about 15 ns after
+enable, and the frequency followed them by about 0.1 GHz. A 20 pF cap_cmim on each line
+ends the ringing (fast_hot then drifts 40 MHz in the last nanosecond). What remains is
+the HBTs' self-heating, a smooth tail with a time constant near 5.5 ns, which at
+slow_hot still moved the frequency by 74.5 MHz in the last nanosecond of an 8 ns
+record. The record is now 12 ns. Runs: ``signoff sim signoff/weytone.toml startup
+--corner C`` at each corner, and a 20 ns copy of the fast_hot deck outside the project's
+configuration.
