@@ -139,8 +139,11 @@ The start-up bench runs at vtune 0, 0.6 and 1.2 V. Each run starts from the disa
 operating point with seeded Gaussian current noise (``trrandom``, 0.5 ps steps) between
 the tank nets, whose density is the tank's input noise density from a .noise run of the
 enabled macro at 122 GHz at that tuning (written to the log), so the oscillation grows
-from the circuit's own noise and from nothing larger. en rises at 0.5 ns with a 50 ps
-edge, after the transient's numerical start (below) is over, and each run lasts 8 ns.
+from the circuit's own noise and from nothing larger. The noise stops at 3 ns, well
+after the swing has settled, so that the last nanoseconds judge the circuit's own
+settling rather than the injected noise. en rises at 0.5 ns with a 50 ps edge, after
+the transient's numerical start (below) is over, and each run lasts 12 ns, long
+enough for the HBTs' self-heating, whose time constant is near 5.5 ns.
 
 For each tuning the post script prints the settled frequency (``f_settled_0v0_ghz``
 and so on), the frequency drift over the last nanosecond (``f_drift_0v0_mhz``, from a
@@ -172,19 +175,10 @@ crossings' frequency.
 
 After enable the emitter falls by about 0.5 V (it floats near 1.4 V while disabled),
 and that step reaches the varactor gates through the DC blocks and the on-chip vtune
-node through the varactor channels. At typical and 0 V the varactor gates fall from
-1.10 to 0.72 V, vtune to -0.32 V, and both creep back: vtune with about 2 ns, the gates
-far slower, through their 10 kohm feed from vvar. At typical and 0 V the frequency
-hardly depends on them and settles (120.22 GHz, drift 1.6 MHz over the last nanosecond,
-t90 0.36 ns), but at 0.6 and 1.2 V it still falls by 108 and 50 MHz in the last
-nanosecond of the 8 ns run, and at 0.6 V it sits 2.4 GHz above the tune bench's
-120.8 GHz, which starts from the enabled operating point. At slow_cold the 0.6 V run
-settles (115.79 GHz, drift -19 MHz), while at 0 V the swing and frequency still wander
-after the edge (107.4 to 110.8 GHz from one nanosecond to the next, -281 MHz over the
-last) and at 1.2 V the frequency rises by 160 MHz in the last 0.6 ns. The bench fails
-at both corners: the drift is the circuit's, and a shorter time constant of the gate
-feed is the cure. The record stays 8 ns: the three runs take 333 s at slow_cold on one
-thread, and a record long enough for the gates to settle would be several times longer.
+node through the varactor channels. With the 250 ohm gate feeds the gates recover
+within a nanosecond, and vtune within a few. doc/failures.rst records how the first
+cut's 10 kohm feeds, and then a ringing of vb1 and vb2, kept the frequency moving at
+the end of the record.
 
 Off
 ---

@@ -70,9 +70,9 @@ noise, model agreement) and the chirp logic rows wait for parts not built yet.
 
 ## Using it
 
-The project needs these tools on the machine: xschem, ngspice and the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's
-sign-off command. `signoff run` judges every locked row, and its last line is the
+The project needs these tools on the machine: xschem, ngspice, KLayout, Magic and
+Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
+`signoff`, the project's sign-off command. `signoff run` judges every locked row, and its last line is the
 verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 on the pending list.
 
@@ -80,9 +80,15 @@ Simulate the macro at typical and print its main figures:
 
     make typical
 
-Run the tests (measurement code with pytest, then the whole sign-off):
+Run the tests (measurement code with pytest, then the whole sign-off of
+signoff/core.toml, signoff/buffer.toml and signoff/weytone.toml):
 
     make test
+
+The first two judge the drawn core and buffer alone (DRC, LVS and one row each on the
+extracted block). The third judges every locked row on the whole macro, with the core
+and buffer simulated from their extracted layouts and the bias block from its
+schematic.
 
 Records too long for CI run through their own configuration, signoff/record.toml, and
 write a table in doc/ that names its command:
@@ -94,6 +100,11 @@ write a table in doc/ that names its command:
 | `make crossings` | each block's shortest bench at the crossings (doc/crossings.rst) |
 | `make buffer-gain` | buffer gain over corners (doc/buffer_gain.rst) |
 | `make cold-runs` | start-up, off and tune at slow_cold with their run times (doc/cold_runs.rst) |
+| `make loop-check` | the loop bench against noise-started transients at every corner (doc/loop_check.rst) |
+
+The records run on the schematic netlists, where the drawn blocks carry no wire
+estimates, so their frequencies sit a few GHz above the extracted figures below. The
+loop check runs on the extracted blocks through signoff/weytone.toml.
 
 ## Layout of the tree
 
