@@ -174,6 +174,15 @@ enable, and the frequency followed them by about 0.1 GHz. A 20 pF cap_cmim on ea
 ends the ringing (fast_hot then drifts 40 MHz in the last nanosecond). What remains is
 the HBTs' self-heating, a smooth tail with a time constant near 5.5 ns, which at
 slow_hot still moved the frequency by 74.5 MHz in the last nanosecond of an 8 ns
-record. The record is now 12 ns. Runs: ``signoff sim signoff/weytone.toml startup
+record. The record is now 12 ns.
+
+At slow_cold and 0 V the frequency then drifted only 12 MHz, but the running mean of
+eight cycles moved by 0.054% against the bench's 0.05%, because the seeded tank noise
+ran to the end of the record and jittered every period. The noise only has to start
+the oscillation, so it now stops at 3 ns, and the last nanoseconds judge the circuit's
+own settling. With that change the slow_cold run stopped with a time step too small at
+the enable edge, in the self-heating node of a buffer follower that starts from zero
+current at -40 C, so the bench now integrates with gear at a relative tolerance of
+1e-4, as the tune bench does. Runs: ``signoff sim signoff/weytone.toml startup
 --corner C`` at each corner, and a 20 ns copy of the fast_hot deck outside the project's
 configuration.
