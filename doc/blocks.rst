@@ -55,10 +55,14 @@ vb2 is built on top of vb1. A 200 uA copy runs into a diode (QR3) and a resistor
 that end on the vb1 line, and half of it is taken through a diode-connected pmos (MR2)
 by an nmos copy. A pmos follower four times MR2's size, with a 400 uA pull-up, repeats
 the top of that stack on vb2. QR3's Vbe stands in for T2's, so T1's collector sits
-about 0.4 V above its base at every corner and supply instead of following vcc. At
-slow_cold the pull-up runs short of headroom and the gap falls to about 0.2 V. Five
+0.39 V above its base at typical and 0.47 V at fast_hot instead of following vcc. At
+3.13 V the 200 uA copy runs short of headroom and the gap falls to 0.22 V at slow_hot
+and 0.12 V at slow_cold. Five
 0.1 nF cap_cmim from the follower's gate to vb1 keep the noise of vb2 against vb1 at
 11 nV/rtHz at 1 MHz at typical (20 nV/rtHz at slow_hot).
+
+Two 20 pF cap_cmim hold vb1 and vb2 against the base current step at enable, which
+otherwise rings for some 15 ns with a period near 3 ns.
 
 vvar is a Vbe multiplier (QV with RVT over RVB, about 1.3 Vbe) fed with 100 uA, so it has
 no rppd term and falls about 1.4 mV/K. A 100 kohm rppd and eight 21 pF cap_cmim filter

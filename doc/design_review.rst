@@ -153,16 +153,17 @@ by reviewers with no part in it. Their findings and what now covers each:
      - The rppd and vcc terms act through T1's collector-base voltage, whose junction
        conducts at the swing's peak at 3.13 V.
      - high
-     - vb2 follows vb1, so T1's collector-base voltage is about 0.4 V at every corner
-       instead of -0.10 V (slow_cold) to 0.78 V (fast_hot).
+     - vb2 follows vb1, so T1's collector-base voltage no longer follows vcc: 0.39 V
+       at typical, 0.47 V at fast_hot, 0.22 V at slow_hot and 0.12 V at slow_cold,
+       where the first cut had -0.10 V (slow_cold) to 0.78 V (fast_hot).
      - ``make span``; ``vce_trough_min_v`` in the tune bench
    * - DR19
      - T1's base moves 0.30 V between fast_hot and slow_cold, so a fixed collector-base
        voltage leaves T2 no window.
      - high
      - The collector-base voltage was set so that T2 stays below 1.6 V at fast_hot. At
-       slow_cold the vb2 mirror runs short of headroom and T1's collector-base voltage
-       falls to about 0.2 V, which still keeps the junction off.
+       slow_cold and slow_hot the vb2 mirror runs short of headroom at 3.13 V and T1's
+       collector-base voltage falls to 0.12 and 0.22 V.
      - ``hbt_vce`` row at fast_hot; ``make crossings`` (fast and hot at 3.13 V)
    * - DR20
      - slow_hot swings 6.6 dB below typical and vb1's 8.6 kohm source alone costs up to
