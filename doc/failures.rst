@@ -48,7 +48,7 @@ span it buys costs loop gain.
 
 **Attempt 2.** The plan's first two levers, which act on the bias rather than the
 resonator. vb2 now follows vb1 through a diode and a resistor, which holds T1's
-collector-base voltage near 0.4 V at every corner (it ranged from -0.10 V at slow_cold
+collector-base voltage between 0.12 and 0.47 V over the corners (it ranged from -0.10 V at slow_cold
 to 0.78 V at fast_hot), and vvar comes from a Vbe multiplier with no rppd term. The
 buffer bias was taken off vcc and rppd, and the current it freed went to the core.
 This moved slow_cold up 2.1 GHz and fast_hot down 1.5 GHz, and cut the spread from
