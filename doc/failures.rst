@@ -143,18 +143,20 @@ signoff/weytone.toml``.
 Loop bench zero phase away from the growth frequency
 ----------------------------------------------------
 
-The loop bench takes the return ratio of T1's transconductance with the circuit closed,
-and its closed-loop pole lands within 0.08 GHz of the frequency at which a noise-started
-transient grows, at every corner and tuning voltage. Its zero-phase frequency does not:
-it sits 0.25 to 7.8 GHz below the growth frequency, so the rule of 1 GHz is met at 2 of
-12 points (doc/loop_check.rst). The cause is the loop itself. It grows fast (up to about
-70 per ns at typical), and a return ratio whose magnitude slopes across the band crosses
-zero phase away from its pole. A first-order estimate from the slope gives 5.5 GHz at
-typical and 0.6 V against the 6.6 GHz measured, and the gap shrinks with the gain (0.25
-GHz at slow_hot and 1.2 V, 0.5 dB). A return ratio taken inside the transistor slopes
-just as steeply, so the bench keeps the terminal one and prints the pole
-(``f_pole_ghz``, ``growth_per_ns``) beside it. The comparison stays a listed miss in
-signoff/pending. Run: ``make loop-check``.
+The loop bench takes the return ratio of T1's transconductance with the circuit closed.
+On the extracted core and buffer its closed-loop pole lands within 0.1 GHz of the
+frequency at which a noise-started transient grows at 10 of 12 points, and 1.7 and
+2.1 GHz above it at typical and fast_hot at vtune 0 V. Its zero-phase frequency sits
+1.0 to 7.8 GHz below the growth frequency, so the rule of 1 GHz is met at none of the
+12 points (doc/loop_check.rst). On the schematic of the previous design it was met at 2
+of 12. The cause is the loop itself. It grows fast (up to about 75 per ns at typical),
+and a return ratio whose magnitude slopes across the band crosses zero phase away from
+its pole. A first-order estimate from the slope gives 5.5 GHz at typical and 0.6 V on
+the previous design, against the 6.6 GHz measured there, and the gap shrinks with the
+gain (1.0 GHz at slow_hot and 1.2 V, 1.6 dB). A return ratio taken inside the
+transistor slopes just as steeply, so the bench keeps the terminal one and prints the
+pole (``f_pole_ghz``, ``growth_per_ns``) beside it. The comparison stays a listed miss
+in signoff/pending. Run: ``make loop-check``.
 
 Frequency still moving at the end of the start-up record
 --------------------------------------------------------
