@@ -18,12 +18,18 @@ x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_ope
 rloadp outp 0 50
 rloadn outn 0 50
 
-* Seeded Gaussian tank noise, sized from .noise at the running bias. It stops at
-* t_quiet, well after the swing has settled, so that the last nanoseconds judge the
-* circuit's own settling and not the injected noise; inoise only sizes it.
+* Seeded Gaussian tank noise, sized from .noise at the running bias. A switch shorts
+* its control at t_quiet, well after the swing has settled, so that the last
+* nanoseconds judge the circuit's own settling and not the injected noise; inoise
+* only sizes it. A behavioural source here stalled the time step at the enable edge
+* at slow_cold, so the noise is a linear VCCS.
 inoise tankn tankp dc 0 ac 1
 vnoise noise 0 dc 0 trrandom(2 0.5p 0 {noise_rms})
-bnoise tankn tankp i=v(noise)*u({t_quiet}-time)
+rnoise noise noise_gated 1
+squiet noise_gated 0 quiet 0 quiet_switch
+vquiet quiet 0 pwl(0 0 {t_quiet} 0 {t_quiet+10p} 1)
+.model quiet_switch sw vt=0.5 vh=0 ron=1e-6 roff=1e9
+gnoise tankn tankp noise_gated 0 1
 
 .control
 set num_threads=1
