@@ -139,8 +139,8 @@ The start-up bench runs at vtune 0, 0.6 and 1.2 V. Each run starts from the disa
 operating point with seeded Gaussian current noise (``trrandom``, 0.5 ps steps) between
 the tank nets, whose density is the tank's input noise density from a .noise run of the
 enabled macro at 122 GHz at that tuning (written to the log), so the oscillation grows
-from the circuit's own noise and from nothing larger. The noise stops at 3 ns, well
-after the swing has settled, so that the last nanoseconds judge the circuit's own
+from the circuit's own noise and from nothing larger. The noise drives the tank through
+a linear VCCS, and a switch shorts its control at 3 ns, well after the swing has settled, so that the last nanoseconds judge the circuit's own
 settling rather than the injected noise. en rises at 0.5 ns with a 50 ps edge, after
 the transient's numerical start (below) is over, and each run lasts 12 ns, long
 enough for the HBTs' self-heating, whose time constant is near 5.5 ns.

@@ -182,9 +182,13 @@ At slow_cold and 0 V the frequency then drifted only 12 MHz, but the running mea
 eight cycles moved by 0.054% against the bench's 0.05%, because the seeded tank noise
 ran to the end of the record and jittered every period. The noise only has to start
 the oscillation, so it now stops at 3 ns, and the last nanoseconds judge the circuit's
-own settling. With that change the slow_cold run stopped with a time step too small at
-the enable edge, in the self-heating node of a buffer follower that starts from zero
-current at -40 C, so the bench now integrates with gear at a relative tolerance of
-1e-4, as the tune bench does. Runs: ``signoff sim signoff/weytone.toml startup
---corner C`` at each corner, and a 20 ns copy of the fast_hot deck outside the project's
-configuration.
+own settling. The first way of stopping it, a behavioural current source, stalled the
+time step at the enable edge at slow_cold, in the self-heating node of a buffer
+transistor that starts from zero current at -40 C. The noise now drives the tank
+through a linear VCCS whose control a switch shorts at 3 ns, and the bench integrates
+with gear at a relative tolerance of 1e-4, as the tune bench does. With a 1 kohm
+series resistor in the control the same stall came back, with 1 ohm it did not, so
+this start is numerically fragile and stays one to watch. Runs: ``signoff sim
+signoff/weytone.toml startup --corner C`` at each corner, copies of the slow_cold deck
+cut to 1.5 ns for the stall, and a 20 ns copy of the fast_hot deck, the copies outside
+the project's configuration.
