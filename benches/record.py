@@ -643,7 +643,7 @@ def cold():
     paragraphs = [
         "Runs of ``signoff sim signoff/record.toml BENCH --corner slow_cold`` on the schematic "
         "netlists, one at a time, with their wall time on one ngspice thread. The tune bench holds "
-        "three 2 ns transients and the start-up bench one 8 ns transient.",
+        "three 2 ns transients and the start-up bench three 12 ns transients.",
     ]
     write_doc("doc/cold_runs.rst", "Runs at slow_cold", "make cold-runs", paragraphs,
               [(None, table(["Bench", "Figures", "Time (s)"], rows))])

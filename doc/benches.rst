@@ -115,9 +115,10 @@ at the intrinsic transistor slopes as steeply, so no choice of the controlled so
 moves the crossing onto the pole; the two meet only as the gain falls to 0 dB (with the
 planted tail fault, 1.1 dB, they lie 0.7 GHz apart).
 
-Two planted changes check the bench. The core tail resistor ten times too long
-(tests/faults/core_tail_length.patch) takes the gain at typical to 1.1 dB, below the
-6 dB row. Shorting the 49 ohm rppd that damps the common mode at the L3 midpoint
+Two planted changes check the bench. On the previous design a core tail resistor ten
+times too long took the gain at typical to 1.1 dB, below the 6 dB row; the fault now
+planted in CI (tests/faults/vb1_trim.patch, the vb1 trim resistor at 12.95 um for
+32.95 um) takes it to 4.4 dB. Shorting the 49 ohm rppd that damps the common mode at the L3 midpoint
 (l3mid straight to vb1, as in the first cut) shows a common-mode crossing above 0 dB at
 every tuning: 5.0, 4.5 and 3.4 dB at typical (120.0, 121.3 and 125.2 GHz) and 3.8, 3.3
 and 2.0 dB at slow_cold (116.1 GHz at 0 V, the mode that the first cut showed there).

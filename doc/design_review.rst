@@ -43,8 +43,8 @@ covers it. Findings are numbered as in the review of the plan.
      - With the varactor gate at the emitter's DC level the channel is gone by
        0.25 to 0.55 V of vtune, so most of the range gives no tuning.
      - medium
-     - A cap_cmim DC block and a 10 kohm feed from the vvar line (1.1 V) put the
-       C-V step inside the tuning range. The varactor runs with rfmode=1.
+     - A cap_cmim DC block and a gate feed from the vvar line (1.1 V), 10 kohm in
+       the first cut and 250 ohm now, put the C-V step inside the tuning range. The varactor runs with rfmode=1.
      - tune bench (frequency at 0, 0.6 and 1.2 V, ``vox_max_v``)
    * - DR5
      - With en low and every bias line at gnd, the upper HBTs carry the whole
@@ -66,7 +66,8 @@ covers it. Findings are numbered as in the review of the plan.
        is 3.34 ns.
      - high
      - The start-up measurement fails unless the swing over the last nanosecond is
-       within 1% of the nanosecond before, and the record runs 8 ns.
+       within 1% of the nanosecond before, the swing and frequency stop moving cycle by
+       cycle, and the record runs 12 ns.
      - startup bench; pytest case with a 1.45 ns settling time constant
    * - DR8
      - The off and start-up benches hold HBTs at zero current, where npn13G2
