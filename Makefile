@@ -90,7 +90,7 @@ pictures: layout
 
 .PHONY: span op-sweep crossings buffer-gain cold-runs loop-check
 
-# recorded outside CI through signoff/record.toml, tables in doc/
+# recorded outside CI through benches/record.toml, tables in doc/
 span: netlists
 	$(PYTHON) -m benches.record span
 

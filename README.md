@@ -90,7 +90,7 @@ extracted block). The third judges every locked row on the whole macro, with the
 and buffer simulated from their extracted layouts and the bias block from its
 schematic.
 
-Records too long for CI run through their own configuration, signoff/record.toml, and
+Records too long for CI run through their own configuration, benches/record.toml, and
 write a table in doc/ that names its command:
 
 | Target | Record |
