@@ -3,7 +3,7 @@ Weytone start-up from tank noise after enable, at 0, 0.6 and 1.2 V tuning
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
 
-.param vdd=3.3 vt=0 enabled=0 noise_rms=0 t_edge=0.5n t_quiet=3n
+.param vdd=3.3 vt=0 enabled=0 noise_rms=0 t_edge=0.5n
 
 vcc vcc 0 {vdd}
 iref 0 iref dc 100u
@@ -18,24 +18,13 @@ x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_ope
 rloadp outp 0 50
 rloadn outn 0 50
 
-* Seeded Gaussian tank noise, sized from .noise at the running bias. A switch shorts
-* its control at t_quiet, well after the swing has settled, so that the last
-* nanoseconds judge the circuit's own settling and not the injected noise; inoise
-* only sizes it. A behavioural source here stalled the time step at the enable edge
-* at slow_cold, so the noise is a linear VCCS.
-inoise tankn tankp dc 0 ac 1
-vnoise noise 0 dc 0 trrandom(2 0.5p 0 {noise_rms})
-rnoise noise noise_gated 1
-squiet noise_gated 0 quiet 0 quiet_switch
-vquiet quiet 0 pwl(0 0 {t_quiet} 0 {t_quiet+10p} 1)
-.model quiet_switch sw vt=0.5 vh=0 ron=1e-6 roff=1e9
-gnoise tankn tankp noise_gated 0 1
+* seeded Gaussian tank noise, sized from .noise at the running bias
+inoise tankn tankp dc 0 ac 1 trrandom(2 0.5p 0 {noise_rms})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
 
 foreach tune 0 0.6 1.2
   * tank noise density with the macro enabled

@@ -163,9 +163,10 @@ output:
   rings or steps late fails even when the two means agree;
 * the frequency, fitted to a line over the cycles of the last nanosecond, moves by
   less than 0.05% (about 60 MHz) over it, so a frequency that still drifts fails;
-* a running mean of eight cycles stays within 0.05% of the mean frequency, so a
-  frequency that rings fails. A single period carries the record's own jitter, about
-  0.03% (40 MHz) rms at slow_cold, which the running mean averages out.
+* a running mean of sixteen cycles stays within 0.05% of the mean frequency, so a
+  frequency that rings fails. A single period carries the jitter of the injected tank
+  noise, up to 0.053% (60 MHz) rms at slow_cold and 0 V, which the running mean
+  averages out. A ringing slower than sixteen cycles (about 0.13 ns) still shows.
 
 The settled output must then be one tone above 100 GHz (``one_tone``): on the
 Hann-windowed spectrum of the last nanosecond from 1 GHz up, the strongest line lies

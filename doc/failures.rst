@@ -179,16 +179,16 @@ slow_hot still moved the frequency by 74.5 MHz in the last nanosecond of an 8 ns
 record. The record is now 12 ns.
 
 At slow_cold and 0 V the frequency then drifted only 12 MHz, but the running mean of
-eight cycles moved by 0.054% against the bench's 0.05%, because the seeded tank noise
-ran to the end of the record and jittered every period. The noise only has to start
-the oscillation, so it now stops at 3 ns, and the last nanoseconds judge the circuit's
-own settling. The first way of stopping it, a behavioural current source, stalled the
-time step at the enable edge at slow_cold, in the self-heating node of a buffer
-transistor that starts from zero current at -40 C. The noise now drives the tank
-through a linear VCCS whose control a switch shorts at 3 ns, and the bench integrates
-with gear at a relative tolerance of 1e-4, as the tune bench does. With a 1 kohm
-series resistor in the control the same stall came back, with 1 ohm it did not, so
-this start is numerically fragile and stays one to watch. Runs: ``signoff sim
+eight cycles moved by 0.054% against the bench's 0.05%. The seeded tank noise runs to
+the end of the record, at the circuit's own density, and at that corner it moves each
+period by 0.053% rms, so an eight-cycle mean keeps 0.019% rms of it and its largest
+excursion over a nanosecond reaches the limit. Three ways of stopping the noise after
+start-up (a behavioural source, and a switch on the control of a linear VCCS with two
+resistor values) each stalled the time step at the enable edge or at the switch at one
+corner or another, in the self-heating node of an HBT that starts from zero current.
+The noise was therefore left running, and the running mean now spans sixteen cycles,
+which halves the noise's share; the 0.05% limit is unchanged, and a ringing as slow as
+the bias lines' 3 ns is still caught. Runs: ``signoff sim
 signoff/weytone.toml startup --corner C`` at each corner, copies of the slow_cold deck
-cut to 1.5 ns for the stall, and a 20 ns copy of the fast_hot deck, the copies outside
+cut to 1.5 ns for the stalls, and a 20 ns copy of the fast_hot deck, the copies outside
 the project's configuration.

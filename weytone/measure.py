@@ -10,7 +10,7 @@ import numpy as np
 MIN_CYCLES = 20
 POINTS_PER_CYCLE = 64
 MAX_PERIOD_SPREAD = 0.05
-FREQUENCY_CYCLES = 8
+FREQUENCY_CYCLES = 16
 
 
 class MeasureError(Exception):
