@@ -329,7 +329,7 @@ def span():
         "The macro's running frequency follows the tank, the transistors and their bias, and this "
         "table moves one of them at a time from typical (tt, 3.3 V, 27 C), then runs every corner "
         "of the sign-off and every crossing of the specification's ranges. Every figure is in GHz "
-        "and comes from the schematic netlists (transistors with estimated wire loads). Nothing "
+        "and comes from the schematic netlists (transistors, with the bias block's estimated wire loads; the drawn core and buffer carry none, so their wiring is left out). Nothing "
         "here is extracted.",
         "The transient frequency is the tune bench's (f_0v0_ghz, f_0v6_ghz and f_1v2_ghz, the "
         "running frequency of the started macro over its last nanosecond). The small-signal "
