@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, Capacitor, Mos, Npn, Resistor  # noqa: E402
+from draw import Block, Capacitor, Mos, Npn, Resistor, cascode  # noqa: E402
 
 # device sizes, as in xschem/buffer.sch
 SIZES = {
@@ -33,16 +33,7 @@ wire = block.wire
 
 def half(side, s):
     # cascode pair: Q1 emitters on the tail bar, Q2 bases joined across the axis
-    q1 = Npn(block, SIZES["Q1"]["Nx"], 4.5, 0.0, side)
-    q2 = Npn(block, SIZES["Q2"]["Nx"], 4.5, 9.5, side)
-    q1.collector(4.6)
-    q1.base(3.6)
-    q2.collector(4.6)
-    block.box("Metal1", 0.0, 8.24, q2.left, 8.48, side)
-    for x in (6.0, 9.5):
-        via(x, 4.0, "Metal1", "Metal3", side)
-        via(x, 9.5, "Metal2", "Metal3", side)
-        wire("Metal3", [(x, 4.0), (x, 9.5)], 0.7, side)
+    cascode(block, SIZES["Q1"]["Nx"], SIZES["Q2"]["Nx"], side, (6.0, 9.5))
     for x in (4.5, 7.5, 10.5):
         via(x, 0.0, "Metal2", "Metal3", side)
 

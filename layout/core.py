@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, Capacitor, Mos, Npn, Resistor  # noqa: E402
+from draw import Block, Capacitor, Mos, Resistor, cascode  # noqa: E402
 
 # device sizes, as in xschem/core.sch
 SIZES = {
@@ -52,16 +52,8 @@ def varactor(side):
 
 def half(side, s):
     # T1 and its cascode T2, T2 bases joined across the axis
-    q1 = Npn(block, SIZES["Q1"]["Nx"], 4.5, 0.0, side)
-    q2 = Npn(block, SIZES["Q2"]["Nx"], 4.5, 9.5, side)
-    q1.collector(4.6)
-    q1.base(3.6)
-    q2.collector(4.6)
-    block.box("Metal1", 0.0, 8.24, q2.left, 8.48, side)
+    cascode(block, SIZES["Q1"]["Nx"], SIZES["Q2"]["Nx"], side, (6.0, 10.0, 14.0, 18.0, 21.5))
     for x in (6.0, 10.0, 14.0, 18.0, 21.5):
-        via(x, 4.0, "Metal1", "Metal3", side)
-        via(x, 9.5, "Metal2", "Metal3", side)
-        wire("Metal3", [(x, 4.0), (x, 9.5)], 0.7, side)
         via(x, 0.0, "Metal2", "Metal3", side)
         via(x, 13.7, "Metal1", "Metal4", side)
     wire("Metal3", [(6.0, 13.7), (21.5, 13.7)], 0.61, side)

@@ -93,6 +93,21 @@ class Npn:
         return self.y - reach
 
 
+def cascode(block, lower_nx, upper_nx, side, straps):
+    """A cascode's lower and upper npn13G2 stacked on one side, with the wiring they share."""
+    lower = Npn(block, lower_nx, 4.5, 0.0, side)
+    upper = Npn(block, upper_nx, 4.5, 9.5, side)
+    lower.collector(4.6)
+    lower.base(3.6)
+    upper.collector(4.6)
+    block.box("Metal1", 0.0, 8.24, upper.left, 8.48, side)
+    for x in straps:
+        block.via(x, 4.0, "Metal1", "Metal3", side)
+        block.via(x, 9.5, "Metal2", "Metal3", side)
+        block.wire("Metal3", [(x, 4.0), (x, 9.5)], 0.7, side)
+    return lower, upper
+
+
 class Resistor:
     """An rppd, body upright from (x, y) to (x + w, y + l), with its Metal1 ends pulled out by reach."""
 
