@@ -9,7 +9,8 @@ Tuning range does not cover the corner spread (covers row)
 
 The covers row asks for 121 to 123 GHz inside the tuning range at every corner. It holds
 at typical and misses at the other three corners after three attempts, so it stays in
-signoff/pending with its best figure, -7.64 GHz at slow_hot (attempt 2, schematic).
+signoff/pending with its best figure, -7.64 GHz at slow_hot on the schematic (attempt
+2), which is -8.43 GHz on the extracted core and buffer.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +33,12 @@ signoff/pending with its best figure, -7.64 GHz at slow_hot (attempt 2, schemati
      - 112.38 to 117.62 (-5.38)
      - 126.47 to 129.52 (-5.47)
      - ``signoff sim signoff/weytone.toml tune --corner C``, schematic
+   * - 2, extracted (the design as built)
+     - 120.64 to 123.62 (+0.36)
+     - 110.26 to 114.57 (-8.43)
+     - 112.78 to 117.12 (-5.88)
+     - 126.87 to 129.31 (-5.87)
+     - ``.ci/run`` on a clean clone, core and buffer extracted
    * - 3, wide-span resonator
      - 119.86 to 130.51
      - no steady oscillation

@@ -28,33 +28,47 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors with estimated wire
-loads), in a run of `.ci/run`, whose `make test` runs `signoff run signoff/weytone.toml`. The core and buffer are drawn (doc/layout.rst), but this run still simulates their schematics, so no figure here is extracted. Rows
-that are not met, and parts not built yet, are listed in signoff/pending.
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 48bc1bd,
+1279 s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
+signoff/buffer.toml and signoff/weytone.toml. The core and buffer are simulated from
+their extracted layouts (wiring capacitance, parallel fingers merged) and the bias
+block from its schematic with estimated wire loads, so every figure is extracted for
+the core and buffer and schematic for the bias block. Rows that are not met, and parts
+not built yet, are listed in signoff/pending.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.05 / 120.77 / 123.55 | 108.72 / 110.51 / 114.61 | 110.28 / 111.48 / 115.96 | 127.55 / 128.22 / 130.41 |
-| Cover margin (GHz) | at least 0 | 0.55 | -8.39 | -7.04 | -6.55 |
-| Output power, lowest of three (dBm) | at least -8 | 5.18 | -7.26 | 1.55 | 5.16 |
-| Supply current (mA) | at most 70 at tt | 66.7 | 51.4 | 56.5 | 76.1 |
-| HBT collector-emitter at its operating point (V) | at most 1.6 | 1.354 | 1.416 | 1.471 | 1.567 |
-| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.026 | 0.780 | 0.837 | 1.556 |
-| Varactor oxide (V) | at most 1.5 | 1.176 | 1.088 | 1.249 | 1.052 |
-| Lowest core collector-emitter in the swing (V) | recorded | 0.603 | 0.656 | 0.441 | 0.813 |
-| Swing to 90% after enable (ns) | at most 3 | 0.373 | 1.336 | 0.429 | 0.387 |
-| Output with en low (dBm) | at most -40 | -154.0 | -143.6 | -151.0 | -157.7 |
-| HBT collector-emitter with en low (V) | at most 1.6 | 1.176 | 0.956 | 0.934 | 1.569 |
-| HBT collector-base with en low (V) | at most 3.5 | 1.006 | 0.804 | 0.832 | 1.547 |
-| Varactor oxide with en low (V) | at most 1.5 | 0.790 | 0.663 | 0.902 | 0.632 |
-| Buffer stability factor, 1 to 400 GHz | at least 1 | 1.177 | 1.165 | 1.166 | 1.189 |
-| Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 6.89 at 112.8 GHz | | | |
-| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 4.81 to 5.56 | | | |
-| Pulling into VSWR 2, stretch (MHz) | at most 150 | 42.3 | 8.0 | 239.1 | 1.0 |
+| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.64 / 121.53 / 123.62 | 110.26 / 112.74 / 114.57 | 112.78 / 113.93 / 117.12 | 126.87 / 127.79 / 129.31 |
+| Cover margin (GHz) | at least 0 | 0.36 | -8.43 | -5.88 | -5.87 |
+| Output power, lowest of three (dBm) | at least -8 | 5.33 | -3.87 | 3.52 | 5.50 |
+| Supply current (mA) | at most 70 at tt | 68.6 | 53.5 | 66.6 | 67.6 |
+| HBT collector-emitter at its operating point (V) | at most 1.6 | 1.369 | 1.317 | 1.339 | 1.509 |
+| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.222 | 0.776 | 0.813 | 1.360 |
+| Varactor oxide (V) | at most 1.5 | 1.119 | 0.993 | 1.226 | 0.954 |
+| Lowest core collector-emitter in the swing (V) | recorded | 0.615 | 0.668 | 0.573 | 0.559 |
+| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.358 | 0.719 | 0.403 | 0.372 |
+| Settled frequency after enable, 0 / 0.6 / 1.2 V (GHz) | one tone above 100 GHz | 120.69 / 121.68 / 123.66 | 110.72 / 112.94 / 114.84 | 112.89 / 114.04 / 117.09 | 127.06 / 127.95 / 129.41 |
+| Output with en low (dBm) | at most -40 | -141.3 | -134.9 | -139.9 | -143.1 |
+| HBT collector-emitter with en low (V) | at most 1.6 | 1.291 | 1.111 | 1.188 | 1.511 |
+| HBT collector-base with en low (V) | at most 3.5 | 1.241 | 0.946 | 0.821 | 1.386 |
+| Varactor oxide with en low (V) | at most 1.5 | 1.100 | 0.971 | 1.214 | 0.933 |
+| Buffer stability factor, 1 to 400 GHz | at least 1 | 1.180 | 1.167 | 1.168 | 1.191 |
+| Pulling into VSWR 2, stretch (MHz) | at most 150 | 11.2 | 9.2 | 42.3 | 246.3 |
+| Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 7.56 at 115.9 GHz | | | |
+| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 4.91 to 5.57 | | | |
+| Amplitude imbalance, 10 samples (dB) | recorded | 0.056 to 1.192 | | | |
+| Phase imbalance, 10 samples (degrees) | recorded | 0.05 to 5.45 | | | |
+| Frequency under mismatch, 10 samples (GHz) | recorded | 120.21 to 123.51 | | | |
+
+The drawn blocks on their own (signoff/core.toml and signoff/buffer.toml, both SIGNOFF
+PASS): zero DRC errors and an LVS match for each, loop gain 7.55 dB at typical on the
+extracted core, and a buffer stability factor of at least 1.167 (slow_hot) on the
+extracted buffer. The planted faults are caught: the missing buffer tail via by LVS,
+and the mistyped vb1 trim resistor by the loop gain row.
 
 The frequency spread over the corners is far wider than the tuning span, so the covers
-row is met only at typical. doc/failures.rst gives the cause and the next attempts, and
-doc/span_spread.rst the recorded span and spread. The model rows (KVCO ratio, phase
+row is met only at typical. doc/failures.rst records the three attempts and what limits
+the row, and doc/span_spread.rst the factor table. The model rows (KVCO ratio, phase
 noise, model agreement) and the chirp logic rows wait for parts not built yet.
 
 ## Ports
