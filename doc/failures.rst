@@ -199,3 +199,23 @@ the bias lines' 3 ns is still caught. Runs: ``signoff sim
 signoff/weytone.toml startup --corner C`` at each corner, copies of the slow_cold deck
 cut to 1.5 ns for the stalls, and a 20 ns copy of the fast_hot deck, the copies outside
 the project's configuration.
+
+Operating point over temperature
+--------------------------------
+
+The first cut's operating point was seen to fail at typical at one temperature between
+27 and 125 C, in the bias block's diode stack. ``make op-sweep`` now solves the whole
+macro's operating point at the four corners from -40 to 125 C in 5 C steps at vtune 0,
+0.6 and 1.2 V, and every one of the 408 points converges on the present design
+(doc/op_sweep.rst). The first cut's failure did not come back either, in 1 C steps from
+27 to 125 C at typical, in the whole macro or in the bias bench alone. What the runs
+show is that direct Newton iteration fails at every point and dynamic gmin stepping
+rescues each one. With gmin and source stepping turned off (at 85 C), the fallback
+transient operating point stops with a time step too small in QR1, the top diode of the
+vb1 stack. A lone diode-connected npn13G2 at Nx=1 and 100 uA already gives a NaN from
+the temperature limiting function on its first iteration, which comes from the
+self-heating node, and it converges directly with self-heating turned off. Turning
+self-heating off in the bias block's diodes (about 75 uW each, under 1 K) is the likely
+cure, but it was not tried in the whole macro, so nothing was changed. A point that
+falls back to a transient operating point fails the benches, so a return of the fault
+cannot pass unseen.
