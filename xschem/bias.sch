@@ -252,7 +252,7 @@ T {matches T2 Vbe drift} 340 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RX2 w=1e-6 l=26e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 600 1770 0 1 {name=l161 lab=low2}
 C {lab_pin.sym} 600 1830 0 1 {name=l162 lab=vb1}
-T {T1 collector-base about 0.4 V} 640 1840 0 0 0.2 0.2 {}
+T {T1 collector-base 0.39 V at tt} 640 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1800 0 0 {name=MP4 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 1 {name=l163 lab=vcc}
 C {lab_pin.sym} 880 1800 0 0 {name=l164 lab=mirp}
