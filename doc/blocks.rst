@@ -59,7 +59,7 @@ the top of that stack on vb2. QR3's Vbe stands in for T2's, so T1's collector si
 3.13 V the 200 uA copy runs short of headroom and the gap falls to 0.22 V at slow_hot
 and 0.12 V at slow_cold. Five
 0.1 nF cap_cmim from the follower's gate to vb1 keep the noise of vb2 against vb1 at
-11 nV/rtHz at 1 MHz at typical (20 nV/rtHz at slow_hot).
+10 nV/rtHz at 1 MHz at typical (18 nV/rtHz at slow_hot).
 
 Two 20 pF cap_cmim hold vb1 and vb2 against the base current step at enable, which
 otherwise rings for some 15 ns with a period near 3 ns.
@@ -92,10 +92,10 @@ on-chip vtune node, in ``signoff sim signoff/weytone.toml bias_noise`` at each c
 =====================  ======  ========  =========  ========
 Node (nV/rtHz)         tt      slow_hot  slow_cold  fast_hot
 =====================  ======  ========  =========  ========
-vvar                   0.74    0.82      0.67       0.80
+vvar                   0.74    0.82      0.67       0.81
 varactor gate          2.21    2.64      2.02       2.43
-vb2 against vb1        11.0    19.6      17.3       15.9
-vb1                    47.7    54.7      45.0       47.0
+vb2 against vb1        10.1    18.3      16.1       17.4
+vb1                    47.7    54.6      45.0       47.8
 vtune (1 kohm source)  4.07    4.69      3.59       4.69
 =====================  ======  ========  =========  ========
 

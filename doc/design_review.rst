@@ -171,7 +171,7 @@ by reviewers with no part in it. Their findings and what now covers each:
        -76 dBc/Hz.
      - high
      - vb2 is filtered against vb1 (0.5 nF from the vb2 follower's gate to vb1). The
-       difference of vb2 and vb1 is 11 nV/rtHz at 1 MHz at typical and 20 at
+       difference of vb2 and vb1 is 10 nV/rtHz at 1 MHz at typical and 18 at
        slow_hot (57.5 before), still above the plan's few nV/rtHz. The slow_hot
        swing is now 9.1 dB below typical in the output power (tune bench), so the
        phase-noise term there is open until the model is built.
