@@ -6,6 +6,7 @@ import sys
 
 from benches.macro import run_folder
 from weytone.measure import MeasureError
+from weytone.stress import read_raw_point
 
 TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
 LINES = ("vb1", "vb2", "vvar", "vbf", "vbc", "tail")
@@ -38,20 +39,7 @@ def convergence(log, tune):
 
 def read_point(path):
     """Bias lines in volts and currents in mA of one operating point raw file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such raw file")
-    lines = open(path).read().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-        names = [lines[start + index].split()[1].lower() for index in range(count)]
-        fields = " ".join(lines[values_at:]).split()
-        values = dict(zip(names, (float(field) for field in fields[1:])))
-    except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path}: not an ASCII raw file of one point") from None
-    if len(fields) != count + 1:
-        raise MeasureError(f"{path}: {len(fields) - 1} values for {count} variables")
+    values = read_raw_point(path)
     point = {}
     for line in LINES:
         name = f"v({line})" if f"v({line})" in values else line

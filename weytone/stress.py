@@ -87,8 +87,8 @@ def varactors(devices):
 
 # Simulator output
 
-def read_ascii_raw(path):
-    """Node voltages of an ngspice ASCII raw file of one point, as {net: volts}."""
+def read_raw_point(path):
+    """Every variable of an ngspice ASCII raw file of one point, as {name: value}."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such raw file")
     lines = open(path).read().splitlines()
@@ -101,7 +101,10 @@ def read_ascii_raw(path):
         raise MeasureError(f"{path}: not an ASCII raw file") from None
     if points != 1:
         raise MeasureError(f"{path}: {points} points, an operating point has one")
-    names = [lines[start + index].split()[1].lower() for index in range(count)]
+    try:
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+    except IndexError:
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
     fields = " ".join(lines[values_at:]).split()
     if len(fields) != count + 1:
         raise MeasureError(f"{path}: {len(fields) - 1} values for {count} variables")
@@ -109,8 +112,13 @@ def read_ascii_raw(path):
         values = [float(field) for field in fields[1:]]
     except ValueError:
         raise MeasureError(f"{path}: garbled value") from None
+    return dict(zip(names, values))
+
+
+def read_ascii_raw(path):
+    """Node voltages of an ngspice ASCII raw file of one point, as {net: volts}."""
     voltages = {}
-    for name, value in zip(names, values):
+    for name, value in read_raw_point(path).items():
         if name.startswith("v(") and name.endswith(")"):
             voltages[name[2:-1]] = value
         elif "(" not in name:
