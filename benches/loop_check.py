@@ -14,6 +14,7 @@ import os
 import re
 import sys
 
+from benches.macro import MAX_STEP
 from benches.loop import pole, read_loop, TARGET_HZ
 from benches.record import RunFailed, simulate
 from weytone.measure import MeasureError, growth, read_wrdata, zero_phase_gain
@@ -41,7 +42,7 @@ def run_growth(corner, tune):
     out = os.path.join(FOLDER, corner, f"{tune:.1f}", "growth")
     result, _ = simulate(["growth"], corner, out, at=f"vt={tune:.1f}", config=CONFIG)
     folder = run_folder(result, out, "growth", corner, tune)
-    record = read_wrdata(os.path.join(folder, "growth.txt"), ["v(outp)", "v(outn)"], max_step=0.1e-12)
+    record = read_wrdata(os.path.join(folder, "growth.txt"), ["v(outp)", "v(outn)"], max_step=MAX_STEP)
     return growth(record["time"], record["v(outp)"] - record["v(outn)"])
 
 

@@ -7,6 +7,9 @@ import sys
 from weytone.measure import MeasureError, read_wrdata
 from weytone.stress import flatten, read_subcircuits
 
+# every transient deck runs with this maximum step, so a longer one is a gap
+MAX_STEP = 0.1e-12
+
 TOP_NETS = ["vcc", "0", "vtune", "iref", "en", "outp", "outn", "tankp", "tankn", "tankp", "tankn", "emitp", "emitn"]
 
 

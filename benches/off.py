@@ -11,13 +11,12 @@ is disabled is read whole.
 
 import os
 
-from benches.macro import check_log, macro_devices, post, read_record, run_folder, window
+from benches.macro import MAX_STEP, check_log, macro_devices, post, read_record, run_folder, window
 from weytone.measure import MeasureError, band_power_dbm
 from weytone.stress import (
     hbts, read_ascii_raw, varactors, voltage, worst_oxide, worst_vcb, worst_vce)
 
 BAND_HZ = (90e9, 160e9)
-MAX_STEP = 0.1e-12
 # en low from power-up (after the numerical start), and after the running macro is disabled
 QUIET_WINDOWS = ((0.5e-9, 1.5e-9), (6.0e-9, 7.5e-9))
 STATIC_WINDOW = (0.5e-9, 1.5e-9)

@@ -5,11 +5,10 @@ import os
 
 import numpy as np
 
-from benches.macro import check_log, post, run_folder
+from benches.macro import MAX_STEP, check_log, post, run_folder
 from weytone.measure import differential_power_dbm, read_wrdata, side_phasors, tone
 
 WINDOW = (1e-9, 2e-9)
-MAX_STEP = 0.1e-12
 
 
 def balance(t, outp, outn, start, stop):

@@ -11,11 +11,10 @@ import os
 
 import numpy as np
 
-from benches.macro import check_log, post, run_folder
+from benches.macro import MAX_STEP, check_log, post, run_folder
 from weytone.measure import MeasureError, cycles, one_tone, read_wrdata, settle_time, settled, worst
 
 TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
-MAX_STEP = 0.1e-12
 WINDOW = 1e-9
 
 

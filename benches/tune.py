@@ -4,14 +4,13 @@ import os
 
 import numpy as np
 
-from benches.macro import check_log, macro_devices, post, read_record, run_folder, window
+from benches.macro import MAX_STEP, check_log, macro_devices, post, read_record, run_folder, window
 from weytone.measure import MeasureError, differential_power_dbm, tone, worst
 from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
 
 TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
 BAND_GHZ = (121.0, 123.0)
 WINDOW = (1e-9, 2e-9)
-MAX_STEP = 0.1e-12
 
 
 def main():
