@@ -1,0 +1,431 @@
+"""Model bench: block runs at one corner, the oscillator model, and its check against the macro."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from benches.macro import MAX_STEP, check_log
+from benches.record_tank import admittance_zero
+from model.tank import (BAND_HZ, Drive, ModelError, blend, branch_from_phasors, in_band, kvco_ratio, lagrange,
+                        leeson_dbc, leeson_factors, modulation_dbc, oscillation, resonance, susceptance_slope,
+                        total_dbc, transistor_from_drive, tune_for, admittance, Tank)
+from weytone.measure import MeasureError, read_wrdata, tone
+
+TUNES = (0.0, 0.6, 1.2)
+CURVE_STEP_V = 0.05
+OFFSET_HZ = 1e6
+TARGET_HZ = 122e9
+
+# drive amplitudes per side for the first pass, either side of the expected swing
+FIRST_AMPLITUDES = (0.65, 0.5)
+DRIVE_NS = 0.6
+WINDOW_NS = 0.25
+LINE_NS = 0.05
+LINE_CYCLES = 4
+
+# bias steps for the sensitivities
+OFFSET_V = 0.01
+TAIL_STEP_A = 0.5e-3
+
+DRIVE_SAVES = ("v(b1p) v(b1n) v(e1p) v(e1n) v(l2p) v(l2n) v(outp) v(outn) i(vdrive) "
+               "i(vl3p) i(vl3n) i(vl1p) i(vl1n) i(vl2p) i(vl2n)")
+
+
+class BenchError(Exception):
+    pass
+
+
+# Decks and runs
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set filetype=ascii", "set wr_singlescale",
+                      "set wr_vecnames", "option method=gear reltol=1e-4", *lines, ".endc"])
+
+
+def write_deck(folder, name, body, tag):
+    """A deck of benches/ with the corner's header and cells, and a control section."""
+    root = os.getcwd()
+    text = open(os.path.join("benches", f"model_{name}.sp")).read()
+    title, rest = text.split("\n", 1)
+    rest = rest.replace("../netlist/", f"{root}/netlist/")
+    rest = rest.replace(".include model_fixture.inc", f".include {root}/benches/model_fixture.inc")
+    header = os.environ.get("SIGNOFF_HEADER", os.path.join(folder, "header.spice"))
+    netlist = os.environ.get("SIGNOFF_NETLIST", os.path.join(folder, "cells.spice"))
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: no such file")
+    if "\n.end" not in rest:
+        raise BenchError(f"model_{name}.sp has no .end")
+    rest = rest[:rest.rindex("\n.end")] + "\n\n" + body + "\n\n.end\n"
+    deck = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    path = os.path.join(folder, f"model_{tag}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return path
+
+
+def run(folder, name, lines, tag=None):
+    """Run one deck with ngspice on one thread, and fail on any sign of a failed run."""
+    tag = tag or name
+    deck = write_deck(folder, name, control(lines), tag)
+    spiceinit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(spiceinit):
+        raise BenchError(f"{spiceinit}: no such file")
+    shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+    log = os.path.join(folder, f"model_{tag}.log")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=env)
+    text = open(log, errors="replace").read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode} on model_{tag}.sp, see {log}")
+    if re.search(r"^\s*Error\b|error on line|no such vector|simulation interrupted", text,
+                 re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice error on model_{tag}.sp, see {log}")
+    shutil.copy(log, os.path.join(folder, "run.log"))
+    check_log(folder)
+    return text
+
+
+def echoed(text, key):
+    """Values that a deck echoed as 'model KEY LABEL VALUE'."""
+    found = {}
+    for label, value in re.findall(rf"^model {key} (\S+) (\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[label] = float(value)
+        except ValueError:
+            raise BenchError(f"unreadable {key} value {value!r} for {label}")
+    if not found:
+        raise BenchError(f"no {key} value in the log")
+    return found
+
+
+def phasor(t, x, frequency, stop, cycles):
+    """Fundamental at a known frequency over whole cycles that end at stop."""
+    period = 1 / frequency
+    grid = stop - cycles * period + np.arange(cycles * 64) * period / 64
+    if grid[0] < t[0] or stop > t[-1] + 1e-15:
+        raise BenchError("record shorter than the cycles asked of it")
+    return complex(2 * np.mean(np.interp(grid, t, x) * np.exp(-2j * math.pi * frequency * grid)))
+
+
+def half(values, positive, negative):
+    return (values[positive] - values[negative]) / 2
+
+
+# Steps
+
+def op_elements(netlist):
+    """Instance path of the p-side emitter capacitor C_E in the core, as simulated."""
+    inside = False
+    for line in open(netlist):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "cap_cmim" in [word.lower() for word in words] and {"e1p", "gnd"} <= set(words[1:3]):
+            return f"xcore.{words[0].lower()}"
+    raise BenchError("no cap_cmim from e1p to gnd in the core")
+
+
+def tank_zeros(folder, emitter_cap):
+    lines = []
+    for tune in TUNES:
+        lines += [f"alterparam vt={tune}", "reset", "op",
+                  "let cmu = @q.xcore.xq1p.qnpn13g2[cbc] + @q.xcore.xq1p.qnpn13g2[cbcx]",
+                  f"let ce = @c.{emitter_cap}.c1[capacitance]",
+                  f'echo "model cmu {tune} $&cmu"', f'echo "model ce {tune} $&ce"',
+                  "ac lin 801 80G 160G", "let y = 1/(v(b1p)-v(b1n))", "let y_re = real(y)",
+                  "let y_im = imag(y)", f"wrdata tank_{tune} y_re y_im", "destroy all"]
+    text = run(folder, "tank", lines)
+    zeros = {}
+    for tune in TUNES:
+        record = read_wrdata(os.path.join(folder, f"tank_{tune}"), ["y_re", "y_im"], scale="frequency")
+        zeros[tune] = admittance_zero(record["frequency"], record["y_re"], record["y_im"])
+    return zeros, echoed(text, "cmu"), echoed(text, "ce")
+
+
+def drives(folder, name, runs):
+    """Driven runs of the blocks, each (tune, amplitude, frequency), read back as Drive."""
+    lines = [f"save {DRIVE_SAVES}"]
+    for k, (tune, amplitude, frequency) in enumerate(runs):
+        lines += [f"alterparam vt={tune}", f"alterparam amp={amplitude:.6f}", f"alterparam freq={frequency:.6e}",
+                  "reset", f"tran 0.1p {DRIVE_NS}n 0 0.1p", f"wrdata {name}_{k} {DRIVE_SAVES}", "destroy all"]
+    run(folder, "drive", lines, name)
+    names = DRIVE_SAVES.split()
+    found = []
+    for k, (tune, amplitude, frequency) in enumerate(runs):
+        record = read_wrdata(os.path.join(folder, f"{name}_{k}"), names, max_step=MAX_STEP)
+        stop = DRIVE_NS * 1e-9
+        cycles = int(WINDOW_NS * 1e-9 * frequency)
+        value = {key: phasor(record["time"], record[key], frequency, stop, cycles) for key in names}
+        base = half(value, "v(b1p)", "v(b1n)")
+        drive_current = -value["i(vdrive)"]
+        base_inductor = half(value, "i(vl3p)", "i(vl3n)")
+        found.append(Drive(
+            frequency=frequency, base=base, emitter=half(value, "v(e1p)", "v(e1n)"),
+            line=half(value, "v(l2p)", "v(l2n)"), base_current=drive_current - base_inductor,
+            emitter_current=half(value, "i(vl1p)", "i(vl1n)") + half(value, "i(vl2p)", "i(vl2n)"),
+            line_current=half(value, "i(vl2p)", "i(vl2n)"), output=value["v(outp)"] - value["v(outn)"]))
+        if abs(found[-1].base) < 0.9 * amplitude:
+            raise BenchError(f"run {name}_{k}: base swing {abs(base):.3f} V against {amplitude:.3f} V driven")
+    return found
+
+
+def line_sweep(folder, points):
+    """Varactor branches driven through their lines, each point (tune, amplitude, frequency)."""
+    saves = "v(l2p) v(l2n) i(vlinep) i(vlinen) i(vl2p) i(vl2n)"
+    lines = [f"save {saves}"]
+    for k, (tune, amplitude, frequency) in enumerate(points):
+        lines += [f"alterparam vt={tune:.4f}", f"alterparam amp={amplitude:.6f}", f"alterparam freq={frequency:.6e}",
+                  "reset", f"tran 0.1p {LINE_NS}n 0 0.1p", f"wrdata line_{k} {saves}", "destroy all"]
+    run(folder, "line", lines)
+    branches = []
+    for k, (tune, amplitude, frequency) in enumerate(points):
+        record = read_wrdata(os.path.join(folder, f"line_{k}"), saves.split(), max_step=MAX_STEP)
+        value = {key: phasor(record["time"], record[key], frequency, LINE_NS * 1e-9, LINE_CYCLES)
+                 for key in saves.split()}
+        voltage = half(value, "v(l2p)", "v(l2n)")
+        current = -half(value, "i(vlinep)", "i(vlinen)") + half(value, "i(vl2p)", "i(vl2n)")
+        branches.append(branch_from_phasors(frequency, voltage, current))
+    return branches
+
+
+def macro_frequencies(folder):
+    lines = ["save v(outp) v(outn)"]
+    for tune in TUNES:
+        lines += [f"alterparam vt={tune}", "reset", "tran 0.1p 2n 0 0.1p", f"wrdata macro_{tune} v(outp) v(outn)",
+                  "destroy all"]
+    run(folder, "macro", lines)
+    found = {}
+    for tune in TUNES:
+        record = read_wrdata(os.path.join(folder, f"macro_{tune}"), ["v(outp)", "v(outn)"], max_step=MAX_STEP)
+        found[tune] = tone(record["time"], record["v(outp)"] - record["v(outn)"], 1e-9, 2e-9)[0]
+    return found
+
+
+def small_signal(folder, tune):
+    """At one tuning: tank noise at 122 GHz, bias noise at 1 MHz, and bias sensitivities."""
+    nodes = {"vvar": "v(vvar)", "vb1": "v(vb1)", "vb2": "v(vb2)", "vb2_vb1": "v(vb2,vb1)",
+             "vtune": "v(vtune)", "gates": "v(xcore.vgp,xcore.vgn)", "tail": "v(tail)"}
+    lines = [f"alterparam vt={tune:.4f}", "reset", "op",
+             "noise v(b1p,b1n) itest lin 3 121.9G 122.1G", "setplot noise1",
+             'let density = inoise_spectrum[1]', 'echo "model noise tank $&density"']
+    plot = 3
+    for label, node in nodes.items():
+        lines += [f"noise {node} itest dec 5 1e5 1e7", f"setplot noise{plot}",
+                  "let density = onoise_spectrum[5]", f'echo "model noise {label} $&density"']
+        plot += 2
+    steps = {"nominal": (0, 0, 0), "vb1": (OFFSET_V, 0, 0), "vb2": (0, OFFSET_V, 0), "tail": (0, 0, TAIL_STEP_A)}
+    for label, (first, second, tail) in steps.items():
+        lines += [f"alterparam vofs1={first}", f"alterparam vofs2={second}", f"alterparam itail={tail}", "reset",
+                  "op", f'echo "model vtail {label} $&v(tail)"', "ac lin 801 80G 160G",
+                  "let y = 1/(v(b1p)-v(b1n))", "let y_re = real(y)", "let y_im = imag(y)",
+                  f"wrdata sense_{label} y_re y_im", "destroy all"]
+    text = run(folder, "tank", lines, "noise")
+    noise = echoed(text, "noise")
+    tail_voltage = echoed(text, "vtail")
+    zeros = {}
+    for label in steps:
+        record = read_wrdata(os.path.join(folder, f"sense_{label}"), ["y_re", "y_im"], scale="frequency")
+        zeros[label] = admittance_zero(record["frequency"], record["y_re"], record["y_im"])
+    return noise, zeros, tail_voltage
+
+
+# Model
+
+def vbe_line(first, second):
+    """T1's averages as a straight line in the base-emitter amplitude, through two runs."""
+    def at(vbe):
+        share = (vbe - first[1]) / (second[1] - first[1])
+        return blend(first[0], second[0], share)
+    return at
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", os.path.join("build", "model"))
+    os.makedirs(folder, exist_ok=True)
+    netlist = os.environ.get("SIGNOFF_NETLIST", os.path.join(folder, "cells.spice"))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    inductances = inductor_values(os.path.join("netlist", "weytone.spice"))
+
+    # small-signal zeros and the linear elements
+    zeros, collector_caps, emitter_caps = tank_zeros(folder, op_elements(netlist))
+    tanks = {tune: Tank(inductances["l3_base"], inductances["l1_tail"], inductances["l2_line"],
+                        emitter_caps[str(tune)], collector_caps[str(tune)]) for tune in TUNES}
+
+    # first pass: two amplitudes at the small-signal zero
+    runs = [(tune, amplitude, zeros[tune]) for tune in TUNES for amplitude in FIRST_AMPLITUDES]
+    first = drives(folder, "first", runs)
+    first_pass = {}
+    for k, tune in enumerate(TUNES):
+        pair = first[2 * k:2 * k + 2]
+        tank = tanks[tune]
+        ends = [(transistor_from_drive(drive, tank), drive.vbe) for drive in pair]
+        branch = branch_from_phasors(pair[0].frequency, pair[0].line, pair[0].line_current)
+        low, high = sorted(drive.vbe for drive in pair)
+        first_pass[tune] = oscillation(tank, vbe_line(*ends), branch, zeros[tune], (0.5 * low, 1.5 * high))
+        first_pass[tune] = first_pass[tune] + (ends,)
+
+    # second pass: one run at the first pass's swing and frequency
+    runs = [(tune, first_pass[tune][2], first_pass[tune][0]) for tune in TUNES]
+    second = drives(folder, "second", runs)
+    transistors, branches, outputs = {}, {}, {}
+    for k, tune in enumerate(TUNES):
+        drive = second[k]
+        tank = tanks[tune]
+        (t_a, v_a), (t_b, v_b) = first_pass[tune][3]
+        anchor = transistor_from_drive(drive, tank)
+        slope = {name: (getattr(t_b, name) - getattr(t_a, name)) / (v_b - v_a) for name in t_a.__dataclass_fields__}
+        transistors[tune] = (anchor, drive.vbe, slope)
+        branches[tune] = branch_from_phasors(drive.frequency, drive.line, drive.line_current)
+        out_a, out_b = abs(first[2 * k].output), abs(first[2 * k + 1].output)
+        outputs[tune] = (abs(drive.output), drive.vbe, (out_b - out_a) / (v_b - v_a))
+
+    def transistor_at(tune_v, vbe):
+        values = []
+        for tune in TUNES:
+            anchor, vbe0, slope = transistors[tune]
+            values.append({name: getattr(anchor, name) + slope[name] * (vbe - vbe0) for name in slope})
+        return type(transistors[TUNES[0]][0])(**{name: lagrange(TUNES, [value[name] for value in values], tune_v)
+                                                 for name in values[0]})
+
+    def output_at(tune_v, vbe):
+        return lagrange(TUNES, [amplitude + slope * (vbe - vbe0) for amplitude, vbe0, slope in
+                                [outputs[tune] for tune in TUNES]], tune_v)
+
+    # varactor branches along the curve, driven at the line swing of the second pass
+    grid = np.round(np.arange(0, 1.2 + CURVE_STEP_V / 2, CURVE_STEP_V), 4)
+    line_amplitude = [abs(drive.line) for drive in second]
+    line_frequency = [drive.frequency for drive in second]
+    points = [(tune, float(np.interp(tune, TUNES, line_amplitude)), float(np.interp(tune, TUNES, line_frequency)))
+              for tune in grid]
+    swept = line_sweep(folder, points)
+    anchors = {tune: swept[int(np.argmin(np.abs(grid - tune)))] for tune in TUNES}
+    correction_r = [branches[tune].resistance - anchors[tune].resistance for tune in TUNES]
+    correction_c = [branches[tune].capacitance - anchors[tune].capacitance for tune in TUNES]
+
+    # the curve
+    curve = []
+    for tune, branch in zip(grid, swept):
+        branch = type(branch)(branch.resistance + float(np.interp(tune, TUNES, correction_r)),
+                              branch.capacitance + float(np.interp(tune, TUNES, correction_c)))
+        tank = blend(tanks[0.0], tanks[1.2], tune / 1.2)
+        guess = float(np.interp(tune, TUNES, [first_pass[t][0] for t in TUNES]))
+        vbe_values = [transistors[t][1] for t in TUNES]
+        found = oscillation(tank, lambda vbe: transistor_at(tune, vbe), branch, guess,
+                            (0.5 * min(vbe_values), 1.5 * max(vbe_values)))
+        curve.append((tune, *found, output_at(tune, found[1]), tank, branch))
+
+    frequency = np.array([point[1] for point in curve])
+    for point in curve:
+        print(f"# curve {point[0]:.2f} V: {point[1] / 1e9:.3f} GHz, vbe {point[2]:.3f} V, "
+              f"base {point[3]:.3f} V, output {point[4]:.3f} V, varactor branch "
+              f"{point[6].capacitance * 1e15:.1f} fF {point[6].resistance:.2f} ohm")
+    write_curve(os.path.join(folder, "curve.csv"), grid, frequency)
+
+    # the macro itself
+    macro = macro_frequencies(folder)
+    errors = []
+    for tune in TUNES:
+        model_hz = frequency[int(np.argmin(np.abs(grid - tune)))]
+        errors.append(abs(model_hz - macro[tune]))
+        print(f"f_model_{label(tune)}_ghz = {model_hz / 1e9:.4f}")
+        print(f"f_transistors_{label(tune)}_ghz = {macro[tune] / 1e9:.4f}")
+    print(f"f_error_max_ghz = {max(errors) / 1e9:.4f}")
+    outputs_dbm = [10 * math.log10((point[4] / math.sqrt(2)) ** 2 / 100 / 1e-3) for point in curve]
+    print(f"pout_model_min_dbm = {min(outputs_dbm):.3f}")
+
+    if not in_band(frequency) or not frequency.min() <= TARGET_HZ <= frequency.max():
+        raise BenchError(f"122 GHz outside the model's range at {corner}: "
+                         f"{frequency.min() / 1e9:.2f} to {frequency.max() / 1e9:.2f} GHz")
+    ratio, kvco_max, kvco_min = kvco_ratio(grid, frequency)
+    print(f"kvco_ratio = {ratio:.4f}")
+    print(f"kvco_max_ghz_per_v = {kvco_max / 1e9:.4f}")
+    print(f"kvco_min_ghz_per_v = {kvco_min / 1e9:.4f}")
+
+    # phase noise at 122 GHz
+    tune_122 = tune_for(grid, frequency, TARGET_HZ)
+    print(f"tune_122_v = {tune_122:.4f}")
+    vbe_values = [transistors[t][1] for t in TUNES]
+    tank = blend(tanks[0.0], tanks[1.2], tune_122 / 1.2)
+    neighbours = [point for point in curve if abs(point[0] - tune_122) <= CURVE_STEP_V]
+    branch = blend(neighbours[0][6], neighbours[-1][6], 0.5 if len(neighbours) > 1 else 0.0)
+    f0, vbe, base = oscillation(tank, lambda value: transistor_at(tune_122, value), branch, TARGET_HZ,
+                                (0.5 * min(vbe_values), 1.5 * max(vbe_values)))
+    transistor = transistor_at(tune_122, vbe)
+    noise, sense_zeros, tail_voltage = small_signal(folder, tune_122)
+    slope = susceptance_slope(tank, transistor, branch, f0) / 2
+    amplitude = 2 * base
+    loss = admittance(2 * math.pi * f0, tank, transistor, branch, transconductance=False).real / 2
+    terms = {"tank": leeson_dbc(noise["tank"], amplitude, slope, OFFSET_HZ)}
+    quality, power, factor = leeson_factors(noise["tank"], amplitude, slope, loss, f0, temperature + 273.15)
+
+    # low-frequency terms, each its 1 MHz density times its sensitivity
+    sensitivity = {
+        "vb1": (sense_zeros["vb1"] - sense_zeros["nominal"]) / OFFSET_V,
+        "vb2": (sense_zeros["vb2"] - sense_zeros["nominal"]) / OFFSET_V,
+        "tail": (sense_zeros["tail"] - sense_zeros["nominal"]) / (tail_voltage["tail"] - tail_voltage["nominal"]),
+    }
+    terms["vtune"] = modulation_dbc(kvco_max, noise["vtune"], OFFSET_HZ)
+    terms["vvar"] = modulation_dbc(kvco_max, noise["vvar"], OFFSET_HZ)
+    # each gate moves its own side, half the KVCO; the two are independent
+    terms["gates"] = modulation_dbc(kvco_max / 2, noise["gates"], OFFSET_HZ)
+    # vb1 and vb2 are correlated: their cross density from the noise of their difference
+    cross = (noise["vb1"] ** 2 + noise["vb2"] ** 2 - noise["vb2_vb1"] ** 2) / 2
+    bias_density = (sensitivity["vb1"] ** 2 * noise["vb1"] ** 2 + sensitivity["vb2"] ** 2 * noise["vb2"] ** 2
+                    + 2 * sensitivity["vb1"] * sensitivity["vb2"] * cross)
+    terms["vb1_vb2"] = modulation_dbc(1.0, math.sqrt(max(bias_density, 0.0)), OFFSET_HZ)
+    terms["tail"] = modulation_dbc(sensitivity["tail"], noise["tail"], OFFSET_HZ)
+    total = total_dbc(terms.values())
+
+    print("# phase noise at 1 MHz from 122 GHz: an estimate from .noise, not a periodic noise analysis")
+    for name, value in terms.items():
+        print(f"pn_{name}_dbc = {value:.2f}")
+    for name in ("vb1", "vb2", "tail"):
+        print(f"# sensitivity {name}: {sensitivity[name] / 1e9:.3f} GHz/V (small-signal zero)")
+    print(f"# tank: Q {quality:.2f}, signal power {power * 1e3:.3f} mW, noise factor {10 * math.log10(factor):.2f} dB, "
+          f"swing {amplitude:.3f} V differential at {f0 / 1e9:.3f} GHz")
+    print(f"tank_q = {quality:.3f}")
+    print(f"pn_1mhz_dbc = {total:.2f}")
+
+
+def label(tune):
+    return f"{tune:.1f}".replace(".", "v")
+
+
+def inductor_values(path):
+    values = {}
+    for line in open(path):
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=([\d.]+)p\b", line):
+                values[name] = float(value) * 1e-12
+    for name in ("l1_tail", "l2_line", "l3_base"):
+        if name not in values:
+            raise BenchError(f"{path}: no inductance {name}")
+    return values
+
+
+def write_curve(path, grid, frequency):
+    with open(path, "w") as handle:
+        handle.write("vtune_v,f_ghz\n")
+        for tune, value in zip(grid, frequency):
+            handle.write(f"{tune:.3f},{value / 1e9:.5f}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ModelError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
