@@ -1,0 +1,71 @@
+// Chirp sequencer with predistortion: turns a linear ramp of 512 frequency steps over
+// 121 to 123 GHz into tuning DAC codes, so that the VCO's frequency rises linearly.
+// A clock with start high begins a ramp, each step lasts divide + 1 clocks, and the code
+// runs through a table of 33 breakpoints, one every 16 steps, with linear interpolation
+// between them. At the ramp's end done pulses for one clock and the code returns to the
+// first breakpoint.
+
+module chirp (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [7:0]  divide,
+  output logic [13:0] code,
+  output logic        ramp,
+  output logic        done
+);
+
+  `include "chirp_table.svh"
+
+  localparam int LAST_STEP = 512;
+  localparam int SEGMENT_STEPS = 16;
+
+  // code in sixteenths, offset by half a code so that code rounds
+  localparam logic [17:0] FIRST = {breakpoint(0), 4'd0} + 18'd8;
+
+  // rise of the code over one step, in sixteenths
+  function automatic logic [13:0] slope(input logic [4:0] segment);
+    slope = '0;
+    for (int index = 0; index < LAST_STEP / SEGMENT_STEPS; index++)
+      if (segment == index) slope = breakpoint(index + 1) - breakpoint(index);
+  endfunction
+
+  logic [17:0] position;
+  logic [9:0]  step;
+  logic [7:0]  count;
+  logic [9:0]  next_step;
+
+  assign next_step = step + 10'd1;
+  assign code = position[17:4];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      position <= FIRST;
+      step <= '0;
+      count <= '0;
+      ramp <= 1'b0;
+      done <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        position <= FIRST;
+        step <= '0;
+        count <= divide;
+        ramp <= 1'b1;
+      end else if (ramp) begin
+        if (count != 8'd0) begin
+          count <= count - 8'd1;
+        end else if (step == LAST_STEP[9:0]) begin
+          position <= FIRST;
+          step <= '0;
+          ramp <= 1'b0;
+          done <= 1'b1;
+        end else begin
+          position <= position + {4'd0, slope(step[8:4])};
+          step <= next_step;
+          count <= divide;
+        end
+      end
+    end
+
+endmodule
