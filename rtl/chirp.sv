@@ -1,9 +1,8 @@
-// Chirp sequencer with predistortion: turns a linear ramp of 512 frequency steps over
-// 121 to 123 GHz into tuning DAC codes, so that the VCO's frequency rises linearly.
+// This sequencer turns a linear ramp of 512 frequency steps over 121 to 123 GHz into
+// tuning DAC codes, predistorted for the VCO's curve so that its frequency rises linearly.
 // A clock with start high begins a ramp, each step lasts divide + 1 clocks, and the code
-// runs through a table of 33 breakpoints, one every 16 steps, with linear interpolation
-// between them. At the ramp's end done pulses for one clock and the code returns to the
-// first breakpoint.
+// is interpolated linearly between 33 table breakpoints, one every 16 steps. At the
+// ramp's end done pulses for one clock and the code returns to the first breakpoint.
 
 module chirp (
   input  logic        clk,
@@ -27,7 +26,7 @@ module chirp (
   function automatic logic [13:0] slope(input logic [4:0] segment);
     slope = '0;
     for (int index = 0; index < LAST_STEP / SEGMENT_STEPS; index++)
-      if (segment == index) slope = breakpoint(index + 1) - breakpoint(index);
+      if (segment == 5'(index)) slope = breakpoint(index + 1) - breakpoint(index);
   endfunction
 
   logic [17:0] position;

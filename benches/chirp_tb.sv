@@ -1,0 +1,213 @@
+// Chirp logic through the VCO's curve: frequency error and step size of whole ramps
+
+`timescale 1ns / 1ps
+
+module chirp_tb;
+
+  // Bounds, in MHz. A quarter of a step either way keeps the chirp's local slope
+  // within 25% and its error within a quarter of a step at every point.
+  localparam real ERROR_MHZ = 1.0;
+  localparam real STEP_MHZ = 2000.0 / 512;
+  localparam real STEP_TOLERANCE = 0.25;
+
+  localparam int LAST_STEP = 512;
+  localparam real START_MHZ = -1000.0;
+  localparam int CURVE_EVERY = 3;
+  localparam int CURVE_ENTRIES = 16383 / CURVE_EVERY + 1;
+  localparam int MAX_CYCLES = 400000;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic start;
+  logic [7:0] divide;
+  logic [13:0] code;
+  logic ramp;
+  logic done;
+
+  chirp dut (.*);
+
+  always #5 clk = ~clk;
+
+  // Curve table: kHz above 122 GHz at every third code
+  logic [23:0] curve [0:CURVE_ENTRIES - 1];
+  string curve_path;
+
+  function automatic real frequency_mhz(input logic [13:0] value);
+    int index;
+    int rest;
+    real low;
+    real high;
+    index = value / CURVE_EVERY;
+    rest = value % CURVE_EVERY;
+    low = $signed(curve[index]) / 1000.0;
+    if (rest == 0) return low;
+    high = $signed(curve[index + 1]) / 1000.0;
+    return low + (high - low) * rest / CURVE_EVERY;
+  endfunction
+
+  function automatic real ideal_mhz(input int step);
+    return START_MHZ + step * STEP_MHZ;
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Reference of the step sequence
+  logic expected_ramp = 1'b0;
+  logic expected_done = 1'b0;
+  int expected_step = 0;
+  int held = 0;
+  int cycles = 0;
+  int failures = 0;
+  logic step_failed;
+  real last_mhz;
+  real worst_error = 0.0;
+  real least_rise = 1e9;
+  real most_rise = 0.0;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL at %0t ns, divide %0d: %s", $time, divide, message);
+  endtask
+
+  always @(posedge clk) begin
+    cycles++;
+    if (cycles > MAX_CYCLES) begin
+      $fatal(1, "timed out after %0d cycles", MAX_CYCLES);
+    end
+
+    expected_done = 1'b0;
+    if (!rst_n) begin
+      expected_ramp = 1'b0;
+    end else if (start) begin
+      expected_ramp = 1'b1;
+      expected_step = 0;
+      held = 0;
+    end else if (expected_ramp) begin
+      if (held < divide) begin
+        held++;
+      end else if (expected_step == LAST_STEP) begin
+        expected_ramp = 1'b0;
+        expected_done = 1'b1;
+      end else begin
+        expected_step++;
+        held = 0;
+      end
+    end
+  end
+
+  // Checks, one time step after each rising edge
+  always @(posedge clk) begin
+    real frequency;
+    real error;
+    real rise;
+    #1;
+    if (rst_n) begin
+      if (ramp !== expected_ramp)
+        fail($sformatf("ramp is %b, %b expected at step %0d", ramp, expected_ramp, expected_step));
+      if (done !== expected_done)
+        fail($sformatf("done is %b, %b expected", done, expected_done));
+
+      if ($isunknown(code)) begin
+        fail($sformatf("code is %b", code));
+      end else if (expected_ramp) begin
+        frequency = frequency_mhz(code);
+        error = frequency - ideal_mhz(expected_step);
+        if (held == 0) step_failed = 1'b0;
+        if (magnitude(error) > worst_error) worst_error = magnitude(error);
+        if (!step_failed && magnitude(error) > ERROR_MHZ) begin
+          step_failed = 1'b1;
+          fail($sformatf("step %0d, code %0d, error %.3f MHz", expected_step, code, error));
+        end
+        if (!step_failed && held == 0 && expected_step > 0) begin
+          rise = frequency - last_mhz;
+          if (rise < least_rise) least_rise = rise;
+          if (rise > most_rise) most_rise = rise;
+          if (magnitude(rise - STEP_MHZ) > STEP_TOLERANCE * STEP_MHZ) begin
+            step_failed = 1'b1;
+            fail($sformatf("step %0d, code %0d, rise %.3f MHz", expected_step, code, rise));
+          end
+        end
+        last_mhz = frequency;
+      end else begin
+        error = frequency_mhz(code) - START_MHZ;
+        if (magnitude(error) > ERROR_MHZ)
+          fail($sformatf("idle code %0d, %.3f MHz from the start", code, error));
+      end
+    end
+  end
+
+  // Stimulus
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic pulse_start;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  task automatic wait_step(input int step);
+    while (!(expected_ramp && expected_step == step)) @(negedge clk);
+  endtask
+
+  task automatic wait_idle;
+    while (expected_ramp) @(negedge clk);
+    wait_cycles(3);
+  endtask
+
+  task automatic whole_ramp(input int setting);
+    divide = setting;
+    pulse_start();
+    wait_idle();
+  endtask
+
+  initial begin
+    if (!$value$plusargs("curve=%s", curve_path)) curve_path = "tests/cases/chirp_curve.mem";
+    for (int index = 0; index < CURVE_ENTRIES; index++) curve[index] = 'x;
+    $readmemh(curve_path, curve);
+    for (int index = 0; index < CURVE_ENTRIES; index++)
+      if ($isunknown(curve[index]))
+        $fatal(1, "curve table %s: entry %0d is missing", curve_path, index);
+
+    rst_n = 1'b0;
+    start = 1'b0;
+    divide = 8'd0;
+    wait_cycles(3);
+    rst_n = 1'b1;
+    wait_cycles(3);
+
+    // whole ramps
+    whole_ramp(0);
+    whole_ramp(1);
+    whole_ramp(6);
+    whole_ramp(255);
+
+    // restart mid-ramp and on the last step
+    divide = 8'd2;
+    pulse_start();
+    wait_step(300);
+    wait_cycles(1);
+    pulse_start();
+    wait_step(LAST_STEP);
+    pulse_start();
+    wait_idle();
+
+    // start held for a few clocks, then again at once after done
+    divide = 8'd3;
+    start = 1'b1;
+    wait_cycles(4);
+    start = 1'b0;
+    while (!expected_done) @(negedge clk);
+    pulse_start();
+    wait_idle();
+
+    $display("largest error %.3f MHz, steps %.3f to %.3f MHz", worst_error, least_rise, most_rise);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
