@@ -57,6 +57,13 @@ test: netlists layout merged
 typical: netlists
 	signoff sim signoff/weytone.toml tune --corner tt
 
+.PHONY: chirp-table
+
+# the chirp logic's breakpoint table and the bench's curve table, from CURVE=path
+chirp-table:
+	@test -n "$(CURVE)" || { echo "no curve: make chirp-table CURVE=path"; exit 1; }
+	$(PYTHON) -m weytone.chirp_table $(CURVE)
+
 .PHONY: layout merged pictures
 
 # core and buffer drawn from the kit's PCells, one PCell at a time

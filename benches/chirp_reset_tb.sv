@@ -26,7 +26,7 @@ module chirp_reset_tb;
     int bits;
     bits = $countbits({code, ramp, done}, 1'bx, 1'bz);
     if (bits > 0)
-      $display("at %0t ns: code %b, ramp %b, done %b", $time, code, ramp, done);
+      $display("at %0d ns: code %b, ramp %b, done %b", $time, code, ramp, done);
     unknown += bits;
     samples++;
   endtask
