@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from benches.macro import MAX_STEP, check_log
 from benches.record_tank import admittance_zero
@@ -216,7 +217,7 @@ def macro_frequencies(folder):
 def small_signal(folder, tune):
     """At one tuning: tank noise at 122 GHz, bias noise at 1 MHz, and bias sensitivities."""
     nodes = {"vvar": "v(vvar)", "vb1": "v(vb1)", "vb2": "v(vb2)", "vb2_vb1": "v(vb2,vb1)",
-             "vtune": "v(vtune)", "gates": "v(xcore.vgp,xcore.vgn)", "tail": "v(tail)"}
+             "vtune": "v(vtune)", "gates": "v(xcore.vgp,xcore.vgn)"}
     lines = [f"alterparam vt={tune:.4f}", "reset", "op",
              "noise v(b1p,b1n) itest lin 3 121.9G 122.1G", "setplot noise1",
              'let density = inoise_spectrum[1]', 'echo "model noise tank $&density"']
@@ -225,6 +226,8 @@ def small_signal(folder, tune):
         lines += [f"noise {node} itest dec 5 1e5 1e7", f"setplot noise{plot}",
                   "let density = onoise_spectrum[5]", f'echo "model noise {label} $&density"']
         plot += 2
+    # the tail by source, so that what the bias lines bring is not counted twice
+    lines += ["noise v(tail) itest dec 5 1e5 1e7 1", f"setplot noise{plot}", "write tail_noise.raw"]
     steps = {"nominal": (0, 0, 0), "vb1": (OFFSET_V, 0, 0), "vb2": (0, OFFSET_V, 0), "tail": (0, 0, TAIL_STEP_A)}
     for label, (first, second, tail) in steps.items():
         lines += [f"alterparam vofs1={first}", f"alterparam vofs2={second}", f"alterparam itail={tail}", "reset",
@@ -233,12 +236,48 @@ def small_signal(folder, tune):
                   f"wrdata sense_{label} y_re y_im", "destroy all"]
     text = run(folder, "tank", lines, "noise")
     noise = echoed(text, "noise")
+    noise["tail"] = own_tail_noise(os.path.join(folder, "tail_noise.raw"))
     tail_voltage = echoed(text, "vtail")
     zeros = {}
     for label in steps:
         record = read_wrdata(os.path.join(folder, f"sense_{label}"), ["y_re", "y_im"], scale="frequency")
         zeros[label] = admittance_zero(record["frequency"], record["y_re"], record["y_im"])
     return noise, zeros, tail_voltage
+
+
+def noise_contributions(path, frequency_hz=1e6):
+    """Each source's output density at one frequency of an ascii noise raw file with its summary."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file")
+    text = open(path, errors="replace").read()
+    if "\nVariables:" not in text or "\nValues:" not in text:
+        raise BenchError(f"{path}: not an ascii raw file")
+    head, values = text.split("\nValues:", 1)
+    names = [line.split()[1] for line in head.split("\nVariables:", 1)[1].splitlines() if line.strip()]
+    values = values.split()
+    width = len(names) + 1
+    if not names or names[0] != "frequency" or len(values) % width or not values:
+        raise BenchError(f"{path}: {len(values)} values for {len(names)} variables")
+    try:
+        points = np.array(values, dtype=float).reshape(-1, width)[:, 1:]
+    except ValueError:
+        raise BenchError(f"{path}: unreadable value") from None
+    row = points[int(np.argmin(np.abs(points[:, 0] - frequency_hz)))]
+    if abs(row[0] / frequency_hz - 1) > 1e-3:
+        raise BenchError(f"{path}: no point at {frequency_hz:g} Hz")
+    return {name: value for name, value in zip(names, row) if name.startswith("onoise_")}
+
+
+def own_tail_noise(path):
+    """Tail voltage density from the core's own sources, without the bias lines and the tuning pin."""
+    contributions = noise_contributions(path)
+    if "onoise_spectrum" not in contributions:
+        raise BenchError(f"{path}: no total output noise")
+    own = [value for name, value in contributions.items()
+           if name != "onoise_spectrum" and ".xbias." not in name and "rtune" not in name]
+    if not own:
+        raise BenchError(f"{path}: no noise source of the core")
+    return math.sqrt(sum(value ** 2 for value in own))
 
 
 # Model
@@ -416,11 +455,14 @@ def inductor_values(path):
     return values
 
 
-def write_curve(path, grid, frequency):
+def write_curve(path, grid, frequency, step_v=0.005):
+    """The model's curve for the chirp table, through its 0.05 V points by a monotone cubic."""
+    fine = np.round(np.arange(0, grid[-1] + step_v / 2, step_v), 4)
+    values = PchipInterpolator(grid, frequency)(fine)
     with open(path, "w") as handle:
         handle.write("vtune_v,f_ghz\n")
-        for tune, value in zip(grid, frequency):
-            handle.write(f"{tune:.3f},{value / 1e9:.5f}\n")
+        for tune, value in zip(fine, values):
+            handle.write(f"{tune:.3f},{value / 1e9:.6f}\n")
 
 
 if __name__ == "__main__":

@@ -85,7 +85,7 @@ def broken_curves():
     good = straight(1000, 256)
     flat, dip = good.copy(), good.copy()
     flat[101:110] = flat[100]
-    dip[150] = dip[149] - 0.001
+    dip[60] = dip[59] - 0.001
     return {
         "header": dict(frequency=good, header="vtune,f"),
         "short": dict(frequency=good[:200], vtune=VTUNE[:200]),
@@ -95,6 +95,13 @@ def broken_curves():
         "narrow": dict(frequency=121.2 + (good - good[0]) * 0.5),
         "uneven": dict(frequency=good, vtune=VTUNE * 1.01),
     }
+
+
+def test_curve_falling_beyond_the_band_is_read(tmp_path):
+    frequency = straight(1000, 256)
+    frequency[150:] = frequency[150] - 0.01 * np.arange(241 - 150)
+    vtune, read = read_curve(write_curve(tmp_path / "top.csv", frequency))
+    assert read[-1] < read[150]
 
 
 @pytest.mark.parametrize("name", sorted(broken_curves()))

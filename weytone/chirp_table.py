@@ -62,14 +62,32 @@ def read_curve(path):
         raise CurveError(f"{path}: {len(vtune)} rows, {expected} expected (0 to {VTUNE_MAX} V)")
     if np.max(np.abs(vtune - np.arange(expected) * VTUNE_STEP)) > 1e-6:
         raise CurveError(f"{path}: vtune is not 0 to {VTUNE_MAX} V in {VTUNE_STEP} V steps")
-    if np.any(np.diff(frequency) <= 0):
-        number = int(np.argmax(np.diff(frequency) <= 0)) + 3
-        raise CurveError(f"{path}: frequency does not rise at line {number}")
-    if frequency[0] > F_START_GHZ or frequency[-1] < F_STOP_GHZ:
+    span = chirp_span(frequency)
+    if span is None:
         raise CurveError(
-            f"{path}: {frequency[0]:.3f} to {frequency[-1]:.3f} GHz does not cover "
-            f"{F_START_GHZ} to {F_STOP_GHZ} GHz")
+            f"{path}: {frequency.min():.3f} to {frequency.max():.3f} GHz does not cover "
+            f"{F_START_GHZ} to {F_STOP_GHZ} GHz on one rising stretch")
+    first, last = span
+    falling = np.flatnonzero(np.diff(frequency[first:last + 1]) <= 0)
+    if falling.size:
+        raise CurveError(f"{path}: frequency does not rise at line {first + int(falling[0]) + 3}")
     return vtune, frequency
+
+
+def chirp_span(frequency):
+    """First and last rows of the stretch from 121 to 123 GHz, or None.
+
+    Only this stretch must rise, since the chirp never leaves it; the curve may
+    flatten or fall beyond it (the varactor is fully depleted there).
+    """
+    above = np.flatnonzero(frequency >= F_STOP_GHZ)
+    if above.size == 0:
+        return None
+    last = int(above[0])
+    below = np.flatnonzero(frequency[:last + 1] <= F_START_GHZ)
+    if below.size == 0:
+        return None
+    return int(below[-1]), last
 
 
 def frequency_at(curve, code):
@@ -81,7 +99,9 @@ def frequency_at(curve, code):
 def code_at(curve, frequency_ghz):
     """DAC codes, not rounded, that give these frequencies."""
     vtune, frequency = curve
-    return np.interp(frequency_ghz, frequency, vtune) * (CODES - 1) / VTUNE_MAX
+    first, last = chirp_span(frequency)
+    stretch = slice(first, last + 1)
+    return np.interp(frequency_ghz, frequency[stretch], vtune[stretch]) * (CODES - 1) / VTUNE_MAX
 
 
 # Table

@@ -335,3 +335,28 @@ C {sg13g2_pr/cap_cmim.sym} 2400 2400 0 0 {name=CQ2 w=115e-6 l=115e-6 m=1 model=c
 C {lab_pin.sym} 2400 2370 0 1 {name=l207 lab=vb2}
 C {lab_pin.sym} 2400 2430 0 1 {name=l208 lab=gnd}
 T {20 pF, damps vb2 after enable} 2440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 2700 0 0 {name=CR1 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} -300 2670 0 1 {name=l300 lab=ref1}
+C {lab_pin.sym} -300 2730 0 1 {name=l301 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=CR2 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 2670 0 1 {name=l302 lab=ref1}
+C {lab_pin.sym} 0 2730 0 1 {name=l303 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 300 2700 0 0 {name=CR3 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 2670 0 1 {name=l304 lab=ref1}
+C {lab_pin.sym} 300 2730 0 1 {name=l305 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 600 2700 0 0 {name=CR4 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 600 2670 0 1 {name=l306 lab=ref1}
+C {lab_pin.sym} 600 2730 0 1 {name=l307 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 900 2700 0 0 {name=CR5 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 900 2670 0 1 {name=l308 lab=ref1}
+C {lab_pin.sym} 900 2730 0 1 {name=l309 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1200 2700 0 0 {name=CR6 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 2670 0 1 {name=l310 lab=ref1}
+C {lab_pin.sym} 1200 2730 0 1 {name=l311 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1500 2700 0 0 {name=CR7 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 2670 0 1 {name=l312 lab=ref1}
+C {lab_pin.sym} 1500 2730 0 1 {name=l313 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1800 2700 0 0 {name=CR8 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 2670 0 1 {name=l314 lab=ref1}
+C {lab_pin.sym} 1800 2730 0 1 {name=l315 lab=gnd}
+T {0.17 nF in eight, filters the mirror's flicker noise on ref1 and so on vb1} -260 2740 0 0 0.2 0.2 {}
