@@ -2,12 +2,13 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS := core buffer bias
 XSCHEM_HOME := $(abspath build/home)
 
-export PDK_ROOT PDK
+export PDK_ROOT PDK FLOW_HOME
 
 .PHONY: all netlists clean
 
@@ -109,3 +110,19 @@ cold-runs: netlists
 # the loop bench against noise-started transients at every corner, doc/loop_check.rst
 loop-check: netlists
 	$(PYTHON) -m benches.loop_check
+
+.PHONY: chirp-flow chirp-picture
+
+# the chirp logic from RTL to a routed layout, with its slacks at slow and fast
+# (FLOW_CORES sets the flow's threads, 2 by default)
+CHIRP_GDS := build/chirp_flow/results/ihp-sg13g2/chirp/base/6_final.gds
+
+chirp-flow:
+	$(PYTHON) -m benches.chirp_flow
+
+$(CHIRP_GDS): $(wildcard rtl/chirp*) $(wildcard flow/chirp/*)
+	$(PYTHON) -m benches.chirp_flow
+
+# the datasheet's picture, committed
+chirp-picture: $(CHIRP_GDS)
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(CHIRP_GDS) -rd png=doc/chirp_layout.png

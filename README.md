@@ -85,7 +85,8 @@ noise, model agreement) and the chirp logic rows wait for parts not built yet.
 ## Using it
 
 The project needs these tools on the machine: xschem, ngspice, KLayout, Magic and
-Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
+Netgen, OpenROAD with OpenSTA, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`,
+the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
 `signoff`, the project's sign-off command. `signoff run` judges every locked row, and its last line is the
 verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 on the pending list.
@@ -120,6 +121,11 @@ The records run on the schematic netlists, where the drawn blocks carry no wire
 estimates, so their frequencies sit a few GHz above the extracted figures below. The
 loop check runs on the extracted blocks through signoff/weytone.toml.
 
+The chirp logic is laid out by OpenROAD-flow-scripts and timed at the slow and fast
+corners with `make chirp-flow`, which runs the script that signoff/weytone.toml runs as
+its chirp_flow bench, and `make chirp-picture` redraws doc/chirp_layout.png
+(doc/chirp_flow.rst).
+
 ## Layout of the tree
 
 | Path | Contents |
@@ -128,6 +134,7 @@ loop check runs on the extracted blocks through signoff/weytone.toml.
 | netlist/ | hand-written top level and the lumped Q 15 inductor |
 | benches/ | ngspice decks and their post scripts |
 | layout/ | KLayout scripts that draw the core and buffer |
+| flow/chirp/ | OpenROAD flow settings, constraints and timing scripts of the chirp logic |
 | weytone/ | measurement code used by the post scripts |
 | tests/ | pytest cases and planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
