@@ -62,9 +62,12 @@ def route_violations(path):
 # Flow
 
 def run(command, log, cwd, environment):
-    with open(log, "w") as output:
-        result = subprocess.run(command, cwd=cwd, env=environment, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(command, cwd=cwd, env=environment, stdout=output,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise FlowError(f"{command[0]}: {error}") from error
     if result.returncode:
         tail = Path(log).read_text(errors="replace").splitlines()[-20:]
         raise FlowError(f"{' '.join(map(str, command))} failed ({result.returncode}), see {log}\n"
@@ -73,8 +76,11 @@ def run(command, log, cwd, environment):
 
 def flow_settings(make, work, environment, names):
     """Values of the flow's own variables, as its Makefile sets them."""
-    result = subprocess.run(make + [f"print-{name}" for name in names], cwd=work, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    try:
+        result = subprocess.run(make + [f"print-{name}" for name in names], cwd=work, env=environment,
+                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise FlowError(f"make: {error}") from error
     if result.returncode:
         raise FlowError(f"the flow's settings could not be read: {result.stderr.strip()[-500:]}")
     values = {}
