@@ -65,6 +65,28 @@ chirp-table:
 	@test -n "$(CURVE)" || { echo "no curve: make chirp-table CURVE=path"; exit 1; }
 	$(PYTHON) -m weytone.chirp_table $(CURVE)
 
+# the committed chirp table over whole chirps, on the model's curve at every corner; the
+# model bench stops after writing its curve where 122 GHz lies outside it, and a missing
+# curve stops the record
+MODEL_CORNERS := tt slow_hot slow_cold fast_hot
+.PHONY: chirp-linearity datasheet-plots
+chirp-linearity: netlists layout merged
+	-signoff sim signoff/weytone.toml model --out build/model_corners
+	$(PYTHON) -m benches.chirp_linearity \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model_corners/spec/model/$(corner)/curve.csv)
+
+# the datasheet's plots from a sign-off run of signoff/weytone.toml, committed
+RUN ?= build/signoff/weytone/spec
+datasheet-plots:
+	$(PYTHON) -m weytone.datasheet_plots $(RUN)
+
+# the model at typical, and the chirp tables from its curve; signoff sim exits non-zero
+# on the rows that the model misses, and a missing curve stops the table
+.PHONY: chirp-curve
+chirp-curve: netlists layout merged
+	-signoff sim signoff/weytone.toml model --corner tt --out build/model_tt
+	$(MAKE) chirp-table CURVE=build/model_tt/spec/model/tt/curve.csv
+
 .PHONY: layout merged pictures
 
 # core and buffer drawn from the kit's PCells, one PCell at a time

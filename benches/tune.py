@@ -40,6 +40,8 @@ def main():
 
     for label, value in frequency.items():
         print(f"f_{label}_ghz = {value:.4f}")
+    for label, value in power.items():
+        print(f"pout_{label}_dbm = {value:.3f}")
     low, high = min(frequency.values()), max(frequency.values())
     print(f"cover_margin_ghz = {min(BAND_GHZ[0] - low, high - BAND_GHZ[1]):.4f}")
     print(f"pout_min_dbm = {worst(power, 'min')[1]:.3f}")

@@ -241,3 +241,20 @@ tap source and the 2 x 50 ohm load, and prints the smallest Edwards-Sinsky facto
 own bias block, fed as in the macro benches (100 uA into iref with 1 pF, en through
 1 kohm); the buffer's en_buf is the bias block's. The deck checks the buffer's operating
 point (tail 0.3 to 1.6 V, follower collector-emitter 0.5 to 2.0 V) before the AC run.
+
+Model and chirp logic
+---------------------
+
+The model bench is a command, ``python3 -m model.bench``, which signoff runs once at
+each corner with the corner's header and the simulated netlist of the three blocks. Its
+decks (benches/model_*.sp) wire the blocks themselves through benches/model_fixture.inc,
+as ``weytone_open`` does, with a probe in each resonator inductor, and they name a few
+things inside the core: T1 of the p side (xcore.xq1p), the varactor gates (xcore.vgp and
+xcore.vgn) and the emitter capacitor, which the bench finds in the simulated netlist as
+the cap_cmim from e1p to ground. A redesign that renames these needs an edit of the
+model bench, and the bench fails until it gets one. doc/model.rst describes the model.
+
+The chirp_rtl and chirp_flow benches are commands too, with no corners. chirp_rtl runs
+the chirp logic's Icarus testbenches (doc/chirp.rst), and chirp_flow takes the logic
+through the kit's OpenROAD flow and times it at the slow and fast corners
+(doc/chirp_flow.rst).

@@ -5,7 +5,7 @@ The VCO's frequency is far from linear in vtune, so a linear ramp of DAC codes w
 a bent chirp. The chirp logic (rtl/chirp.sv) instead steps through a linear ramp of
 frequencies and turns each one into the DAC code that gives it on the model's curve at
 typical. The ramp has 512 steps of 3.906 MHz from 121.0 to 123.0 GHz, so it holds 513
-codes. A table of 33 breakpoint codes, one every 16 steps, is placed in
+codes. A table of 65 breakpoint codes, one every 8 steps, is placed in
 rtl/chirp_table.svh, and the codes between breakpoints are interpolated linearly.
 
 Ports
@@ -58,12 +58,11 @@ done is high for one clock and code returns to the first breakpoint. A start dur
 ramp restarts it from the first step with no done pulse, so start held high holds the
 first step.
 
-Every output comes straight from a flip-flop. The code is kept in sixteenths of a code,
+Every output comes straight from a flip-flop. The code is kept in eighths of a code,
 and each step adds the slope of its segment, which is the difference of the segment's two
-breakpoints. Because 16 slopes add up to exactly the next breakpoint, the interpolation
+breakpoints. Because 8 slopes add up to exactly the next breakpoint, the interpolation
 never drifts. The register starts half a code up, so the output code is rounded rather
-than cut. Yosys (read_slang, synth) maps the block to 316 cells of the SG13G2 standard
-library, 38 of them flip-flops.
+than cut.
 
 The table
 ---------
@@ -77,10 +76,12 @@ at typical, a CSV file with the header ``vtune_v,f_ghz`` and 241 rows from 0 to 
     make chirp-table CURVE=path/to/curve.csv
 
 The generator (weytone/chirp_table.py) takes the curve as straight between its rows. It
-fits the 33 breakpoints by weighted least squares in frequency, then moves one breakpoint
+fits the 65 breakpoints by weighted least squares in frequency, then moves one breakpoint
 at a time by up to three codes while that lowers the largest frequency error, using the
 RTL's own interpolation and rounding. It exits non-zero, and writes nothing, when the
-curve is missing, garbled, not rising at every row, or does not cover 121 to 123 GHz.
+curve is missing or garbled, or does not rise over the whole stretch from 121 to
+123 GHz. Beyond that stretch the curve may flatten or fall, as the model's does above
+about 0.9 V at typical, because the chirp never goes there.
 The first line of both generated files names the curve and its SHA-256.
 
 The curve table (tests/cases/chirp_curve.mem) holds the frequency at every third code,
@@ -88,9 +89,12 @@ which ends exactly on code 16383, as a 24-bit signed offset in kHz from 122 GHz.
 testbench interpolates between entries. The entries are rounded to 1 kHz, and the
 interpolation adds less than that.
 
-The committed tables come from a stand-in curve, a quadratic through the typical
-transistor figures (120.64, 121.53 and 123.62 GHz at 0, 0.6 and 1.2 V), and must be
-regenerated from the model's curve once it exists.
+The committed tables come from the model's curve at typical (curve.csv of the model
+bench at tt, run by ``make chirp-curve``). The model solves its equations every 50 mV of
+vtune, and the 5 mV rows are a monotone cubic through those points. The first table had
+33 breakpoints, one every 16 steps, and left 1.106 MHz of error on the curve of the
+model's first cut, where the KVCO rises from 1 to 12 GHz/V within 0.4 V. Halving the
+segments brought it to 0.696 MHz there, and the final model's curve gives 0.835 MHz.
 
 Verification
 ------------
@@ -104,9 +108,8 @@ benches/chirp_tb.sv runs whole ramps with divide 0, 1, 6 and 255, restarts a ram
 after done. It maps every code through the curve table and compares each clock with the
 ideal linear chirp. A step fails when its frequency error exceeds 1 MHz or its rise
 from the step before is more than 25% off 3.906 MHz, and every clock of ramp, done and
-the idle code is checked against the expected sequence. A quadratic through the typical
-figures leaves 0.31 MHz and 6% at worst. Smooth curves whose KVCO varies sixfold over the
-band still leave under 0.8 MHz and 18%, so the bounds leave a sound table room. The
+the idle code is checked against the expected sequence. On the model's curve the steepest
+part moves about 1 MHz per code, so rounding alone can move a step by up to 25%. The
 testbench stops with an error after 400000 clocks, and the runner fails on any warning
 of the simulator, such as a curve table of the wrong length.
 
@@ -115,7 +118,7 @@ counts unknown output bits twice a clock through reset and 32 clocks after it wi
 low, then through 32 clocks of random start, a second reset asserted between clock edges
 and 32 more clocks.
 
-.. list-table:: Results on the stand-in curve
+.. list-table:: Results on the model's curve at typical
    :header-rows: 1
 
    * - Figure
@@ -129,10 +132,10 @@ and 32 more clocks.
      - 0
    * - largest frequency error
      - 1 MHz
-     - 0.312 MHz
+     - 0.835 MHz
    * - step size
      - 2.93 to 4.88 MHz
-     - 3.658 to 4.151 MHz
+     - 2.989 to 4.803 MHz
 
 The planted fault (tests/faults/chirp_slope_index.patch) takes each segment's slope from
-the breakpoint pair below its own. On the stand-in curve it gives 4396 failures.
+the breakpoint pair below its own. On the model's curve it gives 4396 failures.

@@ -24,19 +24,19 @@ edited by hand.
 Results
 -------
 
-On the current RTL with OR_SEED 7, run on 2 threads:
+On the current RTL (65 breakpoints) with OR_SEED 7, from ``signoff sim signoff/weytone.toml chirp_flow`` on 2 threads:
 
 ================================  ==========
 Figure                            Value
 ================================  ==========
-setup_slack_slow_ns               4.790
-hold_slack_slow_ns                0.329
-setup_slack_fast_ns               5.969
-hold_slack_fast_ns                0.109
+setup_slack_slow_ns               4.675
+hold_slack_slow_ns                0.328
+setup_slack_fast_ns               5.921
+hold_slack_fast_ns                0.108
 route_violations                  0
-cells after synthesis             381
-cells placed, fill excluded       415
-run time                          173 s
+cells after synthesis             400
+cells placed, fill excluded       435
+run time                          169 s
 ================================  ==========
 
 The worst setup path at both corners starts at the start input, whose 3 ns

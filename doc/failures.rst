@@ -219,3 +219,62 @@ self-heating off in the bias block's diodes (about 75 uW each, under 1 K) is the
 cure, but it was not tried in the whole macro, so nothing was changed. A point that
 falls back to a transient operating point fails the benches, so a return of the fault
 cannot pass unseen.
+
+Bias-line noise set the phase noise (phase_noise row)
+-----------------------------------------------------
+
+The model's first run at typical estimated -65.3 dBc/Hz at 1 MHz. Two terms were at
+fault. The tail term (-65.6 dBc/Hz) counted the whole tail voltage noise, most of which
+is vb1's noise carried through T1, and that share was already in the vb1 and vb2 term.
+That was an error of the model, and the tail term now counts only the core's own sources
+at the tail node (-92.5 dBc/Hz). The vb1 and vb2 term itself was -77.7 dBc/Hz, which was
+a fault of the circuit. vb1 carried 47.7 nV/rtHz at 1 MHz, the flicker noise of the
+reference mirror (MN0, MN5, MP0 and MP1, 31 to 35 nV/rtHz each) on the 9 kohm of ref1
+(RVB1 and two diodes), and vb2 follows vb1, so both lines moved together. The small-signal
+zero of the tank moves 1.84 GHz/V with vb1 and 2.08 GHz/V with vb2, in the same
+direction. Eight 120 um cap_cmim from ref1 to ground (0.17 nF) put a pole near 100 kHz
+on that node, which cut vb1 to 5.1 nV/rtHz and vb2 to 14.1 nV/rtHz at 1 MHz, the term to
+-92.1 dBc/Hz and the total to -84.8 dBc/Hz. Runs: ``signoff sim signoff/weytone.toml
+model --corner tt`` before and after, and a .noise run of the model's noise deck with
+the capacitors added to a copy of the netlist. The planted fault
+tests/faults/ref1_filter_label.patch puts the capacitors on vb1 instead and gives
+-77.1 dBc/Hz at typical.
+
+KVCO ratio at typical (kvco_ratio row)
+--------------------------------------
+
+Attempt 1, the design as built, gives a ratio of 7.29 at typical against the
+specification's 4 (model, ``signoff sim signoff/weytone.toml model --corner tt``). The
+band of 121 to 123 GHz lies between 0.3 and 0.75 V, where the local KVCO climbs from
+1.8 GHz/V to 13.4 GHz/V across the inversion step of the nmos varactor. The band takes
+two thirds of a 3 GHz span, and its low end lies in the long, flat tail of the step, so
+no shift of vvar helps, because a shift moves the whole curve along vtune and keeps the
+band on the same part of it. The plan's lever, varactor segments whose gates sit at
+staggered offsets from vvar, needs a DC block and a feed for each segment in the drawn
+core and was not tried. At the other three corners the row has no figure, because the
+band lies outside the tuning range there (covers row) and the model bench stops. The
+row stays in signoff/pending.
+
+Model amplitude balance at slow_hot
+-----------------------------------
+
+The model's first cut drove T1 at two swings, 0.65 and 0.5 V a side, at each tuning,
+and drew a straight line through them. At slow_hot it found no amplitude balance
+between 0.17 and 0.68 V, because the swing there is near 0.3 V a side, below both runs,
+and the line did not reach it. The model now drives three swings at 0.6 V (0.7, 0.45 and
+0.25 V a side, which span every corner's) and adds one anchor run at each tuning at the
+predicted swing and frequency. Its error against the transistors is then 0.02, 0.23,
+0.56 and 0.24 GHz at tt, slow_hot, slow_cold and fast_hot. Run: ``signoff sim
+signoff/weytone.toml model --corner C`` at each corner.
+
+Chirp table error with 33 breakpoints
+-------------------------------------
+
+The chirp table first had 33 breakpoints, one every 16 steps. On the curve of the
+model's first cut at typical its largest frequency error was 1.106 MHz, against the
+chirp testbench's 1 MHz bound, because the model's KVCO climbs from 1 to 12 GHz/V within
+0.4 V and a straight line over 16 steps can't follow it. With 65 breakpoints, one every
+8 steps, the error was 0.696 MHz on that curve. On the final model's curve it is
+0.835 MHz, and the steps lie between 2.989 and 4.803 MHz (bound 2.93 to 4.88 MHz), so
+both figures keep less margin than we would like. Runs: ``make chirp-table CURVE=...``
+on each curve, then the chirp_rtl bench.

@@ -22,8 +22,9 @@ CURVE_STEP_V = 0.05
 OFFSET_HZ = 1e6
 TARGET_HZ = 122e9
 
-# drive amplitudes per side for the first pass, either side of the expected swing
-FIRST_AMPLITUDES = (0.65, 0.5)
+# drive amplitudes per side at 0.6 V, spanning the swing of every corner
+SHAPE_TUNE = 0.6
+SHAPE_AMPLITUDES = (0.7, 0.45, 0.25)
 DRIVE_NS = 0.6
 WINDOW_NS = 0.25
 LINE_NS = 0.05
@@ -215,7 +216,7 @@ def macro_frequencies(folder):
 
 
 def small_signal(folder, tune):
-    """At one tuning: tank noise at 122 GHz, bias noise at 1 MHz, and bias sensitivities."""
+    """At one tuning: tank noise at 122 GHz, bias-line noise spectra, and bias sensitivities."""
     nodes = {"vvar": "v(vvar)", "vb1": "v(vb1)", "vb2": "v(vb2)", "vb2_vb1": "v(vb2,vb1)",
              "vtune": "v(vtune)", "gates": "v(xcore.vgp,xcore.vgn)"}
     lines = [f"alterparam vt={tune:.4f}", "reset", "op",
@@ -224,7 +225,7 @@ def small_signal(folder, tune):
     plot = 3
     for label, node in nodes.items():
         lines += [f"noise {node} itest dec 5 1e5 1e7", f"setplot noise{plot}",
-                  "let density = onoise_spectrum[5]", f'echo "model noise {label} $&density"']
+                  f"wrdata noise_{label} onoise_spectrum"]
         plot += 2
     # the tail by source, so that what the bias lines bring is not counted twice
     lines += ["noise v(tail) itest dec 5 1e5 1e7 1", f"setplot noise{plot}", "write tail_noise.raw"]
@@ -235,14 +236,42 @@ def small_signal(folder, tune):
                   "let y = 1/(v(b1p)-v(b1n))", "let y_re = real(y)", "let y_im = imag(y)",
                   f"wrdata sense_{label} y_re y_im", "destroy all"]
     text = run(folder, "tank", lines, "noise")
-    noise = echoed(text, "noise")
-    noise["tail"] = own_tail_noise(os.path.join(folder, "tail_noise.raw"))
+    tank_noise = echoed(text, "noise")["tank"]
+    spectra = {}
+    for label in nodes:
+        record = read_wrdata(os.path.join(folder, f"noise_{label}"), ["onoise_spectrum"], min_rows=11,
+                             scale="frequency")
+        spectra[label] = record["onoise_spectrum"]
+    offsets = record["frequency"]
+    spectra["tail"] = np.array([own_tail_noise(os.path.join(folder, "tail_noise.raw"), offset) for offset in offsets])
     tail_voltage = echoed(text, "vtail")
     zeros = {}
     for label in steps:
         record = read_wrdata(os.path.join(folder, f"sense_{label}"), ["y_re", "y_im"], scale="frequency")
         zeros[label] = admittance_zero(record["frequency"], record["y_re"], record["y_im"])
-    return noise, zeros, tail_voltage
+    sensitivity = {
+        "vb1": (zeros["vb1"] - zeros["nominal"]) / OFFSET_V,
+        "vb2": (zeros["vb2"] - zeros["nominal"]) / OFFSET_V,
+        "tail": (zeros["tail"] - zeros["nominal"]) / (tail_voltage["tail"] - tail_voltage["nominal"]),
+    }
+    return tank_noise, offsets, spectra, sensitivity
+
+
+def phase_noise_terms(offset, k, tank_term_1mhz, kvco, spectra, sensitivity):
+    """Each term at the k-th offset of the noise runs, in dBc/Hz."""
+    density = {label: values[k] for label, values in spectra.items()}
+    terms = {"tank": tank_term_1mhz - 20 * math.log10(offset / OFFSET_HZ)}
+    terms["vtune"] = modulation_dbc(kvco, density["vtune"], offset)
+    terms["vvar"] = modulation_dbc(kvco, density["vvar"], offset)
+    # each gate moves its own side, half the KVCO, and the two are independent
+    terms["gates"] = modulation_dbc(kvco / 2, density["gates"], offset)
+    # vb1 and vb2 are correlated, and their cross density comes from the noise of their difference
+    cross = (density["vb1"] ** 2 + density["vb2"] ** 2 - density["vb2_vb1"] ** 2) / 2
+    bias_density = (sensitivity["vb1"] ** 2 * density["vb1"] ** 2 + sensitivity["vb2"] ** 2 * density["vb2"] ** 2
+                    + 2 * sensitivity["vb1"] * sensitivity["vb2"] * cross)
+    terms["vb1_vb2"] = modulation_dbc(1.0, math.sqrt(max(bias_density, 0.0)), offset)
+    terms["tail"] = modulation_dbc(sensitivity["tail"], density["tail"], offset)
+    return terms
 
 
 def noise_contributions(path, frequency_hz=1e6):
@@ -268,9 +297,9 @@ def noise_contributions(path, frequency_hz=1e6):
     return {name: value for name, value in zip(names, row) if name.startswith("onoise_")}
 
 
-def own_tail_noise(path):
+def own_tail_noise(path, frequency_hz=1e6):
     """Tail voltage density from the core's own sources, without the bias lines and the tuning pin."""
-    contributions = noise_contributions(path)
+    contributions = noise_contributions(path, frequency_hz)
     if "onoise_spectrum" not in contributions:
         raise BenchError(f"{path}: no total output noise")
     own = [value for name, value in contributions.items()
@@ -282,12 +311,33 @@ def own_tail_noise(path):
 
 # Model
 
-def vbe_line(first, second):
-    """T1's averages as a straight line in the base-emitter amplitude, through two runs."""
-    def at(vbe):
-        share = (vbe - first[1]) / (second[1] - first[1])
-        return blend(first[0], second[0], share)
-    return at
+class Shape:
+    """T1's averages and the output against the base-emitter amplitude, straight between runs."""
+
+    def __init__(self, runs):
+        runs = sorted(runs, key=lambda run: run[1])
+        self.transistors = [run[0] for run in runs]
+        self.vbe = [run[1] for run in runs]
+        self.outputs = [run[2] for run in runs]
+        if len(runs) < 2 or np.any(np.diff(self.vbe) <= 0):
+            raise BenchError("amplitude shape needs two or more runs of distinct swing")
+
+    def _segment(self, vbe):
+        k = int(np.clip(np.searchsorted(self.vbe, vbe) - 1, 0, len(self.vbe) - 2))
+        return k, (vbe - self.vbe[k]) / (self.vbe[k + 1] - self.vbe[k])
+
+    def transistor(self, vbe):
+        k, share = self._segment(vbe)
+        return blend(self.transistors[k], self.transistors[k + 1], share)
+
+    def output(self, vbe):
+        k, share = self._segment(vbe)
+        return self.outputs[k] + share * (self.outputs[k + 1] - self.outputs[k])
+
+
+def difference(first, second):
+    """Element-wise first - second of two dataclasses of floats, as a plain object of the first's type."""
+    return type(first)(**{name: getattr(first, name) - getattr(second, name) for name in first.__dataclass_fields__})
 
 
 def main():
@@ -303,67 +353,57 @@ def main():
     tanks = {tune: Tank(inductances["l3_base"], inductances["l1_tail"], inductances["l2_line"],
                         emitter_caps[str(tune)], collector_caps[str(tune)]) for tune in TUNES}
 
-    # first pass: two amplitudes at the small-signal zero
-    runs = [(tune, amplitude, zeros[tune]) for tune in TUNES for amplitude in FIRST_AMPLITUDES]
-    first = drives(folder, "first", runs)
-    first_pass = {}
-    for k, tune in enumerate(TUNES):
-        pair = first[2 * k:2 * k + 2]
-        tank = tanks[tune]
-        ends = [(transistor_from_drive(drive, tank), drive.vbe) for drive in pair]
-        branch = branch_from_phasors(pair[0].frequency, pair[0].line, pair[0].line_current)
-        low, high = sorted(drive.vbe for drive in pair)
-        first_pass[tune] = oscillation(tank, vbe_line(*ends), branch, zeros[tune], (0.5 * low, 1.5 * high))
-        first_pass[tune] = first_pass[tune] + (ends,)
+    # amplitude shape: T1 driven at 0.6 V at three swings that span every corner's
+    shape_runs = drives(folder, "shape", [(SHAPE_TUNE, amplitude, zeros[SHAPE_TUNE])
+                                          for amplitude in SHAPE_AMPLITUDES])
+    shape = Shape([(transistor_from_drive(drive, tanks[SHAPE_TUNE]), drive.vbe, abs(drive.output))
+                   for drive in shape_runs])
+    vbe_range = (0.5 * min(shape.vbe), 1.5 * max(shape.vbe))
 
-    # second pass: one run at the first pass's swing and frequency
-    runs = [(tune, first_pass[tune][2], first_pass[tune][0]) for tune in TUNES]
-    second = drives(folder, "second", runs)
-    transistors, branches, outputs = {}, {}, {}
-    for k, tune in enumerate(TUNES):
-        drive = second[k]
-        tank = tanks[tune]
-        (t_a, v_a), (t_b, v_b) = first_pass[tune][3]
-        anchor = transistor_from_drive(drive, tank)
-        slope = {name: (getattr(t_b, name) - getattr(t_a, name)) / (v_b - v_a) for name in t_a.__dataclass_fields__}
-        transistors[tune] = (anchor, drive.vbe, slope)
-        branches[tune] = branch_from_phasors(drive.frequency, drive.line, drive.line_current)
-        out_a, out_b = abs(first[2 * k].output), abs(first[2 * k + 1].output)
-        outputs[tune] = (abs(drive.output), drive.vbe, (out_b - out_a) / (v_b - v_a))
+    # varactor branches along the curve, at the line swing of the middle run
+    grid = np.round(np.arange(0, 1.2 + CURVE_STEP_V / 2, CURVE_STEP_V), 4)
+    small_signal_zeros = [zeros[tune] for tune in TUNES]
+    swept = line_sweep(folder, [(tune, abs(shape_runs[1].line), float(np.interp(tune, TUNES, small_signal_zeros)))
+                                for tune in grid])
+
+    def swept_at(tune):
+        return swept[int(np.argmin(np.abs(grid - tune)))]
+
+    # anchors: each tuning driven at the swing and frequency that the shape predicts
+    estimates = {tune: oscillation(tanks[tune], shape.transistor, swept_at(tune), zeros[tune], vbe_range)
+                 for tune in TUNES}
+    anchor_runs = drives(folder, "anchor", [(tune, estimates[tune][2], estimates[tune][0]) for tune in TUNES])
+    offsets, output_ratios, corrections = [], [], []
+    for tune, drive in zip(TUNES, anchor_runs):
+        anchor = transistor_from_drive(drive, tanks[tune])
+        offsets.append(difference(anchor, shape.transistor(drive.vbe)))
+        output_ratios.append(abs(drive.output) / shape.output(drive.vbe))
+        branch = branch_from_phasors(drive.frequency, drive.line, drive.line_current)
+        corrections.append(difference(branch, swept_at(tune)))
 
     def transistor_at(tune_v, vbe):
-        values = []
-        for tune in TUNES:
-            anchor, vbe0, slope = transistors[tune]
-            values.append({name: getattr(anchor, name) + slope[name] * (vbe - vbe0) for name in slope})
-        return type(transistors[TUNES[0]][0])(**{name: lagrange(TUNES, [value[name] for value in values], tune_v)
-                                                 for name in values[0]})
+        offset = {name: lagrange(TUNES, [getattr(value, name) for value in offsets], tune_v)
+                  for name in offsets[0].__dataclass_fields__}
+        base = shape.transistor(vbe)
+        return type(base)(**{name: getattr(base, name) + offset[name] for name in offset})
 
     def output_at(tune_v, vbe):
-        return lagrange(TUNES, [amplitude + slope * (vbe - vbe0) for amplitude, vbe0, slope in
-                                [outputs[tune] for tune in TUNES]], tune_v)
+        return shape.output(vbe) * lagrange(TUNES, output_ratios, tune_v)
 
-    # varactor branches along the curve, driven at the line swing of the second pass
-    grid = np.round(np.arange(0, 1.2 + CURVE_STEP_V / 2, CURVE_STEP_V), 4)
-    line_amplitude = [abs(drive.line) for drive in second]
-    line_frequency = [drive.frequency for drive in second]
-    points = [(tune, float(np.interp(tune, TUNES, line_amplitude)), float(np.interp(tune, TUNES, line_frequency)))
-              for tune in grid]
-    swept = line_sweep(folder, points)
-    anchors = {tune: swept[int(np.argmin(np.abs(grid - tune)))] for tune in TUNES}
-    correction_r = [branches[tune].resistance - anchors[tune].resistance for tune in TUNES]
-    correction_c = [branches[tune].capacitance - anchors[tune].capacitance for tune in TUNES]
+    def branch_at(tune_v):
+        swept_branch = swept_at(tune_v)
+        return type(swept_branch)(**{name: getattr(swept_branch, name)
+                                     + float(np.interp(tune_v, TUNES, [getattr(c, name) for c in corrections]))
+                                     for name in swept_branch.__dataclass_fields__})
 
     # the curve
+    anchor_frequencies = [drive.frequency for drive in anchor_runs]
     curve = []
-    for tune, branch in zip(grid, swept):
-        branch = type(branch)(branch.resistance + float(np.interp(tune, TUNES, correction_r)),
-                              branch.capacitance + float(np.interp(tune, TUNES, correction_c)))
+    for tune in grid:
+        branch = branch_at(tune)
         tank = blend(tanks[0.0], tanks[1.2], tune / 1.2)
-        guess = float(np.interp(tune, TUNES, [first_pass[t][0] for t in TUNES]))
-        vbe_values = [transistors[t][1] for t in TUNES]
-        found = oscillation(tank, lambda vbe: transistor_at(tune, vbe), branch, guess,
-                            (0.5 * min(vbe_values), 1.5 * max(vbe_values)))
+        guess = float(np.interp(tune, TUNES, anchor_frequencies))
+        found = oscillation(tank, lambda vbe: transistor_at(tune, vbe), branch, guess, vbe_range)
         curve.append((tune, *found, output_at(tune, found[1]), tank, branch))
 
     frequency = np.array([point[1] for point in curve])
@@ -396,37 +436,28 @@ def main():
     # phase noise at 122 GHz
     tune_122 = tune_for(grid, frequency, TARGET_HZ)
     print(f"tune_122_v = {tune_122:.4f}")
-    vbe_values = [transistors[t][1] for t in TUNES]
     tank = blend(tanks[0.0], tanks[1.2], tune_122 / 1.2)
     neighbours = [point for point in curve if abs(point[0] - tune_122) <= CURVE_STEP_V]
     branch = blend(neighbours[0][6], neighbours[-1][6], 0.5 if len(neighbours) > 1 else 0.0)
-    f0, vbe, base = oscillation(tank, lambda value: transistor_at(tune_122, value), branch, TARGET_HZ,
-                                (0.5 * min(vbe_values), 1.5 * max(vbe_values)))
+    f0, vbe, base = oscillation(tank, lambda value: transistor_at(tune_122, value), branch, TARGET_HZ, vbe_range)
     transistor = transistor_at(tune_122, vbe)
-    noise, sense_zeros, tail_voltage = small_signal(folder, tune_122)
+    tank_noise, offsets, spectra, sensitivity = small_signal(folder, tune_122)
     slope = susceptance_slope(tank, transistor, branch, f0) / 2
     amplitude = 2 * base
     loss = admittance(2 * math.pi * f0, tank, transistor, branch, transconductance=False).real / 2
-    terms = {"tank": leeson_dbc(noise["tank"], amplitude, slope, OFFSET_HZ)}
-    quality, power, factor = leeson_factors(noise["tank"], amplitude, slope, loss, f0, temperature + 273.15)
+    tank_term = leeson_dbc(tank_noise, amplitude, slope, OFFSET_HZ)
+    quality, power, factor = leeson_factors(tank_noise, amplitude, slope, loss, f0, temperature + 273.15)
 
-    # low-frequency terms, each its 1 MHz density times its sensitivity
-    sensitivity = {
-        "vb1": (sense_zeros["vb1"] - sense_zeros["nominal"]) / OFFSET_V,
-        "vb2": (sense_zeros["vb2"] - sense_zeros["nominal"]) / OFFSET_V,
-        "tail": (sense_zeros["tail"] - sense_zeros["nominal"]) / (tail_voltage["tail"] - tail_voltage["nominal"]),
-    }
-    terms["vtune"] = modulation_dbc(kvco_max, noise["vtune"], OFFSET_HZ)
-    terms["vvar"] = modulation_dbc(kvco_max, noise["vvar"], OFFSET_HZ)
-    # each gate moves its own side, half the KVCO; the two are independent
-    terms["gates"] = modulation_dbc(kvco_max / 2, noise["gates"], OFFSET_HZ)
-    # vb1 and vb2 are correlated: their cross density from the noise of their difference
-    cross = (noise["vb1"] ** 2 + noise["vb2"] ** 2 - noise["vb2_vb1"] ** 2) / 2
-    bias_density = (sensitivity["vb1"] ** 2 * noise["vb1"] ** 2 + sensitivity["vb2"] ** 2 * noise["vb2"] ** 2
-                    + 2 * sensitivity["vb1"] * sensitivity["vb2"] * cross)
-    terms["vb1_vb2"] = modulation_dbc(1.0, math.sqrt(max(bias_density, 0.0)), OFFSET_HZ)
-    terms["tail"] = modulation_dbc(sensitivity["tail"], noise["tail"], OFFSET_HZ)
-    total = total_dbc(terms.values())
+    # low-frequency terms at each offset, each its density times its sensitivity
+    table = []
+    for k, offset in enumerate(offsets):
+        each = phase_noise_terms(offset, k, tank_term, kvco_max, spectra, sensitivity)
+        table.append((offset, total_dbc(each.values()), each))
+    write_phase_noise(os.path.join(folder, "phase_noise.csv"), table)
+    at_1mhz = int(np.argmin(np.abs(np.asarray(offsets) - OFFSET_HZ)))
+    if abs(offsets[at_1mhz] / OFFSET_HZ - 1) > 1e-3:
+        raise BenchError("no 1 MHz point in the noise runs")
+    _, total, terms = table[at_1mhz]
 
     print("# phase noise at 1 MHz from 122 GHz: an estimate from .noise, not a periodic noise analysis")
     for name, value in terms.items():
@@ -437,6 +468,14 @@ def main():
           f"swing {amplitude:.3f} V differential at {f0 / 1e9:.3f} GHz")
     print(f"tank_q = {quality:.3f}")
     print(f"pn_1mhz_dbc = {total:.2f}")
+
+
+def write_phase_noise(path, table):
+    names = list(table[0][2])
+    with open(path, "w") as handle:
+        handle.write(",".join(["offset_hz", "total_dbc"] + [f"{name}_dbc" for name in names]) + "\n")
+        for offset, total, terms in table:
+            handle.write(",".join([f"{offset:.6g}", f"{total:.3f}"] + [f"{terms[name]:.3f}" for name in names]) + "\n")
 
 
 def label(tune):

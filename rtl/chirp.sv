@@ -1,7 +1,7 @@
 // This sequencer turns a linear ramp of 512 frequency steps over 121 to 123 GHz into
 // tuning DAC codes, predistorted for the VCO's curve so that its frequency rises linearly.
 // A clock with start high begins a ramp, each step lasts divide + 1 clocks, and the code
-// is interpolated linearly between 33 table breakpoints, one every 16 steps. At the
+// is interpolated linearly between 65 table breakpoints, one every 8 steps. At the
 // ramp's end done pulses for one clock and the code returns to the first breakpoint.
 
 module chirp (
@@ -17,25 +17,25 @@ module chirp (
   `include "chirp_table.svh"
 
   localparam int LAST_STEP = 512;
-  localparam int SEGMENT_STEPS = 16;
+  localparam int SEGMENT_STEPS = 8;
 
-  // code in sixteenths, offset by half a code so that code rounds
-  localparam logic [17:0] FIRST = {breakpoint(0), 4'd0} + 18'd8;
+  // code in eighths, offset by half a code so that code rounds
+  localparam logic [16:0] FIRST = {breakpoint(0), 3'd0} + 17'd4;
 
-  // rise of the code over one step, in sixteenths
-  function automatic logic [13:0] slope(input logic [4:0] segment);
+  // rise of the code over one step, in eighths
+  function automatic logic [13:0] slope(input logic [5:0] segment);
     slope = '0;
     for (int index = 0; index < LAST_STEP / SEGMENT_STEPS; index++)
-      if (segment == 5'(index)) slope = breakpoint(index + 1) - breakpoint(index);
+      if (segment == 6'(index)) slope = breakpoint(index + 1) - breakpoint(index);
   endfunction
 
-  logic [17:0] position;
+  logic [16:0] position;
   logic [9:0]  step;
   logic [7:0]  count;
   logic [9:0]  next_step;
 
   assign next_step = step + 10'd1;
-  assign code = position[17:4];
+  assign code = position[16:3];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -60,7 +60,7 @@ module chirp (
           ramp <= 1'b0;
           done <= 1'b1;
         end else begin
-          position <= position + {4'd0, slope(step[8:4])};
+          position <= position + {3'd0, slope(step[8:3])};
           step <= next_step;
           count <= divide;
         end

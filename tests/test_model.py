@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.bench import BenchError, echoed, inductor_values, phasor
+from model.bench import BenchError, Shape, echoed, inductor_values, noise_contributions, own_tail_noise, phasor
 from model.tank import (BOLTZMANN, INDUCTOR_Q, INDUCTOR_Q_HZ, Branch, Drive, ModelError, Tank, Transistor,
                         admittance, inductor, kvco_ratio, leeson_dbc, leeson_factors, modulation_dbc,
                         oscillation, resonance, susceptance_slope, transistor_from_drive, tune_for)
@@ -181,3 +181,52 @@ def test_inductances_read_from_the_top_netlist():
     values = inductor_values("netlist/weytone.spice")
     assert values["l3_base"] == pytest.approx(30.7e-12)
     assert values["l1_tail"] == pytest.approx(100e-12)
+
+
+# Amplitude shape and noise by source
+
+def test_shape_is_straight_between_runs_and_beyond_them():
+    runs = [(Transistor(1e-3 * k, 60e-15, 0.1 / k, 1e-12), 0.1 * k, 0.2 * k) for k in (3, 1, 2)]
+    shape = Shape(runs)
+    assert shape.transistor(0.15).g_pi == pytest.approx(1.5e-3)
+    assert shape.transistor(0.35).g_pi == pytest.approx(3.5e-3)
+    assert shape.transistor(0.05).g_pi == pytest.approx(0.5e-3)
+    assert shape.output(0.25) == pytest.approx(0.5)
+
+
+def test_shape_of_one_run_fails():
+    with pytest.raises(BenchError):
+        Shape([(Transistor(1e-3, 60e-15, 0.1, 1e-12), 0.3, 0.5)])
+
+
+def raw_noise(path, names, rows):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names) + 1}", f"No. Points: {len(rows)}", "Variables:",
+              "\t0\tfrequency\tfrequency grid=3"]
+    header += [f"\t{k + 1}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    values = []
+    for index, row in enumerate(rows):
+        values.append(f" {index}\t{row[0]:.6e}")
+        values += [f"\t{value:.6e}" for value in row[1:]]
+    path.write_text("\n".join(header + ["Values:"] + values) + "\n")
+    return path
+
+
+def test_tail_noise_counts_the_core_and_leaves_out_the_bias_lines(tmp_path):
+    names = ["onoise_r.xcore.x227.rppd", "onoise_n.xcore.x8.nsg13_hv_nmos", "onoise_n.xbias.xmn5.nsg13_hv_nmos",
+             "onoise_rtune", "onoise_spectrum"]
+    path = raw_noise(tmp_path / "tail.raw", names, [(1e5, 3e-9, 4e-9, 50e-9, 1e-9, 51e-9),
+                                                    (1e6, 6e-9, 8e-9, 40e-9, 1e-9, 41e-9)])
+    assert own_tail_noise(path, 1e6) == pytest.approx(10e-9)
+    assert own_tail_noise(path, 1e5) == pytest.approx(5e-9)
+    with pytest.raises(BenchError):
+        own_tail_noise(path, 3e6)
+
+
+def test_missing_or_garbled_noise_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        noise_contributions(tmp_path / "none.raw")
+    garbled = raw_noise(tmp_path / "cut.raw", ["onoise_spectrum"], [(1e6, 1e-9)])
+    garbled.write_text(garbled.read_text().rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(BenchError):
+        noise_contributions(garbled)

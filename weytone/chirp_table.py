@@ -15,7 +15,7 @@ CODES = 16384
 F_START_GHZ = 121.0
 F_STOP_GHZ = 123.0
 STEPS = 512
-SEGMENT_STEPS = 16
+SEGMENT_STEPS = 8
 BREAKPOINTS = STEPS // SEGMENT_STEPS + 1
 
 # bench table: every third code, so that the last entry falls on code 16383 exactly,
@@ -113,7 +113,7 @@ def chirp_codes(breakpoints):
     segment = np.minimum(step // SEGMENT_STEPS, BREAKPOINTS - 2)
     offset = step - segment * SEGMENT_STEPS
     rise = breakpoints[segment + 1] - breakpoints[segment]
-    return (16 * breakpoints[segment] + 8 + rise * offset) // 16
+    return (SEGMENT_STEPS * breakpoints[segment] + SEGMENT_STEPS // 2 + rise * offset) // SEGMENT_STEPS
 
 
 def ideal_ghz():

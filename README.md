@@ -85,9 +85,9 @@ noise, model agreement) and the chirp logic rows wait for parts not built yet.
 ## Using it
 
 The project needs these tools on the machine: xschem, ngspice, KLayout, Magic and
-Netgen, OpenROAD with OpenSTA, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`,
-the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
-`signoff`, the project's sign-off command. `signoff run` judges every locked row, and its last line is the
+Netgen, Icarus Verilog, OpenROAD with OpenSTA, Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
+matplotlib and pytest, and `signoff`, the project's sign-off command. `signoff run` judges every locked row, and its last line is the
 verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is
 on the pending list.
 
@@ -116,10 +116,16 @@ write a table in doc/ that names its command:
 | `make buffer-gain` | buffer gain over corners (doc/buffer_gain.rst) |
 | `make cold-runs` | start-up, off and tune at slow_cold with their run times (doc/cold_runs.rst) |
 | `make loop-check` | the loop bench against noise-started transients at every corner (doc/loop_check.rst) |
+| `make chirp-linearity` | the committed chirp table over whole chirps on the model's curve at every corner (doc/chirp_linearity.rst) |
 
 The records run on the schematic netlists, where the drawn blocks carry no wire
 estimates, so their frequencies sit a few GHz above the extracted figures below. The
 loop check runs on the extracted blocks through signoff/weytone.toml.
+
+`make chirp-curve` runs the model at typical and regenerates the chirp table
+(rtl/chirp_table.svh) and the testbench's curve table (tests/cases/chirp_curve.mem) from
+its curve, and `make datasheet-plots RUN=build/signoff/weytone/spec` redraws the
+datasheet's plots from a sign-off run.
 
 The chirp logic is laid out by OpenROAD-flow-scripts and timed at the slow and fast
 corners with `make chirp-flow`, which runs the script that signoff/weytone.toml runs as
@@ -135,7 +141,9 @@ its chirp_flow bench, and `make chirp-picture` redraws doc/chirp_layout.png
 | benches/ | ngspice decks and their post scripts |
 | layout/ | KLayout scripts that draw the core and buffer |
 | flow/chirp/ | OpenROAD flow settings, constraints and timing scripts of the chirp logic |
-| weytone/ | measurement code used by the post scripts |
+| weytone/ | measurement code used by the post scripts, the chirp table generator and the datasheet plots |
+| model/ | the oscillator model and its bench (doc/model.rst) |
+| rtl/ | the chirp predistortion logic and its generated table |
 | tests/ | pytest cases and planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | datasheet notes, design review, failures, recorded runs |
