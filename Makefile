@@ -75,6 +75,12 @@ chirp-linearity: netlists layout merged
 	$(PYTHON) -m benches.chirp_linearity \
 	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model_corners/spec/model/$(corner)/curve.csv)
 
+# the model against the transistors at every corner, with the bench's whole sequence
+.PHONY: model-agreement
+model-agreement: netlists layout merged
+	-WEYTONE_MODEL_WHOLE=1 signoff sim signoff/weytone.toml model --out build/model_whole
+	$(PYTHON) -m benches.model_record build/model_whole/spec
+
 # the datasheet's plots from a sign-off run of signoff/weytone.toml, committed
 RUN ?= build/signoff/weytone/spec
 datasheet-plots:

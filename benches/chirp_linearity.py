@@ -17,7 +17,7 @@ STEP_SHARE = 0.25
 
 def read_breakpoints(path=chirp_table.TABLE):
     text = open(path).read()
-    found = re.findall(r"^\s+(\d+): breakpoint = 14'd(\d+);$", text, re.MULTILINE)
+    found = re.findall(r"^\s+(\d+): breakpoint = 16'd(\d+);$", text, re.MULTILINE)
     if len(found) != chirp_table.BREAKPOINTS or [int(index) for index, _ in found] != list(range(len(found))):
         raise CurveError(f"{path}: {len(found)} breakpoints, {chirp_table.BREAKPOINTS} expected in order")
     return np.array([int(value) for _, value in found])

@@ -11,7 +11,7 @@ module chirp_reset_tb;
   logic rst_n;
   logic start;
   logic [7:0] divide;
-  logic [13:0] code;
+  logic [15:0] code;
   logic ramp;
   logic done;
 

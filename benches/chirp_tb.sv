@@ -4,24 +4,24 @@
 
 module chirp_tb;
 
-  // Bounds. Interpolation and rounding leave 0.3 MHz and 7% on a quadratic through the
-  // typical transistor figures, and under 0.8 MHz and 18% on smooth curves whose KVCO
-  // varies sixfold over the band, so a sound table passes with margin.
+  // Bounds. On the model's curve at typical, interpolation and rounding leave 0.27 MHz
+  // and 8%, where one code is 0.24 MHz at the steepest part, so a sound table passes
+  // with margin.
   localparam real ERROR_MHZ = 1.0;
   localparam real STEP_MHZ = 2000.0 / 512;
   localparam real STEP_TOLERANCE = 0.25;
 
   localparam int LAST_STEP = 512;
   localparam real START_MHZ = -1000.0;  // 121 GHz, from the curve table's 122 GHz
-  localparam int CURVE_EVERY = 3;
-  localparam int CURVE_ENTRIES = 16383 / CURVE_EVERY + 1;
+  localparam int CURVE_EVERY = 15;
+  localparam int CURVE_ENTRIES = 65535 / CURVE_EVERY + 1;
   localparam int MAX_CYCLES = 400000;
 
   logic clk = 1'b0;
   logic rst_n;
   logic start;
   logic [7:0] divide;
-  logic [13:0] code;
+  logic [15:0] code;
   logic ramp;
   logic done;
 
@@ -29,11 +29,11 @@ module chirp_tb;
 
   always #5 clk = ~clk;
 
-  // Curve table: kHz above 122 GHz at every third code
+  // Curve table: kHz above 122 GHz at every 15th code
   logic [23:0] curve [0:CURVE_ENTRIES - 1];
   string curve_path;
 
-  function automatic real frequency_mhz(input logic [13:0] value);
+  function automatic real frequency_mhz(input logic [15:0] value);
     int index;
     int rest;
     real low;

@@ -49,7 +49,10 @@ switches. Two sg13_hv inverter stages make en_core and en_buf from en.
 
 vb1 is the old stack: an npn diode, a trim rppd and a second diode, buffered by an npn
 follower with a collector rppd. It puts 100 uA times an rppd on the core's tail node, so
-the tail current is a ratio of two rppd and does not follow the resistor corner.
+the tail current is a ratio of two rppd and does not follow the resistor corner. Eight
+120 um cap_cmim (0.17 nF) from the top of the stack (ref1) to ground put a pole near
+100 kHz on its 9 kohm, because the reference mirror's flicker noise on that node gave vb1
+47.7 nV/rtHz at 1 MHz, and vb1 and vb2 together then set the phase noise.
 
 vb2 is built on top of vb1. A 200 uA copy runs into a diode (QR3) and a resistor (RX2)
 that end on the vb1 line, and half of it is taken through a diode-connected pmos (MR2)
@@ -59,14 +62,14 @@ the top of that stack on vb2. QR3's Vbe stands in for T2's, so T1's collector si
 3.13 V the 200 uA copy runs short of headroom and the gap falls to 0.22 V at slow_hot
 and 0.12 V at slow_cold. Five
 0.1 nF cap_cmim from the follower's gate to vb1 keep the noise of vb2 against vb1 at
-10 nV/rtHz at 1 MHz at typical (18 nV/rtHz at slow_hot).
+12 nV/rtHz at 1 MHz at typical (20 nV/rtHz at slow_hot).
 
 Two 20 pF cap_cmim hold vb1 and vb2 against the base current step at enable, which
 otherwise rings for some 15 ns with a period near 3 ns.
 
 vvar is a Vbe multiplier (QV with RVT over RVB, about 1.3 Vbe) fed with 100 uA, so it has
 no rppd term and falls about 1.4 mV/K. A 100 kohm rppd and eight 21 pF cap_cmim filter
-it to 0.74 nV/rtHz at 1 MHz at typical (0.82 at worst). Each varactor gate is fed from
+it to 0.39 nV/rtHz at 1 MHz at typical (0.52 at worst). Each varactor gate is fed from
 it through 250 ohm.
 
 vbf is ground referenced: two npn diodes and a replica rppd (RRF), repeated by a pmos
@@ -92,10 +95,10 @@ on-chip vtune node, in ``signoff sim signoff/weytone.toml bias_noise`` at each c
 =====================  ======  ========  =========  ========
 Node (nV/rtHz)         tt      slow_hot  slow_cold  fast_hot
 =====================  ======  ========  =========  ========
-vvar                   0.74    0.82      0.67       0.81
-varactor gate          2.21    2.64      2.02       2.43
-vb2 against vb1        10.1    18.3      16.1       17.4
-vb1                    47.7    54.6      45.0       47.8
+vvar                   0.39    0.39      0.30       0.52
+varactor gate          2.11    2.54      1.93       2.35
+vb2 against vb1        12.4    19.5      8.4        17.7
+vb1                    5.1     5.1       4.3        6.2
 vtune (1 kohm source)  4.07    4.69      3.59       4.69
 =====================  ======  ========  =========  ========
 

@@ -36,8 +36,8 @@ Ports
      - clocks per step minus one, read at the start of every step
    * - code
      - output
-     - 14
-     - tuning DAC code, 0 for 0 V and 16383 for 1.2 V on vtune
+     - 16
+     - tuning DAC code, 0 for 0 V and 65535 for 1.2 V on vtune
    * - ramp
      - output
      - 1
@@ -84,8 +84,8 @@ curve is missing or garbled, or does not rise over the whole stretch from 121 to
 about 0.9 V at typical, because the chirp never goes there.
 The first line of both generated files names the curve and its SHA-256.
 
-The curve table (tests/cases/chirp_curve.mem) holds the frequency at every third code,
-which ends exactly on code 16383, as a 24-bit signed offset in kHz from 122 GHz. The
+The curve table (tests/cases/chirp_curve.mem) holds the frequency at every 15th code,
+which ends exactly on code 65535, as a 24-bit signed offset in kHz from 122 GHz. The
 testbench interpolates between entries. The entries are rounded to 1 kHz, and the
 interpolation adds less than that.
 
@@ -94,7 +94,10 @@ bench at tt, run by ``make chirp-curve``). The model solves its equations every 
 vtune, and the 5 mV rows are a monotone cubic through those points. The first table had
 33 breakpoints, one every 16 steps, and left 1.106 MHz of error on the curve of the
 model's first cut, where the KVCO rises from 1 to 12 GHz/V within 0.4 V. Halving the
-segments brought it to 0.696 MHz there, and the final model's curve gives 0.835 MHz.
+segments brought it to 0.696 MHz there. With a 14-bit code, one code at the steepest
+part of the final model's curve is about 1 MHz, so rounding moved single steps to
+2.935 MHz against the testbench's 2.93 MHz floor. The code is now 16 bits wide, and the
+final model's curve leaves 0.273 MHz of error and steps of 3.661 to 4.210 MHz.
 
 Verification
 ------------
@@ -109,7 +112,7 @@ after done. It maps every code through the curve table and compares each clock w
 ideal linear chirp. A step fails when its frequency error exceeds 1 MHz or its rise
 from the step before is more than 25% off 3.906 MHz, and every clock of ramp, done and
 the idle code is checked against the expected sequence. On the model's curve the steepest
-part moves about 1 MHz per code, so rounding alone can move a step by up to 25%. The
+part moves 0.24 MHz per code, so rounding alone moves a step by up to 6%. The
 testbench stops with an error after 400000 clocks, and the runner fails on any warning
 of the simulator, such as a curve table of the wrong length.
 
@@ -132,10 +135,10 @@ and 32 more clocks.
      - 0
    * - largest frequency error
      - 1 MHz
-     - 0.835 MHz
+     - 0.273 MHz
    * - step size
      - 2.93 to 4.88 MHz
-     - 2.989 to 4.803 MHz
+     - 3.661 to 4.210 MHz
 
 The planted fault (tests/faults/chirp_slope_index.patch) takes each segment's slope from
 the breakpoint pair below its own. On the model's curve it gives 4396 failures.

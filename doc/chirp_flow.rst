@@ -24,19 +24,19 @@ edited by hand.
 Results
 -------
 
-On the current RTL (65 breakpoints) with OR_SEED 7, from ``signoff sim signoff/weytone.toml chirp_flow`` on 2 threads:
+On the current RTL (65 breakpoints, 16-bit code) with OR_SEED 7, from ``signoff sim signoff/weytone.toml chirp_flow`` on 2 threads:
 
 ================================  ==========
 Figure                            Value
 ================================  ==========
-setup_slack_slow_ns               4.675
-hold_slack_slow_ns                0.328
-setup_slack_fast_ns               5.921
-hold_slack_fast_ns                0.108
+setup_slack_slow_ns               4.693
+hold_slack_slow_ns                0.333
+setup_slack_fast_ns               5.933
+hold_slack_fast_ns                0.110
 route_violations                  0
-cells after synthesis             400
-cells placed, fill excluded       435
-run time                          169 s
+cells after synthesis             498
+cells placed, fill excluded       522
+run time (beside four model runs) 258 s
 ================================  ==========
 
 The worst setup path at both corners starts at the start input, whose 3 ns

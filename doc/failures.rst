@@ -234,7 +234,7 @@ reference mirror (MN0, MN5, MP0 and MP1, 31 to 35 nV/rtHz each) on the 9 kohm of
 zero of the tank moves 1.84 GHz/V with vb1 and 2.08 GHz/V with vb2, in the same
 direction. Eight 120 um cap_cmim from ref1 to ground (0.17 nF) put a pole near 100 kHz
 on that node, which cut vb1 to 5.1 nV/rtHz and vb2 to 14.1 nV/rtHz at 1 MHz, the term to
--92.1 dBc/Hz and the total to -84.8 dBc/Hz. Runs: ``signoff sim signoff/weytone.toml
+-92.1 dBc/Hz and the total to -84.8 dBc/Hz (-84.9 with the final model). Runs: ``signoff sim signoff/weytone.toml
 model --corner tt`` before and after, and a .noise run of the model's noise deck with
 the capacitors added to a copy of the netlist. The planted fault
 tests/faults/ref1_filter_label.patch puts the capacitors on vb1 instead and gives
@@ -243,15 +243,26 @@ tests/faults/ref1_filter_label.patch puts the capacitors on vb1 instead and give
 KVCO ratio at typical (kvco_ratio row)
 --------------------------------------
 
-Attempt 1, the design as built, gives a ratio of 7.29 at typical against the
+Two attempts are recorded. Attempt 1, the design as built, gives a ratio of 7.30 at typical against the
 specification's 4 (model, ``signoff sim signoff/weytone.toml model --corner tt``). The
 band of 121 to 123 GHz lies between 0.3 and 0.75 V, where the local KVCO climbs from
-1.8 GHz/V to 13.4 GHz/V across the inversion step of the nmos varactor. The band takes
+1.8 GHz/V to 13.1 GHz/V across the inversion step of the nmos varactor. The band takes
 two thirds of a 3 GHz span, and its low end lies in the long, flat tail of the step, so
 no shift of vvar helps, because a shift moves the whole curve along vtune and keeps the
 band on the same part of it. The plan's lever, varactor segments whose gates sit at
 staggered offsets from vvar, needs a DC block and a feed for each segment in the drawn
-core and was not tried. At the other three corners the row has no figure, because the
+core and was not tried.
+
+Attempt 2 staggered the steps without new feeds: part of the array as sg13_hv nmos on
+the same gate node, whose step lies about 0.3 V higher in gate voltage. A 1 MHz C-V run
+of one w 2 um, l 0.5 um, ng 2 device of each kind at typical gives 4.8 to 19.4 fF between
+0.2 and 0.45 V for the lv device and 3.3 to 6.2 fF between 0.55 and 0.75 V for the hv
+one. In a trial copy of the core schematic each side's 70 lv devices became 40 lv and
+150 hv devices. The curve then rose in two steps, as meant, but the hv devices' large
+fixed capacitance and small ratio cut the span at typical from 3.53 GHz to 0.85 GHz, far
+below the 2 GHz band. Runs: the model bench at tt on the schematic netlists of the design
+and of the trial, each through its own configuration outside the project's, with
+WEYTONE_MODEL_WHOLE=1. The trial was not kept. At the other three corners the row has no figure, because the
 band lies outside the tuning range there (covers row) and the model bench stops. The
 row stays in signoff/pending.
 
@@ -263,9 +274,10 @@ and drew a straight line through them. At slow_hot it found no amplitude balance
 between 0.17 and 0.68 V, because the swing there is near 0.3 V a side, below both runs,
 and the line did not reach it. The model now drives three swings at 0.6 V (0.7, 0.45 and
 0.25 V a side, which span every corner's) and adds one anchor run at each tuning at the
-predicted swing and frequency. Its error against the transistors is then 0.02, 0.23,
-0.56 and 0.24 GHz at tt, slow_hot, slow_cold and fast_hot. Run: ``signoff sim
-signoff/weytone.toml model --corner C`` at each corner.
+predicted swing and frequency. Its error against the transistors is then 0.05, 0.23,
+0.56 and 0.20 GHz at tt, slow_hot, slow_cold and fast_hot (``make model-agreement``,
+doc/model_agreement.rst). Runs: ``signoff sim signoff/weytone.toml model --corner C`` at
+each corner, then the record.
 
 Chirp table error with 33 breakpoints
 -------------------------------------
@@ -274,7 +286,9 @@ The chirp table first had 33 breakpoints, one every 16 steps. On the curve of th
 model's first cut at typical its largest frequency error was 1.106 MHz, against the
 chirp testbench's 1 MHz bound, because the model's KVCO climbs from 1 to 12 GHz/V within
 0.4 V and a straight line over 16 steps can't follow it. With 65 breakpoints, one every
-8 steps, the error was 0.696 MHz on that curve. On the final model's curve it is
-0.835 MHz, and the steps lie between 2.989 and 4.803 MHz (bound 2.93 to 4.88 MHz), so
-both figures keep less margin than we would like. Runs: ``make chirp-table CURVE=...``
-on each curve, then the chirp_rtl bench.
+8 steps, the error was 0.696 MHz on that curve. On the final model's curve the steps
+then lay between 2.935 and 4.721 MHz against a bound of 2.93 to 4.88 MHz, because one
+code of the 14-bit DAC word moved the frequency by about 1 MHz at the steepest part. The
+code is now 16 bits wide (0.24 MHz a code there), and the final curve leaves 0.273 MHz
+of error and steps of 3.661 to 4.210 MHz. Runs: ``make chirp-table CURVE=...`` on each
+curve, then the chirp_rtl bench.

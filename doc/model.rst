@@ -57,7 +57,9 @@ header and netlist. Nothing is fitted to the oscillator's own transient.
 The driven transients (benches/model_drive.sp) hold the macro's blocks and inductors as in
 weytone_open, with a zero-volt probe in each resonator inductor, and force the base
 difference with a floating sine source, so the bases' common mode stays free. Each runs
-0.6 ns, and the fundamentals are taken over the last 0.25 ns at the drive frequency. From
+0.45 ns, and the fundamentals are taken over the last 0.25 ns at the drive frequency. The
+varactor gate's DC settles through its feed with a time constant near 0.5 ns, but runs of
+0.4 to 0.6 ns move the model's frequency by less than 0.05 GHz at every corner. From
 the base and emitter port currents, with C_mu and C_E taken out, we get Y_pi and G_m; from
 the voltage and current at the varactor end of L2 we get R_v and C_v. The runs are:
 
@@ -111,11 +113,15 @@ The bench
 ---------
 
 ``python3 -m model.bench`` is the model bench of signoff/weytone.toml. At each corner it
-runs the blocks as above, solves the model every 50 mV from 0 to 1.2 V, runs the macro's
-own transient at 0, 0.6 and 1.2 V (benches/model_macro.sp, started from a kick and
-measured over 1 to 2 ns, as the tune bench does), and prints f_error_max_ghz. It then
-exits non-zero when 122 GHz lies outside the model's curve at that corner, and otherwise
-prints kvco_ratio (over the 50 mV steps that reach into 121 to 123 GHz), the tuning for
-122 GHz, the phase-noise terms and pn_1mhz_dbc. It also writes curve.csv, the curve at
-5 mV steps through the 50 mV points by a monotone cubic, from which ``make chirp-curve``
-makes the chirp table. One corner takes about 4 minutes on one core.
+runs the blocks as above, solves the model every 50 mV from 0 to 1.2 V and writes
+curve.csv, the curve at 5 mV steps through the 50 mV points by a monotone cubic, from
+which ``make chirp-curve`` makes the chirp table. Where 122 GHz lies outside the curve it
+then exits non-zero, since the corner fails whatever else it gives, and leaves out the
+macro's transient and the noise runs. Elsewhere it runs the macro's own transient at 0,
+0.6 and 1.2 V (benches/model_macro.sp, started from a kick, 1.5 ns, with the running
+frequency taken over 0.75 to 1.5 ns, which gives the tune bench's 1 to 2 ns figure within
+13 MHz) and prints f_error_max_ghz, then kvco_ratio (over the 50 mV steps that reach into
+121 to 123 GHz), the tuning for 122 GHz, the phase-noise terms and pn_1mhz_dbc. One corner
+takes about 3 minutes on one core. ``make model-agreement`` runs the whole sequence at
+every corner (WEYTONE_MODEL_WHOLE=1) and records the agreement in
+doc/model_agreement.rst.

@@ -25,9 +25,17 @@ TARGET_HZ = 122e9
 # drive amplitudes per side at 0.6 V, spanning the swing of every corner
 SHAPE_TUNE = 0.6
 SHAPE_AMPLITUDES = (0.7, 0.45, 0.25)
-DRIVE_NS = 0.6
+DRIVE_NS = 0.45
 WINDOW_NS = 0.25
 LINE_NS = 0.05
+
+# the macro's own run, from a kick, and the window of its running frequency; the tune
+# bench's 1 to 2 ns window gives the same frequency within 13 MHz at every corner
+MACRO_NS = (0.75e-9, 1.5e-9)
+
+# set to run the macro and print the agreement even where 122 GHz lies outside the
+# curve, for the record of every corner (make model-agreement)
+WHOLE = os.environ.get("WEYTONE_MODEL_WHOLE") == "1"
 LINE_CYCLES = 4
 
 # bias steps for the sensitivities
@@ -205,13 +213,14 @@ def line_sweep(folder, points):
 def macro_frequencies(folder):
     lines = ["save v(outp) v(outn)"]
     for tune in TUNES:
-        lines += [f"alterparam vt={tune}", "reset", "tran 0.1p 2n 0 0.1p", f"wrdata macro_{tune} v(outp) v(outn)",
+        lines += [f"alterparam vt={tune}", "reset", f"tran 0.1p {MACRO_NS[1] * 1e9:g}n 0 0.1p",
+                  f"wrdata macro_{tune} v(outp) v(outn)",
                   "destroy all"]
     run(folder, "macro", lines)
     found = {}
     for tune in TUNES:
         record = read_wrdata(os.path.join(folder, f"macro_{tune}"), ["v(outp)", "v(outn)"], max_step=MAX_STEP)
-        found[tune] = tone(record["time"], record["v(outp)"] - record["v(outn)"], 1e-9, 2e-9)[0]
+        found[tune] = tone(record["time"], record["v(outp)"] - record["v(outn)"], *MACRO_NS)[0]
     return found
 
 
@@ -412,6 +421,16 @@ def main():
               f"base {point[3]:.3f} V, output {point[4]:.3f} V, varactor branch "
               f"{point[6].capacitance * 1e15:.1f} fF {point[6].resistance:.2f} ohm")
     write_curve(os.path.join(folder, "curve.csv"), grid, frequency)
+    outputs_dbm = [10 * math.log10((point[4] / math.sqrt(2)) ** 2 / 100 / 1e-3) for point in curve]
+    print(f"pout_model_min_dbm = {min(outputs_dbm):.3f}")
+
+    # where the band lies outside the curve the corner fails whatever the rest gives,
+    # so the macro's run and the noise runs are left out there
+    covered = in_band(frequency) and frequency.min() <= TARGET_HZ <= frequency.max()
+    outside = (f"122 GHz outside the model's range at {corner}: "
+               f"{frequency.min() / 1e9:.2f} to {frequency.max() / 1e9:.2f} GHz")
+    if not covered and not WHOLE:
+        raise BenchError(outside + "; the macro's transient and the noise runs were not run")
 
     # the macro itself
     macro = macro_frequencies(folder)
@@ -422,12 +441,8 @@ def main():
         print(f"f_model_{label(tune)}_ghz = {model_hz / 1e9:.4f}")
         print(f"f_transistors_{label(tune)}_ghz = {macro[tune] / 1e9:.4f}")
     print(f"f_error_max_ghz = {max(errors) / 1e9:.4f}")
-    outputs_dbm = [10 * math.log10((point[4] / math.sqrt(2)) ** 2 / 100 / 1e-3) for point in curve]
-    print(f"pout_model_min_dbm = {min(outputs_dbm):.3f}")
-
-    if not in_band(frequency) or not frequency.min() <= TARGET_HZ <= frequency.max():
-        raise BenchError(f"122 GHz outside the model's range at {corner}: "
-                         f"{frequency.min() / 1e9:.2f} to {frequency.max() / 1e9:.2f} GHz")
+    if not covered:
+        raise BenchError(outside)
     ratio, kvco_max, kvco_min = kvco_ratio(grid, frequency)
     print(f"kvco_ratio = {ratio:.4f}")
     print(f"kvco_max_ghz_per_v = {kvco_max / 1e9:.4f}")

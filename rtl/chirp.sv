@@ -9,7 +9,7 @@ module chirp (
   input  logic        rst_n,
   input  logic        start,
   input  logic [7:0]  divide,
-  output logic [13:0] code,
+  output logic [15:0] code,
   output logic        ramp,
   output logic        done
 );
@@ -20,22 +20,22 @@ module chirp (
   localparam int SEGMENT_STEPS = 8;
 
   // code in eighths, offset by half a code so that code rounds
-  localparam logic [16:0] FIRST = {breakpoint(0), 3'd0} + 17'd4;
+  localparam logic [18:0] FIRST = {breakpoint(0), 3'd0} + 19'd4;
 
   // rise of the code over one step, in eighths
-  function automatic logic [13:0] slope(input logic [5:0] segment);
+  function automatic logic [15:0] slope(input logic [5:0] segment);
     slope = '0;
     for (int index = 0; index < LAST_STEP / SEGMENT_STEPS; index++)
       if (segment == 6'(index)) slope = breakpoint(index + 1) - breakpoint(index);
   endfunction
 
-  logic [16:0] position;
+  logic [18:0] position;
   logic [9:0]  step;
   logic [7:0]  count;
   logic [9:0]  next_step;
 
   assign next_step = step + 10'd1;
-  assign code = position[16:3];
+  assign code = position[18:3];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

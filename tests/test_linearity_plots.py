@@ -55,3 +55,15 @@ def test_missing_or_garbled_log_fails(tmp_path):
         figures(write(tmp_path / "bad.log", "kvco_ratio = seven\n"))
     with pytest.raises(PlotError):
         model_curve(write(tmp_path / "empty.log", "f_error_max_ghz = 0.1\n"))
+
+
+def test_agreement_record_needs_every_figure(tmp_path):
+    from benches.model_record import RecordError, read_figures
+    log = tmp_path / "command.log"
+    lines = [f"f_{kind}_{tune}_ghz = 120.{k}" for k, (kind, tune) in
+             enumerate((kind, tune) for kind in ("model", "transistors") for tune in ("0v0", "0v6", "1v2"))]
+    log.write_text("\n".join(lines + ["f_error_max_ghz = 0.3"]) + "\n")
+    assert read_figures(log)["f_error_max_ghz"] == 0.3
+    log.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(RecordError):
+        read_figures(log)

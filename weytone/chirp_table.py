@@ -10,7 +10,7 @@ import numpy as np
 HEADER = "vtune_v,f_ghz"
 VTUNE_STEP = 0.005
 VTUNE_MAX = 1.2
-CODES = 16384
+CODES = 65536
 
 F_START_GHZ = 121.0
 F_STOP_GHZ = 123.0
@@ -18,9 +18,9 @@ STEPS = 512
 SEGMENT_STEPS = 8
 BREAKPOINTS = STEPS // SEGMENT_STEPS + 1
 
-# bench table: every third code, so that the last entry falls on code 16383 exactly,
+# bench table: every 15th code, so that the last entry falls on code 65535 exactly,
 # as a signed 24-bit offset in kHz from the centre of the chirp
-CURVE_EVERY = 3
+CURVE_EVERY = 15
 CURVE_CENTRE_GHZ = 122.0
 CURVE_BITS = 24
 
@@ -172,11 +172,11 @@ def source_line(path, what):
 
 
 def table_text(breakpoints, source):
-    lines = [f"// {source}", "", "function automatic logic [13:0] breakpoint(input int index);",
+    lines = [f"// {source}", "", "function automatic logic [15:0] breakpoint(input int index);",
              "  case (index)"]
     for index, value in enumerate(breakpoints):
-        lines.append(f"    {index}: breakpoint = 14'd{value};")
-    lines += ["    default: breakpoint = 14'd0;", "  endcase", "endfunction", ""]
+        lines.append(f"    {index}: breakpoint = 16'd{value};")
+    lines += ["    default: breakpoint = 16'd0;", "  endcase", "endfunction", ""]
     return "\n".join(lines)
 
 
