@@ -10,6 +10,7 @@ from weytone.measure import MeasureError
 DESIGN = ["rtl/chirp.sv"]
 INCLUDE = "rtl"
 CURVE = "tests/cases/chirp_curve.mem"
+CODES = "tests/cases/chirp_codes.mem"
 
 # bench, its top module and the count it prints
 BENCHES = [
@@ -65,7 +66,7 @@ def simulate(folder, source, top):
         raise MeasureError(f"iverilog exited with {status} on {source}, see {log}: {first[0]}")
 
     log = os.path.join(folder, f"{top}.log")
-    status, text = tool(["vvp", "-n", program, f"+curve={CURVE}"], log)
+    status, text = tool(["vvp", "-n", program, f"+curve={CURVE}", f"+codes={CODES}"], log)
     check_log(text)
     if status != 0:
         raise MeasureError(f"vvp exited with {status} on {top}, see {log}")

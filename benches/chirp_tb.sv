@@ -33,6 +33,10 @@ module chirp_tb;
   logic [23:0] curve [0:CURVE_ENTRIES - 1];
   string curve_path;
 
+  // Expected code at every step, from the generator's own interpolation
+  logic [15:0] expected_codes [0:LAST_STEP];
+  string codes_path;
+
   function automatic real frequency_mhz(input logic [15:0] value);
     int index;
     int rest;
@@ -59,6 +63,7 @@ module chirp_tb;
   logic expected_done = 1'b0;
   int expected_step = 0;
   int held = 0;
+  int hold_for = 0;
   int cycles = 0;
   int failures = 0;
   logic step_failed;
@@ -83,8 +88,10 @@ module chirp_tb;
       expected_ramp = 1'b1;
       expected_step = 0;
       held = 0;
+      hold_for = divide;
     end else if (expected_ramp) begin
-      if (held < divide) begin
+      // divide counts only where a step begins
+      if (held < hold_for) begin
         held++;
       end else if (expected_step == LAST_STEP) begin
         expected_ramp = 1'b0;
@@ -92,6 +99,7 @@ module chirp_tb;
       end else begin
         expected_step++;
         held = 0;
+        hold_for = divide;
       end
     end
   end
@@ -111,6 +119,8 @@ module chirp_tb;
       if ($isunknown(code)) begin
         fail($sformatf("code is %b", code));
       end else if (expected_ramp) begin
+        if (code !== expected_codes[expected_step] && held == 0)
+          fail($sformatf("step %0d, code %0d, %0d expected", expected_step, code, expected_codes[expected_step]));
         frequency = frequency_mhz(code);
         error = frequency - ideal_mhz(expected_step);
         if (magnitude(error) > worst_error) worst_error = magnitude(error);
@@ -132,6 +142,8 @@ module chirp_tb;
         end
         last_mhz = frequency;
       end else begin
+        if (code !== expected_codes[0])
+          fail($sformatf("idle code %0d, %0d expected", code, expected_codes[0]));
         error = frequency_mhz(code) - START_MHZ;
         if (magnitude(error) > ERROR_MHZ)
           fail($sformatf("idle code %0d, %.3f MHz from the start", code, error));
@@ -173,6 +185,12 @@ module chirp_tb;
     for (int index = 0; index < CURVE_ENTRIES; index++)
       if ($isunknown(curve[index]))
         $fatal(1, "curve table %s: entry %0d is missing", curve_path, index);
+    if (!$value$plusargs("codes=%s", codes_path)) codes_path = "tests/cases/chirp_codes.mem";
+    for (int index = 0; index <= LAST_STEP; index++) expected_codes[index] = 'x;
+    $readmemh(codes_path, expected_codes);
+    for (int index = 0; index <= LAST_STEP; index++)
+      if ($isunknown(expected_codes[index]))
+        $fatal(1, "code table %s: entry %0d is missing", codes_path, index);
 
     rst_n = 1'b0;
     start = 1'b0;
@@ -192,6 +210,39 @@ module chirp_tb;
     pulse_start();
     wait_step(300);
     wait_cycles(1);
+    pulse_start();
+    wait_step(LAST_STEP);
+    pulse_start();
+    wait_idle();
+
+    // divide changed inside steps, both ways and to and from its ends
+    divide = 8'd6;
+    pulse_start();
+    wait_step(10);
+    wait_cycles(2);
+    divide = 8'd1;
+    wait_step(40);
+    divide = 8'd6;
+    wait_step(41);
+    wait_cycles(3);
+    divide = 8'd255;
+    wait_step(43);
+    wait_cycles(100);
+    divide = 8'd0;
+    wait_step(60);
+    divide = 8'd255;
+    wait_step(61);
+    divide = 8'd0;
+    wait_idle();
+
+    // start on the clock that ends a ramp, with divide 2 and 0
+    divide = 8'd2;
+    pulse_start();
+    wait_step(LAST_STEP);
+    wait_cycles(2);
+    pulse_start();
+    wait_idle();
+    divide = 8'd0;
     pulse_start();
     wait_step(LAST_STEP);
     pulse_start();

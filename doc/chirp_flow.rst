@@ -30,13 +30,13 @@ On the current RTL (65 breakpoints, 16-bit code) with OR_SEED 7, from ``signoff 
 Figure                            Value
 ================================  ==========
 setup_slack_slow_ns               4.693
-hold_slack_slow_ns                0.333
+hold_slack_slow_ns                0.258
 setup_slack_fast_ns               5.933
 hold_slack_fast_ns                0.110
 route_violations                  0
 cells after synthesis             498
 cells placed, fill excluded       522
-run time (beside four model runs) 258 s
+run time (beside a CI run)        337 s
 ================================  ==========
 
 The worst setup path at both corners starts at the start input, whose 3 ns
@@ -57,7 +57,7 @@ SDC again with the tree in place before it repairs.
 ===========================  =========  ========
 Constraint                   Max        Min
 ===========================  =========  ========
-input delay (all but clk)    3.0 ns     0.5 ns
+input delay (all but clk)    3.0 ns     0.1 ns
 output delay                 3.0 ns     0.0 ns
 clock uncertainty            0.2 ns     0.05 ns
 ===========================  =========  ========

@@ -210,9 +210,9 @@ A separate reading of the plan and the specification, with no simulation, found 
      - Noise on vvar is common to both sides, so a differential .noise run misses it,
        and it alone can break -78 dBc/Hz.
      - high
-     - vvar is filtered to 0.82 nV/rtHz or less at 1 MHz. The model will add each bias
+     - vvar is filtered to 0.82 nV/rtHz or less at 1 MHz. The model adds each bias
        line's term to the Leeson result.
-     - bias_noise bench; model ``phase_noise`` (not built yet)
+     - bias_noise bench; model ``phase_noise``
    * - SR3
      - Breaking the loop at T1's base reads a ratio of two impedances, not a return ratio.
      - high
@@ -225,3 +225,101 @@ A separate reading of the plan and the specification, with no simulation, found 
      - medium
      - Start-up runs at 0, 0.6 and 1.2 V and reports the worst. Off runs at 0 V.
      - startup and off benches
+
+Review of the model and the chirp logic
+---------------------------------------
+
+The model and the chirp logic, as first built, were read by a reviewer with no part in
+them, who had the requirements, the plan, the sources and the model's last run at
+typical. The reviewer replayed the model bench's arithmetic on that run's records, ran
+single-change copies of the logic in Icarus, and ran no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR1
+     - The vb1, vb2 and tail terms took their sensitivities from the small-signal zero of
+       the tank (1.84, 2.08 and -20.1 GHz/V), while the factor table shows the running
+       frequency following bias changes that the small-signal zero hardly sees. Sensitivities
+       4.6 times larger would put the total at -78.0 dBc/Hz.
+     - high
+     - Each sensitivity now comes from a driven run of the blocks at the 122 GHz swing with
+       vb1 or vb2 moved 10 mV, or 0.5 mA more into the tail, solved by the model. At
+       typical they are -20.5, +8.7 and +45.7 GHz/V, and the total moved from -84.9 to
+       -79.3 dBc/Hz, still inside the limit. The small-signal figures are printed beside
+       them.
+     - model bench, ``pn_vb1_vb2_dbc`` and ``pn_tail_dbc``
+   * - MR2
+     - The tank's Q did not come from AC runs, as the specification asks, but from the
+       model's own admittance.
+     - medium
+     - The susceptance slope in the Leeson term now comes from the AC run of the tank at the
+       122 GHz tuning (98.7 fS s against the model's 100.6 fS s at typical). The loss still
+       comes from the driven runs, because an AC run of the running circuit can't part loss
+       from gain and the disabled circuit is another tank. doc/model.rst says so.
+     - model bench, ``tank_q``
+   * - MR3
+     - The varactor branch at the 122 GHz tuning was the mean of its two neighbours on the
+       50 mV grid, whatever the tuning's place between them, so the phase noise was solved
+       at 122.10 GHz.
+     - low
+     - The branch is now interpolated by the tuning's share of the step.
+     - model bench, ``f_model_122_ghz``
+   * - MR4
+     - The vtune, vvar and gate terms used the largest KVCO of the 50 mV steps (13.1 GHz/V)
+       while the 5 mV curve reaches 14.2 GHz/V in the band, so they read 0.7 dB low.
+     - low
+     - Those terms now use the largest KVCO inside the band on the 5 mV curve. The ratio row
+       stays on 50 mV steps, as the specification defines it.
+     - model bench, ``kvco_noise_ghz_per_v``
+   * - MR5
+     - A value that ngspice printed as nan made a sensitivity nan, and its term dropped out
+       of the total as minus infinity.
+     - low
+     - Echoed values must be finite, and a term with a sensitivity that is not finite fails.
+     - pytest cases
+   * - MR6
+     - The tuning for a frequency beyond the curve ran past its end (2.5 V for 130 GHz on a
+       straight line to 124.8 GHz).
+     - low
+     - It now fails.
+     - pytest case
+   * - CR1
+     - The testbench read divide on every clock, while the logic reads it where a step
+       begins, and no case changed divide inside a step. A copy of the logic that reads it
+       on every clock passed.
+     - medium
+     - The testbench holds divide from the start of each step, and a sequence changes it
+       inside steps, up and down, to and from 0 and 255. That copy now gives 914 failures.
+     - chirp_rtl bench
+   * - CR2
+     - No case started a ramp on the clock that ends one. A copy that pulses done whatever
+       start does passed.
+     - low
+     - Two cases do so, with divide 2 and 0. That copy now gives 2 failures.
+     - chirp_rtl bench
+   * - CR3
+     - The frequency bound could not see a rounding slip: without the half-code offset the
+       worst error is 0.418 MHz.
+     - low
+     - The generator also writes the code at every step (tests/cases/chirp_codes.mem), and
+       the testbench compares each step's code with it. That slip now gives 2991 failures.
+     - chirp_rtl bench
+   * - CR4
+     - The logic accepts a table that falls, and then wraps through full scale.
+     - low
+     - None in the logic. The table is only ever generated, and the generator refuses a
+       curve that does not rise over the band.
+     - generator pytest cases
+   * - CR5
+     - The inputs' minimum delay was 0.5 ns, looser than the 0.1 ns that the sign-off's
+       port rule takes, and the input hold paths were not shown.
+     - low
+     - The minimum input delay is now 0.1 ns.
+     - chirp_flow bench

@@ -234,11 +234,18 @@ reference mirror (MN0, MN5, MP0 and MP1, 31 to 35 nV/rtHz each) on the 9 kohm of
 zero of the tank moves 1.84 GHz/V with vb1 and 2.08 GHz/V with vb2, in the same
 direction. Eight 120 um cap_cmim from ref1 to ground (0.17 nF) put a pole near 100 kHz
 on that node, which cut vb1 to 5.1 nV/rtHz and vb2 to 14.1 nV/rtHz at 1 MHz, the term to
--92.1 dBc/Hz and the total to -84.8 dBc/Hz (-84.9 with the final model). Runs: ``signoff sim signoff/weytone.toml
+-92.1 dBc/Hz and the total to -84.8 dBc/Hz. Runs: ``signoff sim signoff/weytone.toml
 model --corner tt`` before and after, and a .noise run of the model's noise deck with
-the capacitors added to a copy of the netlist. The planted fault
-tests/faults/ref1_filter_label.patch puts the capacitors on vb1 instead and gives
--77.1 dBc/Hz at typical.
+the capacitors added to a copy of the netlist.
+
+Those figures took the bias sensitivities from the small-signal zero of the tank. The
+final model takes them from driven runs at the swing, where T1's collector-base voltage
+counts (vb1 -20.5 GHz/V, vb2 +8.7 GHz/V, the tail +45.7 GHz/V at typical), and then
+gives -81.8 dBc/Hz for the vb1 and vb2 term, -85.4 dBc/Hz for the tail and
+-79.3 dBc/Hz in all, 1.3 dB inside the limit. vb2's own noise (14.1 nV/rtHz at 1 MHz,
+most of it from its reference and not from vb1) now carries the largest share of that
+term, so the vb2 reference is where the next filter belongs. The planted fault tests/faults/ref1_filter_label.patch puts the ref1 capacitors
+on vb1 instead.
 
 KVCO ratio at typical (kvco_ratio row)
 --------------------------------------
@@ -249,7 +256,11 @@ band of 121 to 123 GHz lies between 0.3 and 0.75 V, where the local KVCO climbs 
 1.8 GHz/V to 13.1 GHz/V across the inversion step of the nmos varactor. The band takes
 two thirds of a 3 GHz span, and its low end lies in the long, flat tail of the step, so
 no shift of vvar helps, because a shift moves the whole curve along vtune and keeps the
-band on the same part of it. The plan's lever, varactor segments whose gates sit at
+band on the same part of it. The ratio is also a jumpy figure. The slowest 50 mV step
+that reaches into the band sets it, and at typical that step straddles 121 GHz, so a
+shift of the curve by a few tens of MHz moves it in or out. With the drives 0.4 ns long
+instead of 0.45 ns, which moves the curve by about 0.02 GHz, the ratio reads 5.72. The
+plan's lever, varactor segments whose gates sit at
 staggered offsets from vvar, needs a DC block and a feed for each segment in the drawn
 core and was not tried.
 

@@ -52,7 +52,10 @@ header and netlist. Nothing is fitted to the oscillator's own transient.
    * - bias-line noise
      - .noise of vvar, vb1, vb2, vb2 - vb1, vtune, the two gates and the tail, 100 kHz to 10 MHz
    * - bias sensitivities
-     - AC runs of the tank admittance with vb1 or vb2 moved 10 mV, or 0.5 mA more into the tail
+     - driven runs at the 122 GHz swing with vb1 or vb2 moved 10 mV, or 0.5 mA more into the
+       tail, each solved by the model
+   * - tank susceptance slope
+     - the AC run of the tank admittance at the 122 GHz tuning
 
 The driven transients (benches/model_drive.sp) hold the macro's blocks and inductors as in
 weytone_open, with a zero-volt probe in each resonator inductor, and force the base
@@ -78,10 +81,13 @@ card gives different answers in the two. At 0.6 V and typical the branch is 288.
 1.63 ohm in AC, and 346 fF and 1.47 ohm in a transient with a 20 mV drive. The transistors'
 frequency follows the transient.
 
-The tank's Q that the model prints is w0 B' / 2G of its own admittance, with B' the
-susceptance slope at the swing and G the resonator's loss (the admittance without G_m).
-Its losses are the inductors' stated Q and the driven runs' R_v and g_pi, not an AC run,
-for the reason above.
+The tank's Q that the model prints is w0 B' / 2G. B' is the susceptance slope of the
+tank at the 122 GHz tuning from an AC run of the blocks (98.7 fS s at typical against the
+model's own 100.6 fS s). G, the resonator's loss, is the real part of the model's
+admittance without G_m, so it comes from the inductors' stated Q and the driven runs'
+R_v and g_pi and not from an AC run. An AC run of the running circuit can't part its loss
+from its gain, and with the core disabled the tank is another one. G does not enter the
+phase noise, as the next section shows.
 
 Phase noise
 -----------
@@ -94,18 +100,26 @@ The tank term is
    \mathcal{L}(\Delta f) = \frac{S_i}{V_0^2 B'^2 (2\pi\Delta f)^2}
 
 on the differential tank, with S_i the tank's noise current density from .noise, V_0 the
-model's differential swing and B' its susceptance slope. With Q = w0 B' / 2G,
+model's differential swing and B' the susceptance slope from the AC run. With Q = w0 B' / 2G,
 P_s = V_0^2 G / 2 and F = S_i / 4kTG, this is Leeson's (2FkT/P_s)(f0/2Q df)^2, so the
 loss G drops out. Each low-frequency source adds its own term, (K v)^2 / 2 df^2, its
 density v times its sensitivity K:
 
-- vtune and vvar at the largest local KVCO inside the band;
+- vtune and vvar at the largest local KVCO inside the band, on the 5 mV curve;
 - each gate at half of it, the two gates being independent (the noise of their difference
   is used, so vvar's share is not counted twice);
 - vb1 and vb2 together, since vb2 follows vb1 and their noise is correlated; the cross
   density comes from the noise of their difference;
 - the tail, from the core's own noise sources at the tail node, since the share that the
   bias lines bring there is already in the vb1 and vb2 term.
+
+The sensitivities to vb1, vb2 and the tail come from four more driven runs at the
+122 GHz tuning, swing and frequency: one as it is, and one each with vb1 or vb2 moved
+10 mV, or 0.5 mA more into the tail. Each run shifts T1's averages and the varactor
+branch as an anchor does, and the model is solved again. At typical this gives
+-20.5 GHz/V for vb1, +8.7 GHz/V for vb2 and +45.7 GHz/V for the tail voltage, where the
+small-signal zero of the tank moves only 1.8, 2.1 and -20.1 GHz/V, so the running
+oscillator's own response is the one that counts. The bench prints both.
 
 The bench writes every term against offset to phase_noise.csv and prints them at 1 MHz.
 
@@ -118,10 +132,12 @@ curve.csv, the curve at 5 mV steps through the 50 mV points by a monotone cubic,
 which ``make chirp-curve`` makes the chirp table. Where 122 GHz lies outside the curve it
 then exits non-zero, since the corner fails whatever else it gives, and leaves out the
 macro's transient and the noise runs. Elsewhere it runs the macro's own transient at 0,
-0.6 and 1.2 V (benches/model_macro.sp, started from a kick, 1.5 ns, with the running
+0.6 and 1.2 V in a folder of its own, on one more ngspice thread beside the bias and
+noise runs (benches/model_macro.sp, started from a kick, 1.5 ns, with the running
 frequency taken over 0.75 to 1.5 ns, which gives the tune bench's 1 to 2 ns figure within
 13 MHz) and prints f_error_max_ghz, then kvco_ratio (over the 50 mV steps that reach into
 121 to 123 GHz), the tuning for 122 GHz, the phase-noise terms and pn_1mhz_dbc. One corner
-takes about 3 minutes on one core. ``make model-agreement`` runs the whole sequence at
+takes about 3 minutes, with a second ngspice thread for the macro's run at the corners
+that reach 122 GHz. ``make model-agreement`` runs the whole sequence at
 every corner (WEYTONE_MODEL_WHOLE=1) and records the agreement in
 doc/model_agreement.rst.

@@ -12,8 +12,8 @@ from scipy.interpolate import PchipInterpolator
 
 from benches.macro import MAX_STEP, check_log
 from benches.record_tank import admittance_zero
-from model.tank import (BAND_HZ, Drive, ModelError, blend, branch_from_phasors, in_band, kvco_ratio, lagrange,
-                        leeson_dbc, leeson_factors, modulation_dbc, oscillation, resonance, susceptance_slope,
+from model.tank import (Drive, ModelError, blend, branch_from_phasors, in_band, kvco_ratio, lagrange,
+                        leeson_dbc, leeson_factors, modulation_dbc, oscillation, susceptance_slope,
                         total_dbc, transistor_from_drive, tune_for, admittance, Tank)
 from weytone.measure import MeasureError, read_wrdata, tone
 
@@ -79,9 +79,10 @@ def write_deck(folder, name, body, tag):
     return path
 
 
-def run(folder, name, lines, tag=None):
-    """Run one deck with ngspice on one thread, and fail on any sign of a failed run."""
+def start(folder, name, lines, tag=None):
+    """Start one deck with ngspice on one thread; finish() waits for it."""
     tag = tag or name
+    os.makedirs(folder, exist_ok=True)
     deck = write_deck(folder, name, control(lines), tag)
     spiceinit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     if not os.path.isfile(spiceinit):
@@ -89,18 +90,30 @@ def run(folder, name, lines, tag=None):
     shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
     log = os.path.join(folder, f"model_{tag}.log")
     env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=env)
+    handle = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=folder, stdout=handle,
+                               stderr=subprocess.STDOUT, env=env)
+    return process, handle, folder, tag, log
+
+
+def finish(job):
+    """Wait for a deck, and fail on any sign of a failed run."""
+    process, handle, folder, tag, log = job
+    returncode = process.wait()
+    handle.close()
     text = open(log, errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode} on model_{tag}.sp, see {log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exit {returncode} on model_{tag}.sp, see {log}")
     if re.search(r"^\s*Error\b|error on line|no such vector|simulation interrupted", text,
                  re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice error on model_{tag}.sp, see {log}")
     shutil.copy(log, os.path.join(folder, "run.log"))
     check_log(folder)
     return text
+
+
+def run(folder, name, lines, tag=None):
+    return finish(start(folder, name, lines, tag))
 
 
 def echoed(text, key):
@@ -111,6 +124,8 @@ def echoed(text, key):
             found[label] = float(value)
         except ValueError:
             raise BenchError(f"unreadable {key} value {value!r} for {label}")
+        if not math.isfinite(found[label]):
+            raise BenchError(f"{key} value {value!r} for {label} is not finite")
     if not found:
         raise BenchError(f"no {key} value in the log")
     return found
@@ -164,13 +179,22 @@ def tank_zeros(folder, emitter_cap):
     return zeros, echoed(text, "cmu"), echoed(text, "ce")
 
 
-def drives(folder, name, runs):
-    """Driven runs of the blocks, each (tune, amplitude, frequency), read back as Drive."""
+def drives(folder, name, runs, bias=None):
+    """Driven runs of the blocks, each (tune, amplitude, frequency), read back as Drive
+    with the tail voltage at the run's operating point.
+
+    bias, one per run, moves vb1, vb2 (V) or the tail current (A) from the bias block's
+    values, as {"vofs1": ..., "vofs2": ..., "itail": ...}.
+    """
+    bias = bias or [{}] * len(runs)
     lines = [f"save {DRIVE_SAVES}"]
-    for k, (tune, amplitude, frequency) in enumerate(runs):
-        lines += [f"alterparam vt={tune}", f"alterparam amp={amplitude:.6f}", f"alterparam freq={frequency:.6e}",
-                  "reset", f"tran 0.1p {DRIVE_NS}n 0 0.1p", f"wrdata {name}_{k} {DRIVE_SAVES}", "destroy all"]
-    run(folder, "drive", lines, name)
+    for k, ((tune, amplitude, frequency), moved) in enumerate(zip(runs, bias)):
+        lines += [f"alterparam vt={tune}", f"alterparam amp={amplitude:.6f}", f"alterparam freq={frequency:.6e}"]
+        lines += [f"alterparam {key}={moved.get(key, 0)}" for key in ("vofs1", "vofs2", "itail")]
+        lines += ["reset", "op", f'echo "model vtail {name}_{k} $&v(tail)"', f"tran 0.1p {DRIVE_NS}n 0 0.1p",
+                  f"wrdata {name}_{k} {DRIVE_SAVES}", "destroy all"]
+    text = run(folder, "drive", lines, name)
+    tails = echoed(text, "vtail")
     names = DRIVE_SAVES.split()
     found = []
     for k, (tune, amplitude, frequency) in enumerate(runs):
@@ -188,7 +212,7 @@ def drives(folder, name, runs):
             line_current=half(value, "i(vl2p)", "i(vl2n)"), output=value["v(outp)"] - value["v(outn)"]))
         if abs(found[-1].base) < 0.9 * amplitude:
             raise BenchError(f"run {name}_{k}: base swing {abs(base):.3f} V against {amplitude:.3f} V driven")
-    return found
+    return found, [tails[f"{name}_{k}"] for k in range(len(runs))]
 
 
 def line_sweep(folder, points):
@@ -210,13 +234,19 @@ def line_sweep(folder, points):
     return branches
 
 
-def macro_frequencies(folder):
+def start_macro(folder):
+    """The macro's own transients, in a folder of their own, beside the block runs."""
     lines = ["save v(outp) v(outn)"]
     for tune in TUNES:
         lines += [f"alterparam vt={tune}", "reset", f"tran 0.1p {MACRO_NS[1] * 1e9:g}n 0 0.1p",
                   f"wrdata macro_{tune} v(outp) v(outn)",
                   "destroy all"]
-    run(folder, "macro", lines)
+    return start(os.path.join(folder, "macro"), "macro", lines)
+
+
+def macro_frequencies(job):
+    finish(job)
+    folder = job[2]
     found = {}
     for tune in TUNES:
         record = read_wrdata(os.path.join(folder, f"macro_{tune}"), ["v(outp)", "v(outn)"], max_step=MAX_STEP)
@@ -224,8 +254,9 @@ def macro_frequencies(folder):
     return found
 
 
-def small_signal(folder, tune):
-    """At one tuning: tank noise at 122 GHz, bias-line noise spectra, and bias sensitivities."""
+def small_signal(folder, tune, frequency_hz):
+    """At one tuning: tank noise at 122 GHz, bias-line noise spectra, small-signal bias
+    sensitivities, and the differential tank's susceptance slope at a frequency."""
     nodes = {"vvar": "v(vvar)", "vb1": "v(vb1)", "vb2": "v(vb2)", "vb2_vb1": "v(vb2,vb1)",
              "vtune": "v(vtune)", "gates": "v(xcore.vgp,xcore.vgn)"}
     lines = [f"alterparam vt={tune:.4f}", "reset", "op",
@@ -263,7 +294,20 @@ def small_signal(folder, tune):
         "vb2": (zeros["vb2"] - zeros["nominal"]) / OFFSET_V,
         "tail": (zeros["tail"] - zeros["nominal"]) / (tail_voltage["tail"] - tail_voltage["nominal"]),
     }
-    return tank_noise, offsets, spectra, sensitivity
+    record = read_wrdata(os.path.join(folder, "sense_nominal"), ["y_re", "y_im"], scale="frequency")
+    return tank_noise, offsets, spectra, sensitivity, ac_slope(record["frequency"], record["y_im"], frequency_hz)
+
+
+def ac_slope(frequency, susceptance, at_hz):
+    """dB/domega of an AC record at one frequency, from the two points either side."""
+    frequency, susceptance = np.asarray(frequency, float), np.asarray(susceptance, float)
+    k = int(np.searchsorted(frequency, at_hz))
+    if k == 0 or k >= len(frequency):
+        raise BenchError(f"AC record does not reach {at_hz / 1e9:.2f} GHz")
+    slope = (susceptance[k] - susceptance[k - 1]) / (2 * math.pi * (frequency[k] - frequency[k - 1]))
+    if not slope > 0:
+        raise BenchError(f"tank susceptance does not rise at {at_hz / 1e9:.2f} GHz")
+    return slope
 
 
 def phase_noise_terms(offset, k, tank_term_1mhz, kvco, spectra, sensitivity):
@@ -363,7 +407,7 @@ def main():
                         emitter_caps[str(tune)], collector_caps[str(tune)]) for tune in TUNES}
 
     # amplitude shape: T1 driven at 0.6 V at three swings that span every corner's
-    shape_runs = drives(folder, "shape", [(SHAPE_TUNE, amplitude, zeros[SHAPE_TUNE])
+    shape_runs, _ = drives(folder, "shape", [(SHAPE_TUNE, amplitude, zeros[SHAPE_TUNE])
                                           for amplitude in SHAPE_AMPLITUDES])
     shape = Shape([(transistor_from_drive(drive, tanks[SHAPE_TUNE]), drive.vbe, abs(drive.output))
                    for drive in shape_runs])
@@ -381,7 +425,7 @@ def main():
     # anchors: each tuning driven at the swing and frequency that the shape predicts
     estimates = {tune: oscillation(tanks[tune], shape.transistor, swept_at(tune), zeros[tune], vbe_range)
                  for tune in TUNES}
-    anchor_runs = drives(folder, "anchor", [(tune, estimates[tune][2], estimates[tune][0]) for tune in TUNES])
+    anchor_runs, _ = drives(folder, "anchor", [(tune, estimates[tune][2], estimates[tune][0]) for tune in TUNES])
     offsets, output_ratios, corrections = [], [], []
     for tune, drive in zip(TUNES, anchor_runs):
         anchor = transistor_from_drive(drive, tanks[tune])
@@ -432,8 +476,91 @@ def main():
     if not covered and not WHOLE:
         raise BenchError(outside + "; the macro's transient and the noise runs were not run")
 
-    # the macro itself
-    macro = macro_frequencies(folder)
+    # the macro's own run goes on beside the noise runs
+    macro_job = start_macro(folder)
+    try:
+        if covered:
+            ratio, kvco_max, kvco_min = kvco_ratio(grid, frequency)
+            print(f"kvco_ratio = {ratio:.4f}")
+            print(f"kvco_max_ghz_per_v = {kvco_max / 1e9:.4f}")
+            print(f"kvco_min_ghz_per_v = {kvco_min / 1e9:.4f}")
+
+            # phase noise at 122 GHz
+            tune_122 = tune_for(grid, frequency, TARGET_HZ)
+            print(f"tune_122_v = {tune_122:.4f}")
+            tank = blend(tanks[0.0], tanks[1.2], tune_122 / 1.2)
+            below = min(int(np.searchsorted(grid, tune_122, side="right")) - 1, len(grid) - 2)
+            share = (tune_122 - grid[below]) / (grid[below + 1] - grid[below])
+            branch = blend(curve[below][6], curve[below + 1][6], share)
+            f0, vbe, base = oscillation(tank, lambda value: transistor_at(tune_122, value), branch, TARGET_HZ,
+                                        vbe_range)
+            print(f"f_model_122_ghz = {f0 / 1e9:.4f}")
+
+            # the largest KVCO inside the band on the fine curve, for the terms of vtune, vvar and the gates
+            fine = np.round(np.arange(0, grid[-1] + 0.0025, 0.005), 4)
+            kvco_noise = kvco_ratio(fine, PchipInterpolator(grid, frequency)(fine))[1]
+            print(f"kvco_noise_ghz_per_v = {kvco_noise / 1e9:.4f}")
+
+            # bias sensitivities of the running oscillator: one drive at the 122 GHz swing for each
+            # bias step, each solved with the amplitude shape as the anchors are
+            steps = {"nominal": {}, "vb1": {"vofs1": OFFSET_V}, "vb2": {"vofs2": OFFSET_V},
+                     "tail": {"itail": TAIL_STEP_A}}
+            moved, tails = drives(folder, "bias", [(tune_122, base, f0)] * len(steps), list(steps.values()))
+            shifted = {}
+            for step, drive in zip(steps, moved):
+                offset = difference(transistor_from_drive(drive, tank), shape.transistor(drive.vbe))
+                moved_branch = branch_from_phasors(drive.frequency, drive.line, drive.line_current)
+
+                def transistor_moved(value, offset=offset):
+                    base_values = shape.transistor(value)
+                    return type(base_values)(**{name: getattr(base_values, name) + getattr(offset, name)
+                                                for name in offset.__dataclass_fields__})
+
+                shifted[step] = oscillation(tank, transistor_moved, moved_branch, f0, vbe_range)[0]
+            tail_voltage = dict(zip(steps, tails))
+            sensitivity = {
+                "vb1": (shifted["vb1"] - shifted["nominal"]) / OFFSET_V,
+                "vb2": (shifted["vb2"] - shifted["nominal"]) / OFFSET_V,
+                "tail": (shifted["tail"] - shifted["nominal"]) / (tail_voltage["tail"] - tail_voltage["nominal"]),
+            }
+
+            transistor = transistor_at(tune_122, vbe)
+            tank_noise, offsets, spectra, small_sensitivity, slope = small_signal(folder, tune_122, f0)
+            amplitude = 2 * base
+            model_slope = susceptance_slope(tank, transistor, branch, f0) / 2
+            loss = admittance(2 * math.pi * f0, tank, transistor, branch, transconductance=False).real / 2
+            tank_term = leeson_dbc(tank_noise, amplitude, slope, OFFSET_HZ)
+            quality, power, factor = leeson_factors(tank_noise, amplitude, slope, loss, f0, temperature + 273.15)
+
+            # low-frequency terms at each offset, each its density times its sensitivity
+            table = []
+            for k, offset in enumerate(offsets):
+                each = phase_noise_terms(offset, k, tank_term, kvco_noise, spectra, sensitivity)
+                table.append((offset, total_dbc(each.values()), each))
+            write_phase_noise(os.path.join(folder, "phase_noise.csv"), table)
+            at_1mhz = int(np.argmin(np.abs(np.asarray(offsets) - OFFSET_HZ)))
+            if abs(offsets[at_1mhz] / OFFSET_HZ - 1) > 1e-3:
+                raise BenchError("no 1 MHz point in the noise runs")
+            _, total, terms = table[at_1mhz]
+
+            print("# phase noise at 1 MHz from 122 GHz: an estimate from .noise, not a periodic noise analysis")
+            for name, value in terms.items():
+                print(f"pn_{name}_dbc = {value:.2f}")
+            for name in ("vb1", "vb2", "tail"):
+                print(f"# sensitivity {name}: {sensitivity[name] / 1e9:.3f} GHz/V driven at the swing, "
+                      f"{small_sensitivity[name] / 1e9:.3f} GHz/V from the small-signal zero")
+            print(f"# tank slope from AC {slope * 1e15:.2f} fS s, from the model {model_slope * 1e15:.2f} fS s")
+            print(f"# tank: Q {quality:.2f}, signal power {power * 1e3:.3f} mW, "
+                  f"noise factor {10 * math.log10(factor):.2f} dB, "
+                  f"swing {amplitude:.3f} V differential at {f0 / 1e9:.3f} GHz")
+            print(f"tank_q = {quality:.3f}")
+            print(f"pn_1mhz_dbc = {total:.2f}")
+        macro = macro_frequencies(macro_job)
+    finally:
+        if macro_job[0].poll() is None:
+            macro_job[0].kill()
+            macro_job[0].wait()
+
     errors = []
     for tune in TUNES:
         model_hz = frequency[int(np.argmin(np.abs(grid - tune)))]
@@ -443,46 +570,6 @@ def main():
     print(f"f_error_max_ghz = {max(errors) / 1e9:.4f}")
     if not covered:
         raise BenchError(outside)
-    ratio, kvco_max, kvco_min = kvco_ratio(grid, frequency)
-    print(f"kvco_ratio = {ratio:.4f}")
-    print(f"kvco_max_ghz_per_v = {kvco_max / 1e9:.4f}")
-    print(f"kvco_min_ghz_per_v = {kvco_min / 1e9:.4f}")
-
-    # phase noise at 122 GHz
-    tune_122 = tune_for(grid, frequency, TARGET_HZ)
-    print(f"tune_122_v = {tune_122:.4f}")
-    tank = blend(tanks[0.0], tanks[1.2], tune_122 / 1.2)
-    neighbours = [point for point in curve if abs(point[0] - tune_122) <= CURVE_STEP_V]
-    branch = blend(neighbours[0][6], neighbours[-1][6], 0.5 if len(neighbours) > 1 else 0.0)
-    f0, vbe, base = oscillation(tank, lambda value: transistor_at(tune_122, value), branch, TARGET_HZ, vbe_range)
-    transistor = transistor_at(tune_122, vbe)
-    tank_noise, offsets, spectra, sensitivity = small_signal(folder, tune_122)
-    slope = susceptance_slope(tank, transistor, branch, f0) / 2
-    amplitude = 2 * base
-    loss = admittance(2 * math.pi * f0, tank, transistor, branch, transconductance=False).real / 2
-    tank_term = leeson_dbc(tank_noise, amplitude, slope, OFFSET_HZ)
-    quality, power, factor = leeson_factors(tank_noise, amplitude, slope, loss, f0, temperature + 273.15)
-
-    # low-frequency terms at each offset, each its density times its sensitivity
-    table = []
-    for k, offset in enumerate(offsets):
-        each = phase_noise_terms(offset, k, tank_term, kvco_max, spectra, sensitivity)
-        table.append((offset, total_dbc(each.values()), each))
-    write_phase_noise(os.path.join(folder, "phase_noise.csv"), table)
-    at_1mhz = int(np.argmin(np.abs(np.asarray(offsets) - OFFSET_HZ)))
-    if abs(offsets[at_1mhz] / OFFSET_HZ - 1) > 1e-3:
-        raise BenchError("no 1 MHz point in the noise runs")
-    _, total, terms = table[at_1mhz]
-
-    print("# phase noise at 1 MHz from 122 GHz: an estimate from .noise, not a periodic noise analysis")
-    for name, value in terms.items():
-        print(f"pn_{name}_dbc = {value:.2f}")
-    for name in ("vb1", "vb2", "tail"):
-        print(f"# sensitivity {name}: {sensitivity[name] / 1e9:.3f} GHz/V (small-signal zero)")
-    print(f"# tank: Q {quality:.2f}, signal power {power * 1e3:.3f} mW, noise factor {10 * math.log10(factor):.2f} dB, "
-          f"swing {amplitude:.3f} V differential at {f0 / 1e9:.3f} GHz")
-    print(f"tank_q = {quality:.3f}")
-    print(f"pn_1mhz_dbc = {total:.2f}")
 
 
 def write_phase_noise(path, table):

@@ -218,6 +218,8 @@ def kvco_ratio(tune_v, frequency_hz, band_hz=BAND_HZ):
 def tune_for(tune_v, frequency_hz, target_hz):
     """Tuning voltage of a frequency, on the rising step that holds it."""
     slope, low, high = local_kvco(tune_v, frequency_hz)
+    if not np.min(frequency_hz) <= target_hz <= np.max(frequency_hz):
+        raise ModelError(f"{target_hz / 1e9:.2f} GHz lies outside the curve")
     # half-open steps, so that a target on a grid point belongs to one of them
     steps = np.flatnonzero((low <= target_hz) & ((high > target_hz) | (high == np.max(high))) & (slope > 0))
     if steps.size != 1:
@@ -242,8 +244,8 @@ def leeson_dbc(noise_current, amplitude, slope, offset_hz):
 
 def modulation_dbc(sensitivity_hz_per_v, density_v_rthz, offset_hz):
     """Narrow-band FM by a low-frequency noise voltage: (K v)^2 / (2 df^2)."""
-    if not density_v_rthz > 0 or not offset_hz > 0:
-        raise ModelError("modulation term needs a positive density and offset")
+    if not density_v_rthz > 0 or not offset_hz > 0 or not math.isfinite(sensitivity_hz_per_v):
+        raise ModelError("modulation term needs a positive density and offset and a finite sensitivity")
     ratio = (sensitivity_hz_per_v * density_v_rthz) ** 2 / (2 * offset_hz ** 2)
     return 10 * math.log10(ratio) if ratio > 0 else -math.inf
 

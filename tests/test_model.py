@@ -230,3 +230,29 @@ def test_missing_or_garbled_noise_file_fails(tmp_path):
     garbled.write_text(garbled.read_text().rsplit("\n", 2)[0] + "\n")
     with pytest.raises(BenchError):
         noise_contributions(garbled)
+
+
+def test_tuning_beyond_the_curve_fails():
+    tune = np.arange(0, 1.25, 0.05)
+    with pytest.raises(ModelError):
+        tune_for(tune, 120e9 + 4e9 * tune, 130e9)
+
+
+def test_modulation_with_a_nan_sensitivity_fails():
+    with pytest.raises(ModelError):
+        modulation_dbc(float("nan"), 4e-9, 1e6)
+
+
+def test_echoed_nan_fails():
+    with pytest.raises(BenchError):
+        echoed("model vtail tail nan\n", "vtail")
+
+
+def test_ac_slope_of_a_capacitor_and_a_falling_record():
+    from model.bench import ac_slope
+    frequency = np.linspace(100e9, 140e9, 401)
+    assert ac_slope(frequency, 2 * math.pi * frequency * 50e-15, 122e9) == pytest.approx(50e-15)
+    with pytest.raises(BenchError):
+        ac_slope(frequency, -2 * math.pi * frequency * 50e-15, 122e9)
+    with pytest.raises(BenchError):
+        ac_slope(frequency, 2 * math.pi * frequency * 50e-15, 150e9)

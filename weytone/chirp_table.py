@@ -26,6 +26,7 @@ CURVE_BITS = 24
 
 TABLE = "rtl/chirp_table.svh"
 CURVE_MEM = "tests/cases/chirp_curve.mem"
+CODES_MEM = "tests/cases/chirp_codes.mem"
 
 
 class CurveError(Exception):
@@ -190,6 +191,11 @@ def curve_text(curve, source):
     return "\n".join([f"// {source}"] + [f"{word:06x}" for word in words]) + "\n"
 
 
+def codes_text(breakpoints, source):
+    """The code at every step, as rtl/chirp.sv must give it, for the testbench."""
+    return "\n".join([f"// {source}"] + [f"{code:04x}" for code in chirp_codes(breakpoints)]) + "\n"
+
+
 def write(path, text):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path + ".tmp", "w") as handle:
@@ -202,6 +208,7 @@ def main(argv=None):
     parser.add_argument("curve", help="CSV with header vtune_v,f_ghz")
     parser.add_argument("--table", default=TABLE)
     parser.add_argument("--curve-mem", default=CURVE_MEM)
+    parser.add_argument("--codes-mem", default=CODES_MEM)
     args = parser.parse_args(argv)
 
     try:
@@ -211,11 +218,13 @@ def main(argv=None):
             args.curve, f"{BREAKPOINTS} breakpoint codes, one every {SEGMENT_STEPS} steps"))
         mem = curve_text(curve, source_line(
             args.curve, f"kHz above {CURVE_CENTRE_GHZ} GHz at codes 0, {CURVE_EVERY}, {2 * CURVE_EVERY} ... {CODES - 1}"))
+        codes = codes_text(breakpoints, source_line(args.curve, f"the code at each of steps 0 to {STEPS}"))
     except CurveError as error:
         print(f"chirp_table: {error}", file=sys.stderr)
         return 1
     write(args.table, table)
     write(args.curve_mem, mem)
+    write(args.codes_mem, codes)
 
     errors = errors_ghz(curve, breakpoints) * 1e3
     steps = np.diff(frequency_at(curve, chirp_codes(breakpoints))) * 1e3

@@ -18,6 +18,6 @@ set_timing_derate -early 0.95 -net_delay
 set inputs [all_inputs -no_clocks]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 3.0 $inputs
-set_input_delay {*}$outside -min 0.5 $inputs
+set_input_delay {*}$outside -min 0.1 $inputs
 set_output_delay {*}$outside -max 3.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

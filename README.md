@@ -28,48 +28,59 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit 48bc1bd,
-1279 s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
+Every figure below comes from one run of `.ci/run` on a clean clone (commit RUN_COMMIT,
+RUN_SECONDS s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
 signoff/buffer.toml and signoff/weytone.toml. The core and buffer are simulated from
 their extracted layouts (wiring capacitance, parallel fingers merged) and the bias
-block from its schematic with estimated wire loads, so every figure is extracted for
-the core and buffer and schematic for the bias block. Rows that are not met, and parts
-not built yet, are listed in signoff/pending.
+block from its schematic with estimated wire loads. Model figures come from the model
+bench of the same run (doc/model.rst), and every phase-noise figure is an estimate from
+.noise. doc/datasheet.rst gives every figure at every corner, with plots. Rows that are
+not met, and parts not built yet, are listed in signoff/pending.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.64 / 121.53 / 123.62 | 110.26 / 112.74 / 114.57 | 112.78 / 113.93 / 117.12 | 126.87 / 127.79 / 129.31 |
-| Cover margin (GHz) | at least 0 | 0.36 | -8.43 | -5.88 | -5.87 |
+| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.66 / 121.55 / 123.63 | 110.26 / 112.73 / 114.57 | 112.78 / 113.95 / 117.12 | 126.89 / 127.80 / 129.31 |
+| Cover margin (GHz) | at least 0 | 0.34 | -8.43 | -5.88 | -5.89 |
 | Output power, lowest of three (dBm) | at least -8 | 5.33 | -3.87 | 3.52 | 5.50 |
-| Supply current (mA) | at most 70 at tt | 68.6 | 53.5 | 66.6 | 67.6 |
+| Supply current (mA) | at most 70 at tt | 68.5 | 53.5 | 66.6 | 67.5 |
 | HBT collector-emitter at its operating point (V) | at most 1.6 | 1.369 | 1.317 | 1.339 | 1.509 |
-| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.222 | 0.776 | 0.813 | 1.360 |
+| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.222 | 0.776 | 0.814 | 1.360 |
 | Varactor oxide (V) | at most 1.5 | 1.119 | 0.993 | 1.226 | 0.954 |
-| Lowest core collector-emitter in the swing (V) | recorded | 0.615 | 0.668 | 0.573 | 0.559 |
-| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.358 | 0.719 | 0.403 | 0.372 |
-| Settled frequency after enable, 0 / 0.6 / 1.2 V (GHz) | one tone above 100 GHz | 120.69 / 121.68 / 123.66 | 110.72 / 112.94 / 114.84 | 112.89 / 114.04 / 117.09 | 127.06 / 127.95 / 129.41 |
+| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.359 | 0.719 | 0.404 | 0.372 |
 | Output with en low (dBm) | at most -40 | -141.3 | -134.9 | -139.9 | -143.1 |
 | HBT collector-emitter with en low (V) | at most 1.6 | 1.291 | 1.111 | 1.188 | 1.511 |
-| HBT collector-base with en low (V) | at most 3.5 | 1.241 | 0.946 | 0.821 | 1.386 |
-| Varactor oxide with en low (V) | at most 1.5 | 1.100 | 0.971 | 1.214 | 0.933 |
 | Buffer stability factor, 1 to 400 GHz | at least 1 | 1.180 | 1.167 | 1.168 | 1.191 |
-| Pulling into VSWR 2, stretch (MHz) | at most 150 | 11.2 | 9.2 | 42.3 | 246.3 |
-| Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 7.56 at 115.9 GHz | | | |
-| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 4.91 to 5.57 | | | |
-| Amplitude imbalance, 10 samples (dB) | recorded | 0.056 to 1.192 | | | |
-| Phase imbalance, 10 samples (degrees) | recorded | 0.05 to 5.45 | | | |
-| Frequency under mismatch, 10 samples (GHz) | recorded | 120.21 to 123.51 | | | |
+| Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 7.56 | | | |
+| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 4.75 to 5.64 | | | |
+| KVCO ratio within 121 to 123 GHz (model) | at most 4 | 7.30 | no figure | no figure | no figure |
+| Phase noise at 1 MHz from 122 GHz (model, dBc/Hz) | at most -78 | -79.3 | no figure | no figure | no figure |
+| Model frequency error (GHz) | at most 1 | 0.05 | no figure | no figure | no figure |
+| Pulling into VSWR 2, stretch (MHz) | at most 150 | 10.3 | 7.9 | 33.6 | 238.5 |
+
+Where 122 GHz lies outside the tuning range, the model bench stops and its rows have no
+figure. `make model-agreement` runs the bench's whole sequence there and records a model
+error of 0.23, 0.56 and 0.20 GHz at slow_hot, slow_cold and fast_hot
+(doc/model_agreement.rst).
+
+The chirp logic (rtl/chirp.sv, doc/chirp.rst) passes its Icarus testbench over whole
+chirps on the model's curve with no failure and no unknown output after reset, and
+after the kit's OpenROAD flow it has 4.69 / 0.26 ns of setup / hold slack at the slow
+corner and 5.93 / 0.11 ns at the fast corner with a 5% derate, and no routing
+violation.
 
 The drawn blocks on their own (signoff/core.toml and signoff/buffer.toml, both SIGNOFF
 PASS): zero DRC errors and an LVS match for each, loop gain 7.55 dB at typical on the
 extracted core, and a buffer stability factor of at least 1.167 (slow_hot) on the
-extracted buffer. The planted faults are caught: the missing buffer tail via by LVS,
-and the mistyped vb1 trim resistor by the loop gain row.
+extracted buffer. The planted faults caught are the missing buffer tail via (LVS), the
+mistyped vb1 trim resistor (loop gain) and the chirp logic's slope taken from the wrong
+breakpoint pair (chirp testbench). The fourth, the ref1 filter capacitors on the wrong
+net, moves the phase noise at typical from -79.3 to -67.6 dBc/Hz, but signoff can't count
+the catch while the phase-noise row has no figure at three corners, so it stands in
+signoff/pending.
 
 The frequency spread over the corners is far wider than the tuning span, so the covers
-row is met only at typical. doc/failures.rst records the three attempts and what limits
-the row, and doc/span_spread.rst the factor table. The model rows (KVCO ratio, phase
-noise, model agreement) and the chirp logic rows wait for parts not built yet.
+row is met only at typical. doc/failures.rst records the attempts on that row and on
+the KVCO ratio, and doc/span_spread.rst the factor table.
 
 ## Ports
 
