@@ -108,8 +108,8 @@ fault of the measure but of the criterion: this loop grows fast (50 to 70 per ns
 typical, a negative damping of about 0.08), and a return ratio whose magnitude slopes
 crosses zero phase away from its pole. The miss follows the growth rate: 0.25 GHz at
 slow_hot and 1.2 V (4 per ns, 0.5 dB), 7.3 GHz at typical and 0 V (67 per ns, 7.4 dB). To first order the pole sits
-sigma (d ln|L|/d omega)/(d phase/d omega) above the crossing: at typical and 0.6 V,
-sigma is 62.5 per ns and |L| falls from 2.8 at 100 GHz to 1.1 at 130 GHz, which puts the
+sigma (d ln\|L\|/d omega)/(d phase/d omega) above the crossing: at typical and 0.6 V,
+sigma is 62.5 per ns and \|L\| falls from 2.8 at 100 GHz to 1.1 at 130 GHz, which puts the
 pole 5.5 GHz above the crossing at 114.7 GHz (fitted: 121.3 GHz). A return ratio taken
 at the intrinsic transistor slopes as steeply, so no choice of the controlled source
 moves the crossing onto the pole; the two meet only as the gain falls to 0 dB (with the

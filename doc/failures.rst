@@ -5,7 +5,7 @@ Each entry gives what failed, why, what was changed, and the run that showed it.
 figures come from the schematic netlists.
 
 Tuning range does not cover the corner spread (covers row)
----------------------------------------------------------
+----------------------------------------------------------
 
 The covers row asks for 121 to 123 GHz inside the tuning range at every corner. It holds
 at typical and misses at the other three corners after three attempts, so it stays in

@@ -1,0 +1,385 @@
+Weytone datasheet
+=================
+
+Weytone is a fundamental 122 GHz voltage-controlled oscillator macro in IHP SG13G2, the
+local oscillator of a single-chip industrial distance and level radar. It runs from one
+3.3 V rail, tunes from one 0 to 1.2 V control pin, and drives two 50 ohm loads
+differentially. An FMCW chirp predistortion block turns a linear ramp of frequency
+steps into tuning codes for an outside DAC on vtune.
+
+The core is a differential common-collector Colpitts oscillator (T1, npn13G2 Nx=10) with
+an sg13_lv nmos varactor behind a 28 pH line at each emitter, so that branch acts as a
+tunable inductor, and a common-base cascode (T2) that forms part of the resonator.
+Emitter followers with damping resistors drive a cascode output buffer matched to
+50 ohm. A generator of diodes, rppd resistors and hv MOS makes every bias voltage from
+the 100 uA reference current. Enable only opens or closes sg13_hv switches in the core
+tail, the buffer tail and the follower loads, so every bias line stays live while the
+macro is off. doc/blocks.rst describes each block, and doc/model.rst the oscillator
+model.
+
+Every figure below names the run that made it and its source:
+
+- extracted: the transistor benches of ``signoff run signoff/weytone.toml``, with the
+  core and buffer simulated from their extracted layouts (wiring capacitance, parallel
+  fingers merged) and the bias block from its schematic with estimated wire loads;
+- model: the model bench of the same run (doc/model.rst), built from block simulations
+  at the same corner; every phase-noise figure is an estimate from .noise;
+- routed: the chirp logic after the kit's OpenROAD flow.
+
+The run is the clean-clone run of ``.ci/run`` on commit 0919acb (1765 s on
+8 cores).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Notes
+   * - vcc
+     - supply
+     - 3.13 to 3.47 V
+     - the only rail
+   * - gnd
+     - ground
+     - 0 V
+     - substrate tie too
+   * - vtune
+     - input
+     - 0 to 1.2 V
+     - varactor channels, leakage only; benches drive it through 1 kohm
+   * - iref
+     - input
+     - 100 uA into the pin
+     - flows whether en is high or low
+   * - en
+     - input
+     - 0 / vcc
+     - high runs the macro; benches drive it through 1 kohm with 50 ps edges
+   * - outp, outn
+     - output
+     - 50 ohm each to gnd
+     - AC coupled on chip
+
+The chirp logic's ports are in doc/chirp.rst.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 3.13 to 3.47 V
+   * - Temperature
+     - -40 to 125 C
+   * - Tuning voltage
+     - 0 to 1.2 V
+   * - Reference current
+     - 100 uA
+   * - Load
+     - 2 x 50 ohm to ground
+   * - Chirp logic clock
+     - 100 MHz
+
+The sign-off corners are tt (tt, typical passives and HBT, 3.3 V, 27 C), slow_hot
+(ss, wcs, 3.13 V, 125 C), slow_cold (ss, wcs, 3.13 V, -40 C) and fast_hot (ff, bcs,
+3.47 V, 125 C). Junctions at slow_hot reach 145 to 160 C with self-heating, beyond the
+model card's stated range, so its figures are extrapolated.
+
+Figures
+-------
+
+Transistor figures are extracted (core and buffer) and come from the sign-off run above.
+Where a row is judged at typical alone, the other corners are left empty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (limit)
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Frequency at vtune 0 / 0.6 / 1.2 V (GHz)
+     - 120.66 / 121.55 / 123.63
+     - 110.26 / 112.73 / 114.57
+     - 112.78 / 113.95 / 117.12
+     - 126.89 / 127.80 / 129.31
+     - extracted, tune
+   * - Cover margin of 121 to 123 GHz (at least 0 GHz)
+     - +0.34
+     - -8.43
+     - -5.88
+     - -5.89
+     - extracted, tune
+   * - Output power at 0 / 0.6 / 1.2 V (at least -8 dBm)
+     - 5.50 / 5.46 / 5.33
+     - -2.74 / -3.24 / -3.87
+     - 3.60 / 3.60 / 3.52
+     - 5.68 / 5.62 / 5.50
+     - extracted, tune
+   * - Supply current into vcc (at most 70 mA at tt)
+     - 68.5
+     - 53.5
+     - 66.6
+     - 67.5
+     - extracted, tune
+   * - Swing to 90% after enable, worst of 0 / 0.6 / 1.2 V (at most 3 ns)
+     - 0.359
+     - 0.719
+     - 0.404
+     - 0.372
+     - extracted, startup
+   * - Output with en low (at most -40 dBm)
+     - -141.3
+     - -134.9
+     - -139.9
+     - -143.1
+     - extracted, off
+   * - Return-ratio loop gain at zero phase (at least 6 dB at tt)
+     - 7.56
+     -
+     -
+     -
+     - extracted, loop
+   * - HBT collector-emitter at its operating point (at most 1.6 V)
+     - 1.369
+     - 1.317
+     - 1.339
+     - 1.509
+     - extracted, tune
+   * - HBT collector-base at the swing's peak (at most 3.5 V)
+     - 1.222
+     - 0.776
+     - 0.814
+     - 1.360
+     - extracted, tune
+   * - Varactor oxide (at most 1.5 V)
+     - 1.119
+     - 0.993
+     - 1.226
+     - 0.954
+     - extracted, tune
+   * - HBT collector-emitter / collector-base with en low (at most 1.6 / 3.5 V)
+     - 1.291 / 1.243
+     - 1.111 / 0.946
+     - 1.188 / 0.824
+     - 1.511 / 1.386
+     - extracted, off
+   * - Varactor oxide with en low (at most 1.5 V)
+     - 1.100
+     - 0.972
+     - 1.213
+     - 0.933
+     - extracted, off
+   * - Buffer stability factor, 1 to 400 GHz (at least 1)
+     - 1.180
+     - 1.167
+     - 1.168
+     - 1.191
+     - extracted, stability
+   * - Output power under mismatch at 0.6 V, 10 samples (at least -8 dBm at tt)
+     - 4.75 to 5.64
+     -
+     -
+     -
+     - extracted, pair
+   * - Pulling into VSWR 2 of any phase, stretch (at most 150 MHz)
+     - 10.3
+     - 7.9
+     - 33.6
+     - 238.5
+     - extracted, pull
+   * - Largest over smallest KVCO within 121 to 123 GHz (at most 4)
+     - 7.30
+     - no figure
+     - no figure
+     - no figure
+     - model
+   * - Phase noise at 1 MHz from 122 GHz (at most -78 dBc/Hz, stretch -86)
+     - -79.3
+     - no figure
+     - no figure
+     - no figure
+     - model, estimate from .noise
+   * - Model frequency error at 0 / 0.6 / 1.2 V (at most 1 GHz)
+     - 0.05
+     - 0.23 (record)
+     - 0.56 (record)
+     - 0.20 (record)
+     - model against transistors
+   * - Lowest output power over 0 to 1.2 V (dBm)
+     - 5.39
+     - -3.70
+     - 3.62
+     - 5.47
+     - model
+
+"No figure" marks a corner where the model bench stops, because 122 GHz lies outside the
+tuning range there. The agreement at those corners comes from ``make model-agreement``
+(doc/model_agreement.rst), which runs the bench's whole sequence outside the sign-off.
+
+The chirp logic, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Value
+     - Source
+   * - Testbench failures over whole chirps (0)
+     - 0
+     - RTL in Icarus, on the model's curve at tt
+   * - Unknown output bits after reset (0)
+     - 0
+     - RTL in Icarus
+   * - Setup / hold slack at the slow corner, 5% derate (at least 0 ns)
+     - 4.69 / 0.26
+     - routed
+   * - Setup / hold slack at the fast corner, 5% derate (at least 0 ns)
+     - 5.93 / 0.11
+     - routed
+   * - Violations after detailed routing (0)
+     - 0
+     - routed
+
+Unmet rows
+----------
+
+These rows miss, or have no figure at some corner, and stand in signoff/pending with
+their best figure. doc/failures.rst gives the attempts and the analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Why
+   * - covers
+     - 121 to 123 GHz inside the tuning range at every corner
+     - -8.43 GHz at slow_hot (extracted), met at tt (+0.34 GHz)
+     - the corners spread the frequency by about 17 GHz against a span near 3 GHz; three
+       attempts recorded
+   * - kvco_ratio
+     - at most 4
+     - 7.30 at tt (model), no figure elsewhere
+     - the band lies across the varactor's inversion step; two attempts recorded
+   * - phase_noise
+     - at most -78 dBc/Hz
+     - -79.3 dBc/Hz at tt (model, estimate from .noise), no figure elsewhere
+     - met at tt; no figure where the band lies outside the tuning range
+   * - model_agreement
+     - at most 1 GHz
+     - 0.05 GHz at tt; 0.23 to 0.56 GHz elsewhere in the record
+     - met at tt; the sign-off run has no figure where the band lies outside the range
+   * - phase_noise_stretch
+     - at most -86 dBc/Hz
+     - -79.3 dBc/Hz at tt (model)
+     - 6.7 dB short at tt, mostly from vb2's reference noise
+   * - pulling_stretch
+     - at most 150 MHz
+     - 238.5 MHz at fast_hot (extracted)
+     - not analysed
+   * - prescaler
+     - the divide-by-four prescaler
+     - not built
+     - comes after the specification's rows stand
+
+Tuning curves
+-------------
+
+.. figure:: tuning.png
+
+   Frequency against tuning voltage at each corner: the model's curve (lines) and the
+   transistors at 0, 0.6 and 1.2 V (dots), from the run above.
+
+The curve at typical covers the band with 0.34 GHz to spare at the low end. The corners
+spread the centre frequency by about 16 GHz against a span near 3 GHz, so the band lies
+outside the tuning range at the other three corners. The local KVCO rises from
+1.8 GHz/V to 13.1 GHz/V across the band at typical, on the varactor's inversion step.
+
+Output power
+------------
+
+.. figure:: output_power.png
+
+   Differential output power into 2 x 50 ohm against tuning voltage: the model (lines)
+   and the transistors at 0, 0.6 and 1.2 V (dots), from the run above.
+
+Phase noise
+-----------
+
+.. figure:: phase_noise.png
+
+   Phase noise against offset from 122 GHz at typical, with each term (model, an
+   estimate from .noise), from the run above.
+
+The tank term follows Leeson's 1/f^2 slope and lies 14 dB below the total at 1 MHz. The
+vb1 and vb2 term is the largest up to about 3 MHz, because the running oscillator follows
+T1's collector-base voltage (vb1 -20.5 GHz/V, vb2 +8.7 GHz/V at typical), and it rises
+faster than 1/f^2 below 1 MHz with the flicker noise of the bias references. Above 3 MHz
+the tail and the vtune pin's 1 kohm source lead.
+
+Layout
+------
+
+.. figure:: layout_core.png
+
+   The core, 11696 um2, symmetric about the differential axis.
+
+.. figure:: layout_buffer.png
+
+   The buffer, 7626 um2.
+
+.. figure:: chirp_layout.png
+
+   The chirp logic after the kit's OpenROAD flow, 141 um square.
+
+The inductors stay outside the layout, and every inductor end is a labelled pin
+(doc/layout.rst).
+
+Chirp predistortion
+-------------------
+
+The chirp logic steps through 512 frequency steps of 3.906 MHz from 121.0 to 123.0 GHz
+and puts out a 16-bit tuning code for each, interpolated between 65 breakpoints of a
+table generated from the model's curve at typical (doc/chirp.rst). On that curve every
+step of a whole chirp lies within 0.273 MHz of the ideal ramp, and each step is 3.661 to
+4.210 MHz. The table is typical only. At the other corners the model's curve does not
+reach the band, and the untrimmed table misses by 6.5 to 10 GHz (doc/chirp_linearity.rst),
+so a radar needs a calibrated table per part.
+
+Departures from the published design
+------------------------------------
+
+Weytone adapts the VCO of "A Fundamental VCO with Integrated Output Buffer beyond
+120 GHz in SiGe Bipolar Technology" (Trotta et al.), Sections II and III: the
+common-collector Colpitts core, the varactor behind a short line at the emitters, the
+cascode inside the resonator, and the emitter followers with damping resistors ahead of
+a cascode output buffer. It departs from that design as follows.
+
+- One 3.3 V rail instead of -6 V, with a stack that keeps each HBT below breakdown. Each
+  npn13G2 sits below 1.6 V collector-emitter at its operating point, enabled or not, at
+  every corner (worst 1.51 V at fast_hot), because vb2 is built on vb1 and the buffer's
+  lines are ground referenced.
+- A resistor tail, as in the original, since no headroom remains for a mirror, with an
+  sg13_hv switch in series for the enable.
+- sg13_lv MOS varactors (nmos, rfmode=1) instead of the original's bipolar-process
+  varactor, behind a cap_cmim DC block so that their gates can sit at vvar and put the
+  C-V step inside the tuning range.
+- Lumped inductors of stated Q 15 at 122 GHz instead of microstrip lines, kept outside
+  the layout, because the kit has no inductor model and Magic extracts no inductance.
+- cap_cmim capacitors and rppd resistors, the kit's own.
+- A fixed cap_cmim at each emitter (C_E, 11 um square), because the emitter load of the
+  lumped lines is inductive at 122 GHz and the core would not oscillate without it.
+- Enable switches in the tails and follower loads, with every bias line live while the
+  macro is off, so that start-up is not slowed by lines charging from ground.

@@ -28,8 +28,8 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit RUN_COMMIT,
-RUN_SECONDS s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 0919acb,
+1765 s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
 signoff/buffer.toml and signoff/weytone.toml. The core and buffer are simulated from
 their extracted layouts (wiring capacitance, parallel fingers merged) and the bias
 block from its schematic with estimated wire loads. Model figures come from the model
