@@ -267,7 +267,7 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
    * - covers
      - 121 to 123 GHz inside the tuning range at every corner
      - -8.43 GHz at slow_hot (extracted), met at tt (+0.34 GHz)
-     - the corners spread the frequency by about 17 GHz against a span near 3 GHz; three
+     - the corners spread the frequency by about 16 GHz against a span near 3 GHz; three
        attempts recorded
    * - kvco_ratio
      - at most 4
@@ -285,10 +285,23 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - at most -86 dBc/Hz
      - -79.3 dBc/Hz at tt (model)
      - 6.7 dB short at tt, mostly from vb2's reference noise
+   * - ref1_filter_label fault
+     - a planted circuit fault caught on a model row
+     - -67.6 against -79.3 dBc/Hz at tt (model), in a patched copy
+     - signoff can't count the catch while phase_noise has no figure at three corners
    * - pulling_stretch
      - at most 150 MHz
      - 238.5 MHz at fast_hot (extracted)
      - not analysed
+   * - crossings_covers
+     - the crossing runs cover 121 to 123 GHz
+     - -13.7 GHz at fast_cold_high (schematic)
+     - as for covers
+   * - loop_zero_phase
+     - the loop bench's zero phase within 1 GHz of the growth frequency
+     - 1.0 to 7.8 GHz below it (extracted); its pole agrees within 0.1 GHz at 10 of 12
+       points
+     - the zero phase of the return ratio is not where the oscillation grows
    * - prescaler
      - the divide-by-four prescaler
      - not built
