@@ -1,14 +1,13 @@
 """Linearity of the committed chirp table over a whole chirp, on the model's curve at each corner."""
 
 import argparse
-import os
 import re
 import sys
 
 import numpy as np
 
 from weytone import chirp_table
-from weytone.chirp_table import CurveError, chirp_codes, ideal_ghz
+from weytone.chirp_table import CurveError, chirp_codes, ideal_ghz, parse_curve
 
 # the chirp testbench's bounds
 ERROR_MHZ = 1.0
@@ -25,18 +24,10 @@ def read_breakpoints(path=chirp_table.TABLE):
 
 def read_model_curve(path):
     """A model curve for judging: any shape, even one that misses the band."""
-    if not os.path.isfile(path):
-        raise CurveError(f"{path}: no such file")
-    rows = open(path).read().splitlines()
-    if not rows or rows[0].strip() != chirp_table.HEADER:
-        raise CurveError(f"{path}: first line is not {chirp_table.HEADER!r}")
-    try:
-        values = np.array([[float(field) for field in row.split(",")] for row in rows[1:] if row.strip()])
-    except ValueError:
-        raise CurveError(f"{path}: unreadable row") from None
-    if values.ndim != 2 or values.shape[1] != 2 or len(values) < 2 or not np.all(np.isfinite(values)):
-        raise CurveError(f"{path}: not a curve of vtune and frequency")
-    return values[:, 0], values[:, 1]
+    vtune, frequency = parse_curve(path)
+    if len(vtune) < 2:
+        raise CurveError(f"{path}: {len(vtune)} rows, a curve needs two or more")
+    return vtune, frequency
 
 
 def linearity(curve, breakpoints):

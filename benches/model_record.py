@@ -2,8 +2,9 @@
 
 import argparse
 import os
-import re
 import sys
+
+from weytone.measure import MeasureError, printed_figures
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot")
 TUNES = ("0v0", "0v6", "1v2")
@@ -14,14 +15,10 @@ class RecordError(Exception):
 
 
 def read_figures(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such file")
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise RecordError(f"{path}: unreadable {name} = {value}") from None
+    try:
+        found = printed_figures(path)
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
     needed = [f"f_{kind}_{tune}_ghz" for kind in ("model", "transistors") for tune in TUNES] + ["f_error_max_ghz"]
     missing = [name for name in needed if name not in found]
     if missing:

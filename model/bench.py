@@ -15,7 +15,7 @@ from benches.record_tank import admittance_zero
 from model.tank import (Drive, ModelError, blend, branch_from_phasors, in_band, kvco_ratio, lagrange,
                         leeson_dbc, leeson_factors, modulation_dbc, oscillation, susceptance_slope,
                         total_dbc, transistor_from_drive, tune_for, admittance, Tank)
-from weytone.measure import MeasureError, read_wrdata, tone
+from weytone.measure import MeasureError, dbm, read_wrdata, tone
 
 TUNES = (0.0, 0.6, 1.2)
 CURVE_STEP_V = 0.05
@@ -162,6 +162,12 @@ def op_elements(netlist):
     raise BenchError("no cap_cmim from e1p to gnd in the core")
 
 
+def tank_admittance(record):
+    """Lines of an AC run of the differential tank admittance, written to record."""
+    return ["ac lin 801 80G 160G", "let y = 1/(v(b1p)-v(b1n))", "let y_re = real(y)", "let y_im = imag(y)",
+            f"wrdata {record} y_re y_im"]
+
+
 def tank_zeros(folder, emitter_cap):
     lines = []
     for tune in TUNES:
@@ -169,8 +175,7 @@ def tank_zeros(folder, emitter_cap):
                   "let cmu = @q.xcore.xq1p.qnpn13g2[cbc] + @q.xcore.xq1p.qnpn13g2[cbcx]",
                   f"let ce = @c.{emitter_cap}.c1[capacitance]",
                   f'echo "model cmu {tune} $&cmu"', f'echo "model ce {tune} $&ce"',
-                  "ac lin 801 80G 160G", "let y = 1/(v(b1p)-v(b1n))", "let y_re = real(y)",
-                  "let y_im = imag(y)", f"wrdata tank_{tune} y_re y_im", "destroy all"]
+                  *tank_admittance(f"tank_{tune}"), "destroy all"]
     text = run(folder, "tank", lines)
     zeros = {}
     for tune in TUNES:
@@ -272,9 +277,8 @@ def small_signal(folder, tune, frequency_hz):
     steps = {"nominal": (0, 0, 0), "vb1": (OFFSET_V, 0, 0), "vb2": (0, OFFSET_V, 0), "tail": (0, 0, TAIL_STEP_A)}
     for label, (first, second, tail) in steps.items():
         lines += [f"alterparam vofs1={first}", f"alterparam vofs2={second}", f"alterparam itail={tail}", "reset",
-                  "op", f'echo "model vtail {label} $&v(tail)"', "ac lin 801 80G 160G",
-                  "let y = 1/(v(b1p)-v(b1n))", "let y_re = real(y)", "let y_im = imag(y)",
-                  f"wrdata sense_{label} y_re y_im", "destroy all"]
+                  "op", f'echo "model vtail {label} $&v(tail)"', *tank_admittance(f"sense_{label}"),
+                  "destroy all"]
     text = run(folder, "tank", lines, "noise")
     tank_noise = echoed(text, "noise")["tank"]
     spectra = {}
@@ -393,6 +397,21 @@ def difference(first, second):
     return type(first)(**{name: getattr(first, name) - getattr(second, name) for name in first.__dataclass_fields__})
 
 
+def add(first, offset):
+    """Element-wise first + offset, where offset holds the same fields as first."""
+    return type(first)(**{name: getattr(first, name) + getattr(offset, name) for name in first.__dataclass_fields__})
+
+
+def straight(points, values, x):
+    return float(np.interp(x, points, values))
+
+
+def interpolated(values, tune_v, points=TUNES, how=lagrange):
+    """A dataclass whose each field is interpolated over the tunings' values at tune_v."""
+    return type(values[0])(**{name: how(points, [getattr(value, name) for value in values], tune_v)
+                              for name in values[0].__dataclass_fields__})
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", os.path.join("build", "model"))
     os.makedirs(folder, exist_ok=True)
@@ -435,19 +454,13 @@ def main():
         corrections.append(difference(branch, swept_at(tune)))
 
     def transistor_at(tune_v, vbe):
-        offset = {name: lagrange(TUNES, [getattr(value, name) for value in offsets], tune_v)
-                  for name in offsets[0].__dataclass_fields__}
-        base = shape.transistor(vbe)
-        return type(base)(**{name: getattr(base, name) + offset[name] for name in offset})
+        return add(shape.transistor(vbe), interpolated(offsets, tune_v))
 
     def output_at(tune_v, vbe):
         return shape.output(vbe) * lagrange(TUNES, output_ratios, tune_v)
 
     def branch_at(tune_v):
-        swept_branch = swept_at(tune_v)
-        return type(swept_branch)(**{name: getattr(swept_branch, name)
-                                     + float(np.interp(tune_v, TUNES, [getattr(c, name) for c in corrections]))
-                                     for name in swept_branch.__dataclass_fields__})
+        return add(swept_at(tune_v), interpolated(corrections, tune_v, how=straight))
 
     # the curve
     anchor_frequencies = [drive.frequency for drive in anchor_runs]
@@ -465,7 +478,7 @@ def main():
               f"base {point[3]:.3f} V, output {point[4]:.3f} V, varactor branch "
               f"{point[6].capacitance * 1e15:.1f} fF {point[6].resistance:.2f} ohm")
     write_curve(os.path.join(folder, "curve.csv"), grid, frequency)
-    outputs_dbm = [10 * math.log10((point[4] / math.sqrt(2)) ** 2 / 100 / 1e-3) for point in curve]
+    outputs_dbm = [dbm(point[4], 100.0) for point in curve]
     print(f"pout_model_min_dbm = {min(outputs_dbm):.3f}")
 
     # where the band lies outside the curve the corner fails whatever the rest gives,
@@ -512,9 +525,7 @@ def main():
                 moved_branch = branch_from_phasors(drive.frequency, drive.line, drive.line_current)
 
                 def transistor_moved(value, offset=offset):
-                    base_values = shape.transistor(value)
-                    return type(base_values)(**{name: getattr(base_values, name) + getattr(offset, name)
-                                                for name in offset.__dataclass_fields__})
+                    return add(shape.transistor(value), offset)
 
                 shifted[step] = oscillation(tank, transistor_moved, moved_branch, f0, vbe_range)[0]
             tail_voltage = dict(zip(steps, tails))

@@ -35,8 +35,8 @@ class CurveError(Exception):
 
 # Curve
 
-def read_curve(path):
-    """vtune and frequency of a curve file, after checking it whole."""
+def parse_curve(path):
+    """vtune and frequency of a curve file, every row two finite numbers."""
     if not os.path.isfile(path):
         raise CurveError(f"{path}: no such file")
     with open(path) as handle:
@@ -56,8 +56,12 @@ def read_curve(path):
             raise CurveError(f"{path}: line {number} is not numeric: {row.strip()!r}") from None
     if not np.all(np.isfinite(values)):
         raise CurveError(f"{path}: non-finite value")
-    vtune, frequency = values.T
+    return values.T
 
+
+def read_curve(path):
+    """vtune and frequency of a curve for the table, after checking it whole."""
+    vtune, frequency = parse_curve(path)
     expected = round(VTUNE_MAX / VTUNE_STEP) + 1
     if len(vtune) != expected:
         raise CurveError(f"{path}: {len(vtune)} rows, {expected} expected (0 to {VTUNE_MAX} V)")

@@ -1,7 +1,6 @@
 """The datasheet's plots, drawn from the model and tune benches of one sign-off run."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -11,6 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from weytone.measure import MeasureError, dbm, printed_figures  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot")
 TUNES = {"0v0": 0.0, "0v6": 0.6, "1v2": 1.2}
@@ -23,15 +24,10 @@ class PlotError(Exception):
 
 def figures(path):
     """Every 'name = number' line of a bench's log."""
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such file")
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise PlotError(f"{path}: unreadable {name} = {value}") from None
-    return found
+    try:
+        return printed_figures(path)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def model_curve(path):
@@ -43,8 +39,10 @@ def model_curve(path):
     if len(rows) < 2:
         raise PlotError(f"{path}: no curve")
     tune, frequency, output = np.array(rows).T
-    # differential peak into 100 ohm
-    power = 10 * np.log10((output / math.sqrt(2)) ** 2 / 100 / 1e-3)
+    try:
+        power = np.array([dbm(amplitude, 100.0) for amplitude in output])
+    except MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
     return tune, frequency, power
 
 

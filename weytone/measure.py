@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -351,6 +352,19 @@ def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9):
 
 
 # Power
+
+def printed_figures(path):
+    """Every 'name = number' line of a bench's log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable {name} = {value}") from None
+    return found
+
 
 def dbm(amplitude_v, load_ohm):
     if not (math.isfinite(amplitude_v) and amplitude_v > 0):
