@@ -6,8 +6,8 @@ import pytest
 
 from weytone import measure
 from weytone.measure import (
-    MeasureError, dbm, differential_power_dbm, envelope, growth, one_tone, read_wrdata,
-    settle_time, settled, side_phasors, tone, worst)
+    MeasureError, dbm, differential_power_dbm, divide_error_ppm, envelope, growth, one_tone,
+    read_wrdata, settle_time, settled, side_phasors, tone, worst)
 
 FREQUENCY = 121.7e9
 AMPLITUDE = 0.3
@@ -552,3 +552,64 @@ def test_growth_without_a_final_swing_fails():
     v = 1e-3 * np.exp(1e9 * t) * np.sin(2 * np.pi * 120.3e9 * t)
     with pytest.raises(MeasureError, match="no final swing"):
         growth(t, v)
+
+
+# Divider
+
+def divider_record(divide=4.0, drift=0.0, stop=1e-9, seed=3):
+    """Clock and divided sides whose phases hold the given ratio; drift in Hz/s moves both."""
+    t = time_grid(stop, seed)
+    phase = 2 * np.pi * (FREQUENCY * t + drift * t ** 2 / 2)
+    clock = AMPLITUDE * np.sin(phase + 0.4) + 0.2 * AMPLITUDE * np.sin(2 * phase + 1.1)
+    divided = 0.15 * np.tanh(3 * np.sin(phase / divide + 0.7))
+    return t, clock, 1.6 + divided, 1.6 - divided
+
+
+def test_divide_by_four_reads_near_zero():
+    assert divide_error_ppm(*divider_record()) < 5
+
+
+def test_divide_by_four_with_a_drifting_clock_reads_near_zero():
+    # 200 MHz over the nanosecond, far more than a settled oscillator drifts
+    assert divide_error_ppm(*divider_record(drift=200e6 / 1e-9)) < 5
+
+
+def test_divide_by_two_reads_half():
+    t, clock, dividedp, dividedn = divider_record(divide=2.0)
+    assert divide_error_ppm(t, clock, dividedp, dividedn) == pytest.approx(500000, rel=1e-3)
+
+
+def test_divided_output_one_percent_off_a_quarter():
+    t, clock, dividedp, dividedn = divider_record(divide=4.0 / 1.01)
+    assert divide_error_ppm(t, clock, dividedp, dividedn) == pytest.approx(9901, rel=2e-3)
+
+
+def test_swapped_divided_polarity_reads_the_same():
+    t, clock, dividedp, dividedn = divider_record(divide=4.0 / 1.01)
+    assert divide_error_ppm(t, clock, dividedn, dividedp) == pytest.approx(
+        divide_error_ppm(t, clock, dividedp, dividedn), abs=2)
+
+
+def test_flat_divided_side_fails():
+    t, clock, _, dividedn = divider_record()
+    with pytest.raises(MeasureError, match="swing"):
+        divide_error_ppm(t, clock, np.full_like(t, 1.6), dividedn)
+
+
+def test_divided_sides_in_phase_fail():
+    t, clock, dividedp, _ = divider_record()
+    with pytest.raises(MeasureError, match="antiphase"):
+        divide_error_ppm(t, clock, dividedp, 1.6 + (dividedp - 1.6) / 2)
+
+
+def test_too_few_divided_cycles_fail():
+    t, clock, dividedp, dividedn = divider_record(stop=0.5e-9)
+    with pytest.raises(MeasureError, match="divided cycles"):
+        divide_error_ppm(t, clock, dividedp, dividedn)
+
+
+@pytest.mark.parametrize("errors", [{"0v0": 12.0, "0v6": 480.0, "1v2": 30.0},
+                                    {"0v0": 480.0, "0v6": 12.0, "1v2": 30.0},
+                                    {"0v0": 30.0, "0v6": 12.0, "1v2": 480.0}])
+def test_worst_divide_error_of_unequal_tunings(errors):
+    assert worst(errors, "max")[1] == 480.0

@@ -351,6 +351,48 @@ def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9):
     return float(1 / (2 * half_period)), float(rate), float((begin + stop) / 2)
 
 
+# Divider
+
+def divide_error_ppm(t, clock, dividedp, dividedn, ratio=4, start=None, stop=None,
+                     min_cycles=MIN_CYCLES):
+    """Relative difference of f(clock) from ratio times f(dividedp - dividedn), in ppm.
+
+    Both frequencies are counted over the same span, from the first to the last rising
+    crossing of the divided output inside the window, so a frequency that still drifts
+    moves both alike. The clock's cycles over that span are its crossing count with the
+    ends interpolated. Each side of the divided output must carry the tone in antiphase,
+    so a dead side fails rather than reading as a divider.
+    """
+    t = np.asarray(t, dtype=float)
+    dividedp = np.asarray(dividedp, dtype=float)
+    dividedn = np.asarray(dividedn, dtype=float)
+    if not ratio > 0:
+        raise MeasureError(f"ratio {ratio} is not positive")
+    if dividedp.shape != t.shape or dividedn.shape != t.shape:
+        raise MeasureError("time and divided sides differ in shape")
+    tc, xc = _signal(t, clock, start, stop)
+    td, xd = _signal(t, dividedp - dividedn, start, stop)
+    clock_crossings = _rising_crossings(tc, xc)
+    if len(clock_crossings) < 2:
+        raise MeasureError("no whole clock cycle in the window")
+    crossings = _rising_crossings(td, xd)
+    crossings = crossings[(crossings >= clock_crossings[0]) & (crossings <= clock_crossings[-1])]
+    cycles = len(crossings) - 1
+    if cycles < min_cycles:
+        raise MeasureError(f"{max(cycles, 0)} divided cycles in the window, at least {min_cycles} needed")
+
+    # a flat or common-mode side is no divider output
+    period = (crossings[-1] - crossings[0]) / cycles
+    sides = [np.mean(_phasors(t, side, crossings[0], cycles, period)) for side in (dividedp, dividedn)]
+    if min(abs(side) for side in sides) < 0.25 * max(abs(side) for side in sides):
+        raise MeasureError(f"divided sides differ in swing, {abs(sides[0]):.3g} and {abs(sides[1]):.3g} V")
+    if abs(np.angle(-sides[1] / sides[0])) > np.pi / 4:
+        raise MeasureError("divided sides are not in antiphase")
+
+    clock_cycles = np.diff(np.interp(crossings[[0, -1]], clock_crossings, np.arange(len(clock_crossings))))[0]
+    return float(abs(clock_cycles / (ratio * cycles) - 1) * 1e6)
+
+
 # Power
 
 def printed_figures(path):
