@@ -14,7 +14,8 @@ export PDK_ROOT PDK FLOW_HOME
 
 all: netlists layout
 
-netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice) build/probes.inc build/loop.inc
+netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice) build/probes.inc build/probes_div.inc \
+  build/loop.inc
 
 # xschem exits 1 with no netlist where HOME has no .xschem, so give it its own
 build/netlist/%.spice: xschem/%.sch
@@ -33,6 +34,13 @@ build/lvs/%.spice: xschem/%.sch
 # nets that the stress figures read, from the netlists just built
 build/probes.inc: $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice weytone/stress.py
 	$(PYTHON) -m weytone.stress $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice > $@.tmp
+	mv $@.tmp $@
+
+# the same for the whole macro with its prescaler, which the tune bench runs
+build/probes_div.inc: $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice weytone/stress.py
+	$(PYTHON) -m weytone.stress --top weytone_div_open \
+	  --nets "vcc vccd 0 vtune iref en outp outn divp divn tankp tankn tankp tankn emitp emitn" \
+	  $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice > $@.tmp
 	mv $@.tmp $@
 
 # the loop bench's test currents across each T1 and its copies of T1, from the same netlists

@@ -6,13 +6,14 @@ Weytone bias line noise at 1 MHz, macro enabled
 .param vdd=3.3
 
 vcc vcc 0 dc {vdd} ac 1
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vtune tune_drive 0 0.6
 rtune tune_drive vtune 1k
-x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
+x1 vcc vccd 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp 0 50
 rloadn outn 0 50
 
@@ -21,22 +22,22 @@ set num_threads=1
 op
 
 * densities at 1 MHz, point 5 of each sweep; vcc only names the input
-noise v(x1.vvar) vcc dec 5 1e5 1e7
+noise v(x1.xvco.vvar) vcc dec 5 1e5 1e7
 setplot noise1
 let density = onoise_spectrum[5]*1e9
 echo "vvar_nv_rthz = $&density"
 
-noise v(x1.xcore.vgp) vcc dec 5 1e5 1e7
+noise v(x1.xvco.xcore.vgp) vcc dec 5 1e5 1e7
 setplot noise3
 let density = onoise_spectrum[5]*1e9
 echo "gate_nv_rthz = $&density"
 
-noise v(x1.vb2, x1.vb1) vcc dec 5 1e5 1e7
+noise v(x1.xvco.vb2, x1.xvco.vb1) vcc dec 5 1e5 1e7
 setplot noise5
 let density = onoise_spectrum[5]*1e9
 echo "vb2_vb1_nv_rthz = $&density"
 
-noise v(x1.vb1) vcc dec 5 1e5 1e7
+noise v(x1.xvco.vb1) vcc dec 5 1e5 1e7
 setplot noise7
 let density = onoise_spectrum[5]*1e9
 echo "vb1_nv_rthz = $&density"

@@ -6,13 +6,14 @@ Weytone growth from tank noise at the enabled operating point
 .param vdd=3.3 vt=0.6 noise_rms=0
 
 vcc vcc 0 {vdd}
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
-x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
+x1 vcc vccd 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp 0 50
 rloadn outn 0 50
 * the tank's own noise density less 60 dB, from 0.1 ns on, after the transient's numerical

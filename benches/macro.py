@@ -2,6 +2,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 import sys
 
 from weytone.measure import MeasureError, read_wrdata
@@ -10,7 +12,10 @@ from weytone.stress import flatten, read_subcircuits
 # every transient deck runs with this maximum step, so a longer one is a gap
 MAX_STEP = 0.1e-12
 
-TOP_NETS = ["vcc", "0", "vtune", "iref", "en", "outp", "outn", "tankp", "tankn", "tankp", "tankn", "emitp", "emitn"]
+# deck nets on the ports of weytone_open, and of weytone_div_open, which adds the divider's outputs
+TOP_NETS = ["vcc", "vccd", "0", "vtune", "iref", "en", "outp", "outn",
+            "tankp", "tankn", "tankp", "tankn", "emitp", "emitn"]
+DIVIDER_NETS = TOP_NETS[:8] + ["divp", "divn"] + TOP_NETS[8:]
 
 
 def run_folder():
@@ -20,9 +25,9 @@ def run_folder():
     return folder
 
 
-def check_log(folder):
+def check_log(folder, name="run.log"):
     """Fail on an operating point that fell back to a transient one, or a failed measure."""
-    path = os.path.join(folder, "run.log")
+    path = os.path.join(folder, name)
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no simulator log")
     text = open(path, errors="replace").read()
@@ -35,11 +40,54 @@ def check_log(folder):
         raise MeasureError("simulation aborted")
 
 
-def macro_devices(folder):
+def macro_devices(folder, cells=None, top="weytone_open", nets=TOP_NETS):
     """Every kit device of the macro instance x1, from the netlists that were simulated."""
-    cells = os.path.join(folder, "cells.spice")
+    cells = cells or os.path.join(folder, "cells.spice")
     subcircuits = read_subcircuits(cells, "netlist/weytone.spice")
-    return flatten(subcircuits, "weytone_open", "x1", TOP_NETS)
+    return flatten(subcircuits, top, "x1", nets)
+
+
+# Decks of command benches
+
+def corner_files():
+    """The corner's model header and cell netlists that signoff gives a command bench."""
+    paths = [os.environ.get(name, "") for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    for path in paths:
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path or 'SIGNOFF_HEADER or SIGNOFF_NETLIST'}: no such file")
+    return paths
+
+
+def run_deck(folder, name):
+    """Run benches/NAME.sp in folder on one ngspice thread, after the corner's header and cells.
+
+    The deck's includes of the project's own files are made absolute, and the run fails on
+    a non-zero exit, an ngspice error or any sign that check_log knows.
+    """
+    root = os.getcwd()
+    text = open(os.path.join(root, "benches", f"{name}.sp")).read()
+    title, rest = text.split("\n", 1)
+    rest = re.sub(r"^(\.include\s+)\.\./", rf"\g<1>{root}/", rest, flags=re.MULTILINE)
+    header, netlist = corner_files()
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+
+    spiceinit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(spiceinit):
+        raise MeasureError(f"{spiceinit}: no such file")
+    shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+    log = f"{name}.log"
+    with open(os.path.join(folder, log), "w") as handle:
+        returncode = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2")).returncode
+    output = open(os.path.join(folder, log), errors="replace").read()
+    if returncode != 0:
+        raise MeasureError(f"ngspice exit {returncode} on {name}.sp, see {log}")
+    if re.search(r"^\s*Error\b|error on line|no such vector|simulation interrupted", output,
+                 re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice error on {name}.sp, see {log}")
+    check_log(folder, log)
+    return output
 
 
 def read_record(path, max_step=None):

@@ -6,15 +6,18 @@ with that point, so vtune and the varactor gates jump although no source moves
 (doc/benches.rst shows it, and that it is over within 0.1 ns). No figure reads it. The
 disabled state before the enable is static, so its stress is the operating point's,
 and the record from 0.5 ns on must agree with it; the window after the running macro
-is disabled is read whole.
+is disabled is read whole. The macro's transient carries only the prescaler's input
+followers, so an operating point of the whole macro with its prescaler, disabled, adds the
+prescaler's HBTs to the stress figures.
 """
 
 import os
 
-from benches.macro import MAX_STEP, check_log, macro_devices, post, read_record, run_folder, window
+from benches.macro import (DIVIDER_NETS, MAX_STEP, corner_files, macro_devices, post, read_record, run_deck,
+                           run_folder, window)
 from weytone.measure import MeasureError, band_power_dbm
 from weytone.stress import (
-    hbts, read_ascii_raw, varactors, voltage, worst_oxide, worst_vcb, worst_vce)
+    hbts, read_ascii_raw, read_raw_point, varactors, voltage, worst_oxide, worst_vcb, worst_vce)
 
 BAND_HZ = (90e9, 160e9)
 # en low from power-up (after the numerical start), and after the running macro is disabled
@@ -36,10 +39,19 @@ def static_check(devices, point, record):
                                f"between {STATIC_WINDOW[0] * 1e9:g} and {STATIC_WINDOW[1] * 1e9:g} ns")
 
 
+def supply_ma(point, pin):
+    for name in (f"i({pin})", f"{pin}#branch"):
+        if name in point:
+            return -point[name] * 1e3
+    raise MeasureError(f"no current of {pin} in the operating point")
+
+
 def main():
     folder = run_folder()
-    check_log(folder)
-    devices = macro_devices(folder)
+    run_deck(folder, "off")
+    run_deck(folder, "off_full")
+    cells = corner_files()[1]
+    devices = macro_devices(folder, cells)
     record = read_record(os.path.join(folder, "off.txt"), MAX_STEP)
 
     power = max(band_power_dbm(record["time"], voltage(record, "outp"), voltage(record, "outn"),
@@ -49,15 +61,27 @@ def main():
     static_check(devices, point, static)
     disabled = window(record, *DISABLED_WINDOW)
     # the disabled state from power-up is the operating point; the later one is read whole
-    vcb = max(worst_vcb(devices, point)[0], worst_vcb(devices, static)[0], worst_vcb(devices, disabled)[0])
+
+    # the whole prescaler, disabled, from its own operating point
+    full = macro_devices(folder, cells, top="weytone_div_open", nets=DIVIDER_NETS)
+    full_point = read_raw_point(os.path.join(folder, "op_full"))
+    full_voltages = read_ascii_raw(os.path.join(folder, "op_full"))
+
+    vce = max(worst_vce(devices, point)[0], worst_vce(full, full_voltages)[0])
+    vcb = max(worst_vcb(devices, point)[0], worst_vcb(devices, static)[0], worst_vcb(devices, disabled)[0],
+              worst_vcb(full, full_voltages)[0])
     oxide = max(worst_oxide(devices, point)[0], worst_oxide(devices, static)[0],
-                worst_oxide(devices, disabled)[0])
+                worst_oxide(devices, disabled)[0], worst_oxide(full, full_voltages)[0])
     print(f"pout_dbm = {power:.2f}")
-    print(f"vce_op_max_v = {worst_vce(devices, point)[0]:.4f}")
+    print(f"vce_op_max_v = {vce:.4f}")
+    prescaler = [device for device in full if ".xpre." in device[0]]
+    print(f"vce_op_prescaler_v = {worst_vce(prescaler, full_voltages)[0]:.4f}")
     print(f"vcb_max_v = {vcb:.4f}")
     print(f"vox_max_v = {oxide:.4f}")
     print(f"vox_op_v = {worst_oxide(devices, point)[0]:.4f}")
     print(f"vox_after_disable_max_v = {worst_oxide(devices, disabled)[0]:.4f}")
+    print(f"idd_off_ma = {supply_ma(full_point, 'vcc'):.3f}")
+    print(f"idd_div_off_ma = {supply_ma(full_point, 'vccd'):.3f}")
 
 
 if __name__ == "__main__":

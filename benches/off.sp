@@ -3,9 +3,11 @@ Weytone disabled at 0 V tuning: en low from power-up, then a running macro disab
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
 
-.param vdd=3.3 enabled=1 noise_rms=0
+* vdd comes from the corner header
+.param enabled=1 noise_rms=0
 
 vcc vcc 0 {vdd}
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 * low until 1.5 ns, high until 5 ns, then low again, 50 ps edges. The transient's first
@@ -15,7 +17,7 @@ ren en_drive en 1k
 * 0 V tuning puts the largest voltage across the varactor oxide
 vtune tune_drive 0 0
 rtune tune_drive vtune 1k
-x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
+x1 vcc vccd 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp 0 50
 rloadn outn 0 50
 

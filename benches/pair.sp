@@ -6,13 +6,14 @@ Weytone output pair under mismatch at 0.6 V tuning
 .param vdd=3.3
 
 vcc vcc 0 {vdd}
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vtune tune_drive 0 0.6
 rtune tune_drive vtune 1k
-x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
+x1 vcc vccd 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp 0 50
 rloadn outn 0 50
 

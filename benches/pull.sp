@@ -12,13 +12,14 @@ Weytone pulling into a VSWR 2 load at eight phases
 .param lload={zim > 0 ? zim/wload : 1e-15} cload={zim < 0 ? -1/(wload*zim) : 1e-9}
 
 vcc vcc 0 {vdd}
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vtune tune_drive 0 0.6
 rtune tune_drive vtune 1k
-x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
+x1 vcc vccd 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp lp {zre}
 lloadp lp cp {lload}
 cloadp cp 0 {cload}

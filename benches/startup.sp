@@ -6,6 +6,7 @@ Weytone start-up from tank noise after enable, at 0, 0.6 and 1.2 V tuning
 .param vdd=3.3 vt=0 enabled=0 noise_rms=0 t_edge=0.5n
 
 vcc vcc 0 {vdd}
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 * en low until t_edge, 50 ps edge; the transient's first 0.1 ns holds a numerical
@@ -14,7 +15,7 @@ ven en_drive 0 pwl(0 {enabled*vdd} {t_edge} {enabled*vdd} {t_edge+50p} {vdd})
 ren en_drive en 1k
 vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
-x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
+x1 vcc vccd 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn weytone_open
 rloadp outp 0 50
 rloadn outn 0 50
 

@@ -4,8 +4,9 @@ import os
 
 import numpy as np
 
-from benches.macro import MAX_STEP, check_log, macro_devices, post, read_record, run_folder, window
-from weytone.measure import MeasureError, differential_power_dbm, tone, worst
+from benches.macro import (DIVIDER_NETS, MAX_STEP, check_log, macro_devices, post, read_record, run_folder,
+                           window)
+from weytone.measure import MeasureError, differential_power_dbm, divide_error_ppm, tone, worst
 from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
 
 TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
@@ -16,9 +17,10 @@ WINDOW = (1e-9, 2e-9)
 def main():
     folder = run_folder()
     check_log(folder)
-    devices = macro_devices(folder)
+    devices = macro_devices(folder, top="weytone_div_open", nets=DIVIDER_NETS)
     core = [device for device in hbts(devices) if ".xcore." in device[0]]
     frequency, power, current, vce, vcb, oxide, trough, common = {}, {}, {}, {}, {}, {}, {}, {}
+    divide, divided_power, divider_current = {}, {}, {}
     for tune, label in TUNES.items():
         point = read_ascii_raw(os.path.join(folder, f"op_{tune}"))
         record = read_record(os.path.join(folder, f"tran_{tune}"), MAX_STEP)
@@ -31,8 +33,16 @@ def main():
             raise MeasureError(f"tank swings more in common mode than differentially at vtune {tune} V")
         frequency[label] = tone(t, outp - outn, *WINDOW)[0] / 1e9
         power[label] = differential_power_dbm(t, outp, outn, *WINDOW)
+        divp, divn = voltage(record, "divp"), voltage(record, "divn")
+        divide[label] = divide_error_ppm(t, outp - outn, divp, divn, 4, *WINDOW)
+        divided_power[label] = differential_power_dbm(t, divp, divn, *WINDOW)
+
+        # both pins of the rail count in the supply row
         time = steady["time"]
-        current[label] = -np.trapezoid(steady["vcc#branch"], time) / (time[-1] - time[0]) * 1e3
+        supply = {pin: -np.trapezoid(steady[f"{pin}#branch"], time) / (time[-1] - time[0]) * 1e3
+                  for pin in ("vcc", "vccd")}
+        current[label] = supply["vcc"] + supply["vccd"]
+        divider_current[label] = supply["vccd"]
         vce[label] = worst_vce(devices, point)[0]
         vcb[label] = worst_vcb(devices, steady)[0]
         oxide[label] = worst_oxide(devices, steady)[0]
@@ -46,6 +56,11 @@ def main():
     print(f"cover_margin_ghz = {min(BAND_GHZ[0] - low, high - BAND_GHZ[1]):.4f}")
     print(f"pout_min_dbm = {worst(power, 'min')[1]:.3f}")
     print(f"idd_max_ma = {worst(current, 'max')[1]:.3f}")
+    print(f"idd_div_ma = {worst(divider_current, 'max')[1]:.3f}")
+    for label, value in divide.items():
+        print(f"divide_error_{label}_ppm = {value:.1f}")
+    print(f"divide_error_ppm = {worst(divide, 'max')[1]:.1f}")
+    print(f"div_pout_min_dbm = {worst(divided_power, 'min')[1]:.3f}")
     print(f"vce_op_max_v = {worst(vce, 'max')[1]:.4f}")
     print(f"vcb_peak_max_v = {worst(vcb, 'max')[1]:.4f}")
     print(f"vox_max_v = {worst(oxide, 'max')[1]:.4f}")

@@ -3,16 +3,28 @@
 * lumped inductors, Q 15, outside the layout
 .param l1_tail=100p l2_line=28p l3_base=30.7p l4_tap=5p l5_tap=15p l7_load=70p
 
-.subckt weytone vcc gnd vtune iref en outp outn
-xvco vcc gnd vtune iref en outp outn b1p b1n b1p b1n e1p e1n weytone_open
+.subckt weytone vcc vccd gnd vtune iref en outp outn divp divn
+xmacro vcc vccd gnd vtune iref en outp outn divp divn b1p b1n b1p b1n e1p e1n weytone_div_open
 .ends weytone
 
 * The macro with its base loop brought out: core bases at b1p/b1n, the L3 ends at
-* r1p/r1n, and the T1 emitters at e1p/e1n. The loop, start-up and off benches reach
-* the tank through these ports.
-.subckt weytone_open vcc gnd vtune iref en outp outn b1p b1n r1p r1n e1p e1n
+* r1p/r1n, and the T1 emitters at e1p/e1n. The benches reach the tank through these
+* ports. The tune bench runs the whole prescaler on outp/outn.
+.subckt weytone_div_open vcc vccd gnd vtune iref en outp outn divp divn b1p b1n r1p r1n e1p e1n
+xvco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n weytone_vco
+xpre vccd gnd outp outn idiv en divp divn prescaler
+.ends weytone_div_open
 
-xbias vcc gnd iref en vb1 vb2 vvar vbf vbc en_core en_buf bias
+* Every other bench carries only the prescaler's input stage, the output's next stage,
+* to save the divider's run time.
+.subckt weytone_open vcc vccd gnd vtune iref en outp outn b1p b1n r1p r1n e1p e1n
+xvco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n weytone_vco
+xpre vccd gnd outp outn idiv en PRESCALER_INPUT_NETS prescaler_input
+.ends weytone_open
+
+.subckt weytone_vco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n
+
+xbias vcc gnd iref en vb1 vb2 vvar vbf vbc en_core en_buf idiv bias
 xcore vcc gnd vtune vb1 vb2 vvar en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn l3mid core
 xbuf vcc gnd tapp tapn vbf vbc en_buf outp outn colp coln buffer
 
@@ -35,4 +47,4 @@ xl5n tapn vcc ind_q15 l={l5_tap}
 xl7p colp vcc ind_q15 l={l7_load}
 xl7n coln vcc ind_q15 l={l7_load}
 
-.ends weytone_open
+.ends weytone_vco

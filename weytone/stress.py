@@ -245,7 +245,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m weytone.stress")
     parser.add_argument("netlists", nargs="+", help="block netlists and the top netlist")
     parser.add_argument("--top", default="weytone_open")
-    parser.add_argument("--nets", default="vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn",
+    parser.add_argument("--nets", default="vcc vccd 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn",
                         help="deck nets on the top's ports")
     parser.add_argument("--loop", action="store_true",
                         help="write the loop bench's test currents and T1 copies instead of the probes")
@@ -254,8 +254,10 @@ def main(argv=None):
     if args.loop:
         print(loop_lines(flatten_with_parameters(subcircuits, args.top, "x1", args.nets.split())), end="")
         return 0
-    devices = flatten(subcircuits, args.top, "x1", args.nets.split())
-    print(probe_lines(devices, extra=["outp", "outn", "vtune"]), end="")
+    nets = args.nets.split()
+    devices = flatten(subcircuits, args.top, "x1", nets)
+    outputs = [net for net in ("outp", "outn", "divp", "divn", "vtune") if net in nets]
+    print(probe_lines(devices, extra=outputs), end="")
     return 0
 
 
