@@ -107,7 +107,7 @@ def rppd_netlists(block, kind):
 
 
 def sense_netlists():
-    """Block netlists whose ground is a local net, and weytone_open as weytone_sense with each
+    """Block netlists whose ground is a local net, and weytone_vco as weytone_sense with each
     block's ground on its own port and the bias lines and the core tail brought out.
 
     ngspice takes every node named gnd as node 0, even inside a subcircuit, so a block's ground
@@ -126,10 +126,10 @@ def sense_netlists():
     probes = [("bias", name) for name in ("vb1", "vb2", "vvar", "vbf", "vbc")] + [("core", "tail")]
     ports = {block: subcircuit_ports(os.path.join(folder, f"{block}.spice"), block) for block in BLOCKS}
     text = open("netlist/weytone.spice").read()
-    found = re.search(r"^\.subckt weytone_open .*?^\.ends weytone_open\s*$", text,
+    found = re.search(r"^\.subckt weytone_vco .*?^\.ends weytone_vco\s*$", text,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
-        raise MeasureError("netlist/weytone.spice: no weytone_open")
+        raise MeasureError("netlist/weytone.spice: no weytone_vco")
     lines, nets, grounded = [], {}, set()
     for line in join_lines(found.group(0)):
         tokens = line.split()
@@ -151,7 +151,7 @@ def sense_netlists():
                 line = " ".join(tokens)
         lines.append(line)
     if grounded != set(BLOCKS) or len(nets) != len(probes):
-        raise MeasureError("weytone_open: a block instance or a probed port is missing")
+        raise MeasureError("weytone_vco: a block instance or a probed port is missing")
 
     extra = [f"gnd_{block}" for block in BLOCKS] + [f"probe_{port}" for _, port in probes]
     header = [".subckt", "weytone_sense"] + header[2:] + extra

@@ -7,14 +7,16 @@ Weytone operating point at vtune 0, 0.6 and 1.2 V, with the blocks' ground curre
 .param vdd=3.3 vt=0
 
 vcc vcc 0 {vdd}
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
-x1 vcc 0 vtune iref en outp outn tankp tankn tankp tankn emitp emitn
+x1 vcc 0 vtune iref en outp outn idiv tankp tankn tankp tankn emitp emitn
 + gnd_core gnd_buffer gnd_bias vb1 vb2 vvar vbf vbc tail weytone_sense
+xpre vccd 0 outp outn idiv en PRESCALER_INPUT_NETS prescaler_input
 rloadp outp 0 50
 rloadn outn 0 50
 
