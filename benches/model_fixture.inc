@@ -4,6 +4,7 @@
 .param vt=0.6 vofs1=0 vofs2=0 itail=0
 
 vcc vcc 0 {vdd}
+vccd vccd 0 {vdd}
 iref 0 iref dc 100u
 ciref iref 0 1p
 ven en_drive 0 {vdd}
@@ -12,7 +13,7 @@ vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
 
 * offsets on vb1, vb2 and the tail move the bias for the sensitivities
-xbias vcc 0 iref en vb1_bias vb2_bias vvar vbf vbc en_core en_buf bias
+xbias vcc 0 iref en vb1_bias vb2_bias vvar vbf vbc en_core en_buf idiv bias
 vofs1 vb1 vb1_bias {vofs1}
 vofs2 vb2 vb2_bias {vofs2}
 itail 0 tail {itail}
@@ -20,6 +21,7 @@ xcore vcc 0 vtune vb1 vb2 vvar en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp
 xbuf vcc 0 tapp tapn vbf vbc en_buf outp outn colp coln buffer
 rloadp outp 0 50
 rloadn outn 0 50
+xpre vccd 0 outp outn idiv en clkp clkn en_div prescaler_input
 
 vl3p b1p r3p 0
 vl3n b1n r3n 0

@@ -22,7 +22,7 @@ rdivn divn 0 50
 * differential kicks into the tank and the first divider stage to start from, since a
 * symmetric divider has an exact solution with every differential at zero
 ikick tankn tankp dc 0 pulse(0 10m 1p 2p 2p 4p 1)
-ikickdiv KICKN KICKP dc 0 pulse(0 2m 1p 2p 2p 4p 1)
+ikickdiv x1.xpre.master1n x1.xpre.master1p dc 0 pulse(0 2m 1p 2p 2p 4p 1)
 
 .include ../build/probes_div.inc
 .save i(vcc) i(vccd) v(divp) v(divn)

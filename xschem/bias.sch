@@ -15,6 +15,7 @@ C {opin.sym} -400 -260 0 0 {name=p8 lab=vbf}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=vbc}
 C {opin.sym} -400 -220 0 0 {name=p10 lab=en_core}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=en_buf}
+C {iopin.sym} -400 -180 0 0 {name=p12 lab=idiv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
@@ -360,3 +361,13 @@ C {sg13g2_pr/cap_cmim.sym} 1800 2700 0 0 {name=CR8 w=120e-6 l=120e-6 m=1 model=c
 C {lab_pin.sym} 1800 2670 0 1 {name=l314 lab=ref1}
 C {lab_pin.sym} 1800 2730 0 1 {name=l315 lab=gnd}
 T {0.17 nF in eight, filters the mirror's flicker noise on ref1 and so on vb1} -260 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2700 0 0 {name=MN6 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2670 0 1 {name=l316 lab=idiv}
+C {lab_pin.sym} 2380 2700 0 0 {name=l317 lab=iref}
+C {lab_pin.sym} 2420 2730 0 1 {name=l318 lab=gnd}
+C {lab_pin.sym} 2420 2700 0 1 {name=l319 lab=gnd}
+T {prescaler's iref copy, 1x, live} 2440 2740 0 0 0.2 0.2 {}
+C {capa.sym} 2700 2700 0 0 {name=C8 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 2700 2670 0 1 {name=l320 lab=idiv}
+C {lab_pin.sym} 2700 2730 0 1 {name=l321 lab=gnd}
+T {wire estimate} 2740 2740 0 0 0.2 0.2 {}
