@@ -5,7 +5,7 @@ PDK ?= ihp-sg13g2
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BLOCKS := core buffer bias
+BLOCKS := core buffer bias prescaler_input
 XSCHEM_HOME := $(abspath build/home)
 
 export PDK_ROOT PDK FLOW_HOME

@@ -19,7 +19,7 @@ xpre vccd gnd outp outn idiv en divp divn prescaler
 * to save the divider's run time.
 .subckt weytone_open vcc vccd gnd vtune iref en outp outn b1p b1n r1p r1n e1p e1n
 xvco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n weytone_vco
-xpre vccd gnd outp outn idiv en clkp clkn en_div prescaler_input
+xpre vccd gnd outp outn idiv en clkp clkn prescaler_input
 .ends weytone_open
 
 .subckt weytone_vco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n
