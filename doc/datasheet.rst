@@ -4,7 +4,8 @@ Weytone datasheet
 Weytone is a fundamental 122 GHz voltage-controlled oscillator macro in IHP SG13G2, the
 local oscillator of a single-chip industrial distance and level radar. It runs from one
 3.3 V rail, tunes from one 0 to 1.2 V control pin, and drives two 50 ohm loads
-differentially. An FMCW chirp predistortion block turns a linear ramp of frequency
+differentially. A divide-by-four prescaler on the outputs drives the radar's PLL from a
+second pair of pins. An FMCW chirp predistortion block turns a linear ramp of frequency
 steps into tuning codes for an outside DAC on vtune.
 
 The core is a differential common-collector Colpitts oscillator (T1, npn13G2 Nx=10) with
@@ -14,8 +15,9 @@ Emitter followers with damping resistors drive a cascode output buffer matched t
 50 ohm. A generator of diodes, rppd resistors and hv MOS makes every bias voltage from
 the 100 uA reference current. Enable only opens or closes sg13_hv switches in the core
 tail, the buffer tail and the follower loads, so every bias line stays live while the
-macro is off. doc/blocks.rst describes each block, and doc/model.rst the oscillator
-model.
+macro is off. The prescaler, on its own supply pin vccd, takes the output through
+AC-coupled followers and divides it by four into divp/divn (doc/prescaler.rst).
+doc/blocks.rst describes each block, and doc/model.rst the oscillator model.
 
 Every figure below names the run that made it and its source:
 
@@ -42,7 +44,11 @@ Ports
    * - vcc
      - supply
      - 3.13 to 3.47 V
-     - the only rail
+     - oscillator, buffer and bias
+   * - vccd
+     - supply
+     - 3.13 to 3.47 V
+     - the prescaler, on the same rail as vcc
    * - gnd
      - ground
      - 0 V
@@ -63,6 +69,10 @@ Ports
      - output
      - 50 ohm each to gnd
      - AC coupled on chip
+   * - divp, divn
+     - output
+     - 50 ohm each to gnd
+     - the output divided by four, AC coupled on chip
 
 The chirp logic's ports are in doc/chirp.rst.
 
@@ -319,6 +329,41 @@ The curve at typical covers the band with 0.34 GHz to spare at the low end. The 
 spread the centre frequency by about 16 GHz against a span near 3 GHz, so the band lies
 outside the tuning range at the other three corners. The local KVCO rises from
 1.8 GHz/V to 13.1 GHz/V across the band at typical, on the varactor's inversion step.
+
+Band coverage
+-------------
+
+The band is covered at typical only. Each factor below moves the centre frequency by
+about a span or more on its own, and the sign-off corners stack them. The shifts are one
+factor at a time from typical, from ``make span`` (doc/span_spread.rst, schematic
+netlists, transient frequency).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - Centre shift (GHz)
+   * - HBT wcs / bcs
+     - -4.43 / +5.59
+   * - cap_cmim wcs / bcs
+     - -2.40 / +2.64
+   * - 125 C / -40 C
+     - -2.62 / +0.79
+   * - rppd wcs / bcs, every block
+     - -1.29 / +0.76
+   * - vcc 3.13 / 3.47 V
+     - -1.08 / +0.63
+   * - MOS ss / ff
+     - +0.42 / -0.48
+   * - slow_hot / fast_hot corner
+     - -10.88 / +6.53
+
+Three recorded attempts (doc/failures.rst) and a withdrawn wide-tuning revision (WT1 to
+WT5 in doc/design_review.rst) showed that no design inside the specification's
+topology, lv MOS varactors, 1.2 V of tuning and 1.5 V of oxide keeps slow_hot
+oscillating at a span that covers this spread. The covers row and the phase-noise row,
+which can't be judged where 122 GHz lies outside the tuning range, are out of reach and
+stay printed as unmet with their best figures (Unmet rows above).
 
 Output power
 ------------

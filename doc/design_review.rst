@@ -323,3 +323,76 @@ single-change copies of the logic in Icarus, and ran no circuit simulation.
      - low
      - The minimum input delay is now 0.1 ns.
      - chirp_flow bench
+
+Wide-tuning revision, withdrawn
+-------------------------------
+
+A revision of the plan proposed to widen the tuning until the band is covered at every
+corner: the fixed emitter capacitance made a varactor bank on vtune, a larger T1 and
+staggered varactor gates. A reviewer with no part in it built a small-signal half circuit
+of T1 with its emitter network and the line branch (no wiring, T2 or buffer), checked it
+against the landed design first (-11.2 mS a side at typical and -3.2 to -5.4 mS at
+slow_hot, and an HBT term of -5.6 / +7.1 GHz against the factor table's -6.0 / +7.6), and
+then ran each proposal on it. The revision was withdrawn on these readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WT1
+     - An nmos bank (l 0.13 um, four staggered segments, five-times DC blocks, 250 ohm
+       feeds) that tunes 11 to 18 GHz at typical leaves slow_hot with a positive
+       conductance of +1.5 to +14 mS at every tuning, with one to three Nx=10 devices and
+       15.5 to 31 mA a side. The emitter loss takes (f/fT)/Q_E of the negative resistance
+       whatever the emitter capacitance is. A pmos bank (l 0.13 um, 100 to 150 um, gates
+       at 0 to 0.6 V) tunes 9 GHz at typical and still turns positive at slow_hot over the
+       upper half of vtune, even with two Nx=10 devices at 20 mA a side and no feeds.
+     - high
+     - Withdrawn. No emitter bank keeps slow_hot's negative conductance at a span that
+       covers the spread.
+     - ``covers`` row, printed as unmet with its best figure
+   * - WT2
+     - A larger T1 makes the HBT term larger (-3.9 / +5.3 GHz with one Nx=10 device,
+       -5.8 / +7.0 GHz with three at 31 mA a side), because the wcs card slows the
+       transconductance itself (tf +11%, re +27%) and that phase reaches the base through
+       the emitter network, while T1's base-collector capacitance loads the base.
+     - high
+     - Withdrawn. The HBT term of about -4.4 / +5.6 GHz is carried by the span, as the
+       factor table gives it.
+     - ``make span`` factor table (doc/span_spread.rst)
+   * - WT3
+     - The oxide limit, the gates' swing (0.26 V peak) and vvar's own travel put the top
+       step's end at 0.66 to 0.70 V of vtune at 27 C and 0.40 to 0.49 V at 125 C. A shift
+       along vtune can't move a flat end of the curve, and the covers row is decided at
+       those ends. The span needed is about 17 to 19 GHz inside at most 0.7 V, a mean of
+       24 to 27 GHz/V.
+     - high
+     - Withdrawn.
+     - ``covers`` row, printed as unmet with its best figure
+   * - WT4
+     - At 22 GHz/V the vtune pin's 1 kohm alone gives -84.0 dBc/Hz at 27 C and -82.7 at
+       125 C, and with the landed model's other terms the sum is -77.5 to -77.6 dBc/Hz at
+       125 C against the specification's -78.
+     - high
+     - The in-band KVCO ceiling is set from the phase-noise sum at 125 C (about
+       18.6 GHz/V), and vb2's reference, the largest term, is to be filtered.
+     - ``phase_noise`` row and the ``phase_noise_stretch`` row
+   * - WT5
+     - Four 250 ohm gate feeds put about 11 mS on each emitter, about the landed design's
+       whole conductance margin at slow_hot.
+     - medium
+     - Any segmented varactor's feeds are isolated at 122 GHz by an ind_q15 of about
+       0.5 nH in series, and counted in the loop gain.
+     - ``loop_gain`` row
+
+With these readings and the three recorded attempts in doc/failures.rst, the covers row is
+out of reach within the specification's topology, lv MOS varactors, 1.2 V of tuning and
+1.5 V of oxide. The span that slow_hot can afford in negative conductance is about a third
+of the 16 to 20 GHz that the process spread needs. The row is still run at every corner
+and stays printed as unmet with its best figure in signoff/pending, and so does the
+phase-noise row, which can't be judged where 122 GHz lies outside the tuning range.

@@ -3,7 +3,8 @@
 Weytone is a fundamental 122 GHz voltage-controlled oscillator macro in IHP SG13G2, the
 local oscillator of a single-chip industrial distance and level radar. It runs from one
 3.3 V rail (3.13 to 3.47 V) from -40 to 125 C, tunes from one 0 to 1.2 V control pin,
-and drives two 50 ohm loads differentially.
+drives two 50 ohm loads differentially, and gives the radar's PLL a divide-by-four
+output on a second pair of pins.
 
 The core is a differential common-collector Colpitts oscillator. Each T1 emitter sees a
 large MOS varactor behind a short line, so that branch acts as a tunable inductor, and a
@@ -12,18 +13,29 @@ resistors drive a cascode output buffer into the loads. A generator of diodes, r
 and hv MOS makes every bias voltage from the 100 uA reference current, and en only
 opens or closes switches in the core tail, the buffer tail and the follower loads.
 
+The prescaler hangs on outp/outn beside the loads, through AC-coupled input followers,
+and divides by four into divp/divn. It has its own supply pin, vccd, on the same rail,
+so its switching current stays off the oscillator's supply, and its current counts in
+the macro's. Its bias line comes from a copy of iref that stays live with en low, and en
+only opens its tail and follower-load switches, as in the core (doc/prescaler.rst).
+
 ```
                vtune                  lumped L, Q 15, outside the layout
                  |                    L3  L1  L2  L4/L5            L7
                  v                    |   |   |   |                |
 iref --->+--------------+ vb1 vb2   +----------------------+ tap +----------------+
-en   --->|     bias     |---------->|         core         |---->|     buffer     |---> outp
-         | diodes, rppd |  vvar     | T1 pair, CC Colpitts |     | AC coupling,   |---> outn
-         | hv mirrors,  |---------->| T2 cascode, CE,      |     | followers with |  2 x 50 ohm
-         | en inverters | en_core   | DC block, varactors, |     | Rdamp, cascode |
-         |              |---------->| rppd tail + switch   |     | pair, DC block |
-         +--------------+ vbf vbc   +----------------------+     +----------------+
-                         en_buf ------------------------------------^
+en   --->|     bias     |---------->|         core         |---->|     buffer     |---+--> outp
+         | diodes, rppd |  vvar     | T1 pair, CC Colpitts |     | AC coupling,   |---|+-> outn
+         | hv mirrors,  |---------->| T2 cascode, CE,      |     | followers with |   ||  2 x 50 ohm
+         | en inverters | en_core   | DC block, varactors, |     | Rdamp, cascode |   ||
+         |              |---------->| rppd tail + switch   |     | pair, DC block |   ||
+         +--------------+ vbf vbc   +----------------------+     +----------------+   ||
+           |  |          en_buf ------------------------------------^                 vv
+           |  | idiv (iref copy, live)                             +--------------------------+
+           |  +--------------------------------------------------->| prescaler (vccd)         |
+           |  en                                                   | input followers, /2, /2, |---> divp
+           +------------------------------------------------------>| CML output, DC blocks    |---> divn
+                                                                   +--------------------------+  2 x 50 ohm
 ```
 
 ## Results
@@ -78,20 +90,45 @@ net, moves the phase noise at typical from -79.3 to -67.6 dBc/Hz, but signoff ca
 the catch while the phase-noise row has no figure at three corners, so it stands in
 signoff/pending.
 
-The frequency spread over the corners is far wider than the tuning span, so the covers
-row is met only at typical. doc/failures.rst records the attempts on that row and on
-the KVCO ratio, and doc/span_spread.rst the factor table.
+### Band coverage
+
+The band is covered at typical only. Every process, temperature and supply factor moves
+the running frequency by more than the tuning span, and the sign-off corners stack them,
+so at slow_hot, slow_cold and fast_hot the 121 to 123 GHz band lies outside the tuning
+range. The factors below are one at a time from typical, from `make span`
+(doc/span_spread.rst, schematic netlists, transient frequency), against a span of about
+3.5 GHz:
+
+| Factor | Centre shift (GHz) |
+|---|---|
+| HBT wcs / bcs | -4.43 / +5.59 |
+| cap_cmim wcs / bcs | -2.40 / +2.64 |
+| 125 C / -40 C | -2.62 / +0.79 |
+| rppd wcs / bcs, every block | -1.29 / +0.76 |
+| vcc 3.13 / 3.47 V | -1.08 / +0.63 |
+| MOS ss / ff | +0.42 / -0.48 |
+| slow_hot / fast_hot corner | -10.88 / +6.53 |
+
+Three recorded attempts (doc/failures.rst) and a withdrawn wide-tuning revision
+(doc/design_review.rst) showed that no design inside the specification's topology, lv
+MOS varactors, 1.2 V of tuning and 1.5 V of oxide keeps slow_hot oscillating at a span
+that covers this spread. The covers row is therefore out of reach and stays printed as
+unmet, with its best figure, in signoff/pending. So does the phase-noise row, which
+can't be judged where 122 GHz lies outside the tuning range. The KVCO ratio is missed at
+typical, where the band lies across the varactor's C-V step.
 
 ## Ports
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
-| vcc | supply | 3.13 to 3.47 V | the only rail |
+| vcc | supply | 3.13 to 3.47 V | oscillator, buffer and bias |
+| vccd | supply | 3.13 to 3.47 V | the prescaler, on the same rail as vcc |
 | gnd | ground | 0 V | substrate tie too |
 | vtune | input | 0 to 1.2 V | varactor channels, leakage only |
 | iref | input | 100 uA into the pin | flows whether en is high or low |
-| en | input | 0 / vcc | high runs the macro |
+| en | input | 0 / vcc | high runs the macro and its prescaler |
 | outp, outn | output | 50 ohm each to gnd | AC coupled on chip |
+| divp, divn | output | 50 ohm each to gnd | the output divided by four, AC coupled on chip |
 
 ## Using it
 
@@ -147,7 +184,7 @@ its chirp_flow bench, and `make chirp-picture` redraws doc/chirp_layout.png
 
 | Path | Contents |
 |---|---|
-| xschem/ | core, buffer and bias schematics |
+| xschem/ | core, buffer, bias and prescaler schematics |
 | netlist/ | hand-written top level and the lumped Q 15 inductor |
 | benches/ | ngspice decks and their post scripts |
 | layout/ | KLayout scripts that draw the core and buffer |
