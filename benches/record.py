@@ -84,12 +84,20 @@ def rppd_subcircuit(kind):
     return re.sub(r"\bres_rppd\b", f"res_rppd_{kind}", body)
 
 
+def copy_netlists(folder):
+    """Every block netlist that the configuration lists, the prescaler's too, into FOLDER."""
+    names = sorted(name for name in os.listdir(NETLISTS) if name.endswith(".spice"))
+    if not set(f"{block}.spice" for block in BLOCKS) <= set(names):
+        raise MeasureError(f"{NETLISTS}: a block netlist is missing (make netlists)")
+    for name in names:
+        shutil.copy(os.path.join(NETLISTS, name), folder)
+
+
 def rppd_netlists(block, kind):
     """Copies of the block netlists in which only BLOCK's rppd take the res_KIND values."""
     folder = os.path.join(WORK, "netlist", f"rppd_{block}_{kind}")
     os.makedirs(folder, exist_ok=True)
-    for cell in BLOCKS:
-        shutil.copy(os.path.join(NETLISTS, f"{cell}.spice"), folder)
+    copy_netlists(folder)
     path = os.path.join(folder, f"{block}.spice")
     lines, moved = [], 0
     for line in join_lines(open(path).read()):
@@ -115,6 +123,7 @@ def sense_netlists():
     """
     folder = os.path.join(WORK, "netlist", "sense")
     os.makedirs(folder, exist_ok=True)
+    copy_netlists(folder)
     for block in BLOCKS:
         text = open(os.path.join(NETLISTS, f"{block}.spice")).read()
         lines = [line if line.lstrip().startswith("*") else re.sub(r"(?<![\w.=])gnd(?![\w.=])", "vss", line,
