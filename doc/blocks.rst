@@ -29,16 +29,67 @@ node, 1.2 V across T1 and 1.35 V across T2.
 Buffer
 ------
 
-The tap drives, through a 55 fF cap_cmim, an emitter follower (Nx=2, about 5 mA) on
-each side whose base is biased from vbf through 660 ohm. A 120 ohm rppd with a 0.6 pF
-decoupling capacitor sits in each follower collector. Since vbf no longer follows vcc,
-that resistor takes up most of the supply's rise and keeps the follower below 1.6 V
-collector-emitter at fast_hot. A 25 ohm damping resistor takes each follower emitter to a
-cascode pair (Nx=4 each, 20 mA tail), whose collectors carry L7 (70 pH) to vcc and feed
-the 50 ohm loads through a 38 fF series cap_cmim. A 590 ohm rppd on each output adds
-loss below the band, which keeps the stability factor above 1. The follower loads and
-the pair's tail each have an sg13_hv switch gated by en_buf. The buffer inverts: colp
-drives outp and is driven from the p side.
+The tap drives, through a 55 fF cap_cmim, an emitter follower on each side whose base
+is biased from vbf through 660 ohm. A 243 ohm rppd with a 0.6 pF decoupling capacitor
+sits in each follower collector. Since vbf does not follow vcc, that resistor takes up
+most of the supply's rise and keeps the follower below 1.6 V collector-emitter at
+fast_hot. A 17 ohm damping resistor takes each follower emitter to a cascode pair,
+whose collectors carry L7 (70 pH) to vcc and feed the 50 ohm loads through a 38 fF
+series cap_cmim. A 590 ohm rppd on each output adds loss below the band, which keeps
+the stability factor above 1. The follower loads and the pair's tail each have an
+sg13_hv switch gated by en_buf. The buffer inverts: colp drives outp and is driven from
+the p side.
+
+The prescaler's current on vccd counts with vcc's in the specification's 70 mA, so the
+buffer runs at about half its first current. At typical the pair's tail carries 8.1 mA
+and each follower 2.2 mA, 12.5 mA in all at the operating point against 24.3 mA
+before. The output at typical sits about 10 dB above the -8 dBm row, and slow_hot, where
+the HBTs are slowest, keeps 2.4 dB. The pair keeps its Nx=4 at 4 mA a side, because
+its base resistance matters more than its current density here: Nx=2 gave 0.4 dB less
+at slow_hot in trial runs. The follower keeps Nx=2 for the same reason (Nx=1 gave 2 dB
+less).
+
+=====  ===============================  =========  ============================
+Name   Device                           Value      At tt
+=====  ===============================  =========  ============================
+CIN    cap_cmim, 6 um square            55 fF      AC coupling from the tap
+RBF    rppd, w 0.5 um, l 1 um           660 ohm    follower base bias from vbf
+QF     npn13G2, Nx=2                               2.2 mA, 1.18 V
+RCF    rppd, w 5 um, l 4.4 um           243 ohm    0.54 V drop
+CB     cap_cmim, 20 um square           0.6 pF     follower collector decoupling
+RD     rppd, w 12 um, l 0.5 um          17 ohm     damping into the pair's base
+REF    rppd, w 1 um, l 2.2 um           640 ohm    follower load, 2.2 mA
+MSF    sg13_hv_nmos, 20/0.45 um, ng 4              follower load switch
+Q1     npn13G2, Nx=4                               4.05 mA, 1.17 V
+Q2     npn13G2, Nx=4                               cascode, 1.40 V
+CS     cap_cmim, 5 um square            38 fF      DC block and match with L7
+RSH    rppd, w 1 um, l 2 um             590 ohm    output loss below the band
+RT     rppd, w 4.2 um, l 1 um           79 ohm     tail, 8.1 mA
+MST    sg13_hv_nmos, 160/0.45 um, ng 16            tail switch, 72 mV
+CVBC   cap_cmim, 25 um square                      vbc decoupling
+CVBF   cap_cmim, 25 um square                      vbf decoupling
+=====  ===============================  =========  ============================
+
+The currents and voltages in the last column come from an operating point of the whole
+macro at tt with vtune 0.6 V (extracted core and buffer, schematic bias), run in plain
+ngspice on the netlists of the tune run below. The rppd values are the kit's nominal
+sheet and contact resistance.
+
+The macro's own figures come from the tune bench's deck run with the prescaler's input
+stage on outp/outn in place of the whole prescaler, so that vcc and vccd can be read
+apart (``signoff sim signoff/weytone.toml tune --corner C`` on that copy, extracted core
+and buffer). vccd then carries only the input stage.
+
+=======================================  ======  ========  =========  ========
+Figure                                   tt      slow_hot  slow_cold  fast_hot
+=======================================  ======  ========  =========  ========
+Current into vcc, highest tuning (mA)    56.90   44.32     55.04      55.15
+Current into vccd, input stage (mA)      3.04    2.49      2.57       3.55
+Output power, lowest tuning (dBm)        1.94    -5.55     0.68       2.05
+=======================================  ======  ========  =========  ========
+
+Before this change the same runs gave 68.55 mA into vcc at tt and -3.22 dBm at
+slow_hot.
 
 Bias
 ----
@@ -76,7 +127,10 @@ vbf is ground referenced: two npn diodes and a replica rppd (RRF), repeated by a
 follower. The buffer's tail node then sits at 100 uA times RRF, so the pair's current
 is a ratio of rppd and follows neither vcc nor the resistor corner. vbc sits halfway
 between vcc and vbf (RDC1 and RDC2 through the old pmos follower), which splits the
-rest of the supply between the pair and its cascode.
+rest of the supply between the pair and its cascode. Its pull-up RUC (w 2 um, l 11 um)
+carries 0.37 mA at typical, which still covers the cascode's base current at every
+corner. It carried 0.65 mA before the buffer's current was cut, and the change moved vbc
+from 2.81 to 2.75 V at typical.
 
 =======  ================  ==========================================
 Line     At typical        Set by

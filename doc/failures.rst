@@ -303,3 +303,63 @@ code of the 14-bit DAC word moved the frequency by about 1 MHz at the steepest p
 code is now 16 bits wide (0.24 MHz a code there), and the final curve leaves 0.273 MHz
 of error and steps of 3.661 to 4.210 MHz. Runs: ``make chirp-table CURVE=...`` on each
 curve, then the chirp_rtl bench.
+
+Buffer current
+--------------
+
+The prescaler's current on vccd counts with vcc's in the specification's 70 mA, and the
+prescaler is budgeted at 12 mA, so vcc must stay within 58 mA at typical. The macro drew
+68.55 mA into vcc at typical (tune bench, extracted core and buffer). Its operating
+point gives only 61.0 mA, because the core and the buffer rectify the swing, so the cut
+was judged on the transient's average and never on the operating point. The buffer
+drew 24.3 mA at its operating point (a 15.8 mA tail and 4.3 mA per follower), and its
+output at typical stood about 13 dB above the row.
+
+The buffer now runs at about half that current. The tail resistor went from w 11 um to
+4.2 um (8.1 mA), each follower load from l 0.8 um to 2.2 um (2.2 mA) with its collector
+resistor doubled to 4.4 um to keep its collector-emitter voltage, and the damping
+resistor from w 8 um to 12 um (25 to 17 ohm). Halving that resistor gave back 0.9 dB at
+slow_hot in the trial runs below without moving the stability factor, and 17 ohm is what
+fits beside the pair in the layout. The vbc pull-up in the bias block went from l 5.5
+um to 11 um (0.65 to 0.37 mA). The current into vcc at typical is now 56.90 mA, and the
+lowest output at slow_hot fell from -3.22 to -5.55 dBm.
+
+Trial runs on copies of the run's netlists with the buffer's sizes edited (plain
+ngspice, 1.5 ns transients at tt and vtune 0.6 V, and at slow_hot and vtune 1.2 V, where
+the output is lowest) showed the cost of each cut at slow_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the first cut
+     - Buffer current at tt
+     - Output at slow_hot
+   * - none
+     - 25.1 mA
+     - -3.26 dBm
+   * - tail to about 9.5 mA
+     - 18.9 mA
+     - -4.62 dBm
+   * - followers to 2.5 mA
+     - 23.2 mA
+     - -3.82 dBm
+   * - both
+     - 16.3 mA
+     - -5.01 dBm
+   * - both, with Nx=2 in the pair and Nx=1 in the followers
+     - 14.4 mA
+     - -7.04 dBm
+   * - tail 8.1 mA, followers 2.2 mA, 17 ohm damping
+     - 13.7 mA
+     - -5.49 dBm
+
+The buffer current in the table includes L7 and is the transient's average. Smaller
+HBTs lose more than the current they save. The pair is driven through the follower
+and the damping resistor, so its base resistance probably matters more at 122 GHz than
+its current density. L7
+at 50 or 85 pH instead of 70 pH lowered the output at slow_hot by 0.8 and 0.6 dB, so the
+match stays. An Nx=3 pair gave about 0.2 dB more at the same current, which was not
+worth redrawing the cascode. These trial netlists were not kept. Runs: ``signoff sim
+signoff/weytone.toml tune --corner C`` at each corner on a copy of the tune deck with
+the prescaler's input stage in place of the whole prescaler (vcc and vccd read apart),
+extracted core and buffer.

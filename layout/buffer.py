@@ -4,23 +4,23 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, Capacitor, Mos, Npn, Resistor, cascode  # noqa: E402
+from draw import Block, Capacitor, Mos, Npn, Resistor, cascode, um  # noqa: E402
 
 # device sizes, as in xschem/buffer.sch
 SIZES = {
     "CIN": {"w": "6u"},
     "RBF": {"w": "0.5u", "l": "1u"},
     "QF": {"Nx": 2},
-    "RCF": {"w": "5u", "l": "2.2u"},
+    "RCF": {"w": "5u", "l": "4.4u"},
     "CB": {"w": "20u"},
-    "RD": {"w": "8u", "l": "0.5u"},
-    "REF": {"w": "1u", "l": "0.8u"},
+    "RD": {"w": "12u", "l": "0.5u"},
+    "REF": {"w": "1u", "l": "2.2u"},
     "MSF": {"w": "20u", "l": "0.45u", "ng": 4},
     "Q1": {"Nx": 4},
     "Q2": {"Nx": 4},
     "CS": {"w": "5u"},
     "RSH": {"w": "1u", "l": "2u"},
-    "RT": {"w": "11u", "l": "1u"},
+    "RT": {"w": "4.2u", "l": "1u"},
     "MST": {"w": "160u", "l": "0.45u", "ng": 16},
     "CVBC": {"w": "25u"},
     "CVBF": {"w": "25u"},
@@ -61,11 +61,12 @@ def half(side, s):
     follower.collector(4.6)
     follower.base(3.6)
     via(18.5, 0.0, "Metal2", "Metal4", side)
-    degeneration = Resistor(block, SIZES["REF"]["w"], SIZES["REF"]["l"], 18.0, -9.0, side)
-    via(18.5, degeneration.high, "Metal1", "Metal4", side)
-    wire("Metal4", [(18.5, degeneration.high), (18.5, 0.0)], 0.7, side)
+    Resistor(block, SIZES["REF"]["w"], SIZES["REF"]["l"], 18.0, -9.0, side)
+
+    # the load's top end reaches the damping line, so one via stack serves both
+    via(18.5, damping.low, "Metal1", "Metal4", side)
+    wire("Metal4", [(18.5, damping.low), (18.5, 0.0)], 0.7, side)
     wire("Metal3", [(7.0, damping.low), (18.5, damping.low)], 0.7, side)
-    via(18.5, damping.low, "Metal3", "Metal4", side)
     switch = Mos(block, "nmosHV", SIZES["MSF"]["w"], SIZES["MSF"]["l"], SIZES["MSF"]["ng"], 16.69, -16.5, side, thick=True)
     block.tap(switch.left, switch.low - 0.65, switch.right - switch.left, 0.6, side)
     block.box("Metal1", switch.left, -24.3, switch.right, switch.low, side)
@@ -108,7 +109,7 @@ for side, s in ((-1, "p"), (1, "n")):
 # tail: resistor and switch on the axis
 via(0.0, 0.0, "Metal3", "Metal4")
 wire("Metal3", [(-10.5, 0.0), (10.5, 0.0)], 0.8)
-tail = Resistor(block, SIZES["RT"]["w"], SIZES["RT"]["l"], -5.5, -8.95)
+tail = Resistor(block, SIZES["RT"]["w"], SIZES["RT"]["l"], -um(SIZES["RT"]["w"]) / 2, -8.95)
 via(0.0, tail.high, "Metal1", "Metal4")
 wire("Metal4", [(0.0, tail.high), (0.0, 0.0)], 1.0)
 switch = Mos(block, "nmosHV", SIZES["MST"]["w"], SIZES["MST"]["l"], SIZES["MST"]["ng"], -6.79, -21.5, thick=True)

@@ -126,10 +126,10 @@ C {lab_pin.sym} 2680 600 0 0 {name=l86 lab=refc}
 C {lab_pin.sym} 2720 570 0 1 {name=l87 lab=topc}
 C {lab_pin.sym} 2720 600 0 1 {name=l88 lab=topc}
 T {level shift, 100 uA} 2740 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 600 0 0 {name=RUC w=2e-6 l=5.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 600 0 0 {name=RUC w=2e-6 l=11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 570 0 1 {name=l89 lab=vcc}
 C {lab_pin.sym} 3000 630 0 1 {name=l90 lab=vbc}
-T {400 uA pull-up} 3040 640 0 0 0.2 0.2 {}
+T {0.37 mA pull-up at tt} 3040 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 600 0 0 {name=MFC l=0.5u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 630 0 1 {name=l91 lab=gnd}
 C {lab_pin.sym} 3280 600 0 0 {name=l92 lab=refc}
