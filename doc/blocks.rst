@@ -127,7 +127,8 @@ vbf is ground referenced: two npn diodes and a replica rppd (RRF), repeated by a
 follower. The buffer's tail node then sits at 100 uA times RRF, so the pair's current
 is a ratio of rppd and follows neither vcc nor the resistor corner. vbc sits halfway
 between vcc and vbf (RDC1 and RDC2 through the old pmos follower), which splits the
-rest of the supply between the pair and its cascode. Its pull-up RUC (w 2 um, l 11 um)
+rest of the supply between the pair and its cascode. The cascode's base current and the
+pmos follower's drop keep it about 0.1 V below the midpoint. Its pull-up RUC (w 2 um, l 11 um)
 carries 0.37 mA at typical, which still covers the cascode's base current at every
 corner. It carried 0.65 mA before the buffer's current was cut, and the change moved vbc
 from 2.81 to 2.75 V at typical.
@@ -139,7 +140,7 @@ vb1      1.65 V            RVB1 (w 1 um, l 32.95 um)
 vb2      vb1 + 1.25 V      RX2 (w 1 um, l 26 um)
 vvar     1.08 V            RVT over RVB (17 and 40 um)
 vbf      2.6 V             RRF (w 1 um, l 29 um)
-vbc      (vcc + vbf) / 2   RDC1 and RDC2 (8 um each)
+vbc      2.75 V            RDC1 and RDC2 (8 um each), RUC
 =======  ================  ==========================================
 
 The noise figures come from the bias_noise bench: .noise of the whole enabled macro

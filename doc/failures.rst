@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, what was changed, and the run that showed it. All
-figures come from the schematic netlists.
+Each entry gives what failed, why, what was changed, and the run that showed it.
+Figures come from the schematic netlists unless the entry names the extracted core and
+buffer.
 
 Tuning range does not cover the corner spread (covers row)
 ----------------------------------------------------------
