@@ -99,21 +99,28 @@ The bench prints
   their count; each is listed in the log. The project row ``loop_other_modes`` holds
   it below 0 dB. With no other crossing it reads -99.
 
-The pole, not the zero-phase crossing, is where the start-up grows.
-doc/loop_check.rst (``make loop-check``) compares both with noise-started transients at
-every corner and tuning: the pole lies within 0.1 GHz of the growth frequency, with the
-same growth rate, while the zero-phase crossing lies 0.25 to 7.8 GHz below it, so the
-zero-phase crossing misses the 1 GHz agreement at ten of the twelve points. That is no
-fault of the measure but of the criterion: this loop grows fast (50 to 70 per ns at
-typical, a negative damping of about 0.08), and a return ratio whose magnitude slopes
-crosses zero phase away from its pole. The miss follows the growth rate: 0.25 GHz at
-slow_hot and 1.2 V (4 per ns, 0.5 dB), 7.3 GHz at typical and 0 V (67 per ns, 7.4 dB). To first order the pole sits
-sigma (d ln\|L\|/d omega)/(d phase/d omega) above the crossing: at typical and 0.6 V,
-sigma is 62.5 per ns and \|L\| falls from 2.8 at 100 GHz to 1.1 at 130 GHz, which puts the
-pole 5.5 GHz above the crossing at 114.7 GHz (fitted: 121.3 GHz). A return ratio taken
-at the intrinsic transistor slopes as steeply, so no choice of the controlled source
-moves the crossing onto the pole; the two meet only as the gain falls to 0 dB (with the
-planted tail fault, 1.1 dB, they lie 0.7 GHz apart).
+The pole, not the zero-phase crossing, is where the start-up grows. ``make loop-check``
+(doc/loop_check.rst) holds the pole to noise-started transients at every corner and
+tuning, within 1 GHz in frequency and 10% in growth rate. On the extracted core and
+buffer it lies 0.04 to 0.06 GHz above the growth frequency at all twelve points, with
+its rate 0.2 to 1.0% above the growth rate. The zero-phase crossing lies 1.0 to 8.7 GHz
+below the growth and carries no rule. That is no fault of the measure: this loop grows
+fast (64 to 81 per ns at typical and fast_hot, a negative damping of about 0.1), and a
+return ratio whose magnitude slopes crosses zero phase away from its pole. The gap
+follows the growth rate: 1.0 GHz at slow_hot and 1.2 V (14 per ns, 1.6 dB), 8.7 GHz at
+fast_hot and 0 V (81 per ns, 8.3 dB). To first order the pole sits
+sigma (d ln\|L\|/d omega)/(d phase/d omega) above the crossing: at typical and 0.6 V
+on an earlier design, sigma was 62.5 per ns and \|L\| fell from 2.8 at 100 GHz to 1.1 at
+130 GHz, which put the pole 5.5 GHz above the crossing at 114.7 GHz (fitted: 121.3 GHz).
+A return ratio taken at the intrinsic transistor slopes as steeply, so no choice of the
+controlled source moves the crossing onto the pole; the two meet only as the gain falls
+to 0 dB (with the planted tail fault, 1.1 dB, they lay 0.7 GHz apart).
+
+The growth transients (benches/growth.sp) load the tank with 20 ohm until 0.15 ns,
+released by 0.2 ns, and the growth window must begin after 0.2 ns. The numerical step
+of the NQS varactors at the first time step (below) rings the tank, and without the
+load that ring grows to full swing within 0.1 ns at vtune 0 V, before the noise source
+starts and while vtune and the gates are still away from their operating point.
 
 Two planted changes check the bench. On the previous design a core tail resistor ten
 times too long took the gain at typical to 1.1 dB, below the 6 dB row; the fault now

@@ -297,11 +297,6 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - the crossing runs cover 121 to 123 GHz
      - -13.7 GHz at fast_cold_high (schematic)
      - as for covers
-   * - loop_zero_phase
-     - the loop bench's zero phase within 1 GHz of the growth frequency
-     - 1.0 to 7.8 GHz below it (extracted); its pole agrees within 0.1 GHz at 10 of 12
-       points
-     - the zero phase of the return ratio is not where the oscillation grows
    * - prescaler
      - the divide-by-four prescaler
      - not built

@@ -151,19 +151,31 @@ Loop bench zero phase away from the growth frequency
 ----------------------------------------------------
 
 The loop bench takes the return ratio of T1's transconductance with the circuit closed.
-On the extracted core and buffer its closed-loop pole lands within 0.1 GHz of the
-frequency at which a noise-started transient grows at 10 of 12 points, and 1.7 and
-2.1 GHz above it at typical and fast_hot at vtune 0 V. Its zero-phase frequency sits
-1.0 to 7.8 GHz below the growth frequency, so the rule of 1 GHz is met at none of the
-12 points (doc/loop_check.rst). On the schematic of the previous design it was met at 2
-of 12. The cause is the loop itself. It grows fast (up to about 75 per ns at typical),
-and a return ratio whose magnitude slopes across the band crosses zero phase away from
-its pole. A first-order estimate from the slope gives 5.5 GHz at typical and 0.6 V on
-the previous design, against the 6.6 GHz measured there, and the gap shrinks with the
-gain (1.0 GHz at slow_hot and 1.2 V, 1.6 dB). A return ratio taken inside the
-transistor slopes just as steeply, so the bench keeps the terminal one and prints the
-pole (``f_pole_ghz``, ``growth_per_ns``) beside it. The comparison stays a listed miss
-in signoff/pending. Run: ``make loop-check``.
+Its zero-phase frequency sits 1.0 to 8.7 GHz below the frequency at which a
+noise-started transient grows, so a rule of 1 GHz on it was met at none of the 12
+points on the extracted core and buffer (2 of 12 on the schematic of the previous
+design). The cause is the loop itself. It grows fast (up to 81 per ns at fast_hot), and
+a return ratio whose magnitude slopes across the band crosses zero phase away from its
+pole. A first-order estimate from the slope gives 5.5 GHz at typical and 0.6 V on the
+previous design, against the 6.6 GHz measured there, and the gap shrinks with the gain
+(1.0 GHz at slow_hot and 1.2 V, 1.6 dB). A return ratio taken inside the transistor
+slopes just as steeply. The rule is therefore on the closed-loop pole that the bench
+fits (``f_pole_ghz``, ``growth_per_ns``): within 1 GHz of the growth frequency and 10%
+of the growth rate at every point.
+
+The first check of the pole rule met it at 10 of 12 points. At vtune 0 V the pole lay
+1.67 GHz (typical) and 2.10 GHz (fast_hot) above the growth, and its rate 10% and 13%
+above. The pole was not at fault: fits over other bands and orders moved it by at most
+0.13 GHz at typical. The growth was. Its window sat at 0.02 to 0.04 ns, before the noise
+source starts at 0.1 ns, so the tank had been started by the NQS varactors' numerical
+step at the first time step (doc/benches.rst) and grew while vtune and the gates were
+still far from their operating point. The growth bench now loads the tank with 20 ohm
+until 0.15 ns, released by 0.2 ns, and ``weytone.measure.growth`` fails a window that
+begins before 0.2 ns. At typical and 0 V the growth then passes 1% at 0.32 ns, at
+122.73 GHz and 77.4 per ns against the pole's 122.78 GHz and 77.5 per ns, and all 12
+points hold within 0.06 GHz and 1.0%. Runs: ``signoff sim signoff/weytone.toml growth
+--corner tt --at vt=0.0`` and the same at fast_hot, before and after, then ``make
+loop-check``.
 
 Frequency still moving at the end of the start-up record
 --------------------------------------------------------

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches.loop_check import agrees
 from benches.macro import check_log
 from benches.startup import rising_edge
 from weytone.measure import MeasureError
@@ -38,3 +39,15 @@ def test_enable_with_two_rising_edges_fails():
     enable = 3.3 * ((t > 0.2e-9) & (t < 0.4e-9) | (t > 0.6e-9))
     with pytest.raises(MeasureError):
         rising_edge(t, enable, 1.65)
+
+
+@pytest.mark.parametrize("pole_hz, pole_rate, held", [
+    (122.9e9, 76e9, True),
+    (121.8e9, 70e9, True),
+    (123.1e9, 70e9, False),
+    (122.0e9, 77.1e9, False),
+    (122.0e9, 62.9e9, False),
+])
+def test_pole_rule_on_frequency_and_rate(pole_hz, pole_rate, held):
+    assert agrees(pole_hz, pole_rate, 122.0e9, 70e9) is held
+

@@ -546,6 +546,22 @@ def test_natural_frequency_of_a_poor_fit_fails():
         measure.natural_frequencies(frequency, noise, orders=(2, 4))
 
 
+def test_growth_before_the_start_asked_for_fails():
+    # a ring from the record's start that grows at once, as the NQS step gives an unheld tank
+    t = time_grid(1.5e-9)
+    v = 0.4 / np.sqrt(1 + np.exp(-2 * 60e9 * (t - 0.12e-9))) * np.sin(2 * np.pi * 120.3e9 * t)
+    assert growth(t, v)[2] < 0.1e-9
+    with pytest.raises(MeasureError, match="before 0.2 ns"):
+        growth(t, v, after=0.2e-9)
+
+
+def test_growth_after_the_start_asked_for_passes():
+    t = time_grid(1.5e-9)
+    v = 0.4 / np.sqrt(1 + np.exp(-2 * 60e9 * (t - 0.4e-9))) * np.sin(2 * np.pi * 120.3e9 * t)
+    v += 1e-7 * np.random.default_rng(8).standard_normal(len(t))
+    assert growth(t, v, after=0.2e-9)[1] == pytest.approx(60e9, rel=0.05)
+
+
 def test_growth_without_a_final_swing_fails():
     # still growing when the record ends
     t = time_grid(2e-9)

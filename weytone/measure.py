@@ -314,13 +314,14 @@ def one_tone(t, v, start=None, stop=None, lowest_hz=100e9, floor_hz=1e9, spur_db
     return float(main)
 
 
-def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9):
+def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9, after=None):
     """Frequency and growth rate of a noise-started oscillation as it passes level of its final swing.
 
     The window runs from level/span to level*span of the final swing, read from the
     envelope. Zero crossings of a growing sine stay evenly spaced, so the frequency is
     the slope of every crossing in the window; the rate is the slope of the log of the
-    half-cycle peaks.
+    half-cycle peaks. A window that begins before after (s) fails, since the record is
+    not yet at the state whose growth is asked for.
     """
     t, v = _signal(t, v)
     frequency, final = tone(t, v, start=t[-1] - final_window)
@@ -337,6 +338,9 @@ def growth(t, v, level=0.01, span=3.0, final_window=0.5e-9):
     if before.size == 0:
         raise MeasureError(f"swing starts above {level / span:.2%} of its final value")
     begin = times[before[-1]]
+    if after is not None and begin < after:
+        raise MeasureError(f"swing passes {level / span:.2%} of its final value at {begin * 1e9:.3f} ns, "
+                           f"before {after * 1e9:g} ns")
     # the level before the oscillation grew, so the window's own mean shifts no crossing
     offset = np.median(v[t <= begin])
     t, v = _signal(t, v, begin, stop)
