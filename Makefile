@@ -73,9 +73,8 @@ chirp-table:
 	@test -n "$(CURVE)" || { echo "no curve: make chirp-table CURVE=path"; exit 1; }
 	$(PYTHON) -m weytone.chirp_table $(CURVE)
 
-# the committed chirp table over whole chirps, on the model's curve at every corner; the
-# model bench stops after writing its curve where 122 GHz lies outside it, and a missing
-# curve stops the record
+# the committed chirp table over whole chirps, on the model's curve at every corner; signoff
+# sim exits non-zero on the rows that the model misses, and a missing curve stops the record
 MODEL_CORNERS := tt slow_hot slow_cold fast_hot
 .PHONY: chirp-linearity datasheet-plots
 chirp-linearity: netlists layout merged
@@ -83,10 +82,10 @@ chirp-linearity: netlists layout merged
 	$(PYTHON) -m benches.chirp_linearity \
 	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model_corners/spec/model/$(corner)/curve.csv)
 
-# the model against the transistors at every corner, with the bench's whole sequence
+# the model against the transistors at every corner
 .PHONY: model-agreement
 model-agreement: netlists layout merged
-	-WEYTONE_MODEL_WHOLE=1 signoff sim signoff/weytone.toml model --out build/model_whole
+	-signoff sim signoff/weytone.toml model --out build/model_whole
 	$(PYTHON) -m benches.model_record build/model_whole/spec
 
 # the datasheet's plots from a sign-off run of signoff/weytone.toml, committed

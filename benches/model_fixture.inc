@@ -23,6 +23,12 @@ rloadp outp 0 50
 rloadn outn 0 50
 xpre vccd 0 outp outn idiv en clkp clkn prescaler_input
 
+* 1 Gohm across the line ends, to get an operating point at slow_hot. With the prescaler's
+* input stage in the fixture, gmin and source stepping both fail there at some tunings
+* without it. It carries no current at the symmetric operating point and adds 1 nS to the
+* tank's few mS.
+rline l2p l2n 1g
+
 vl3p b1p r3p 0
 vl3n b1n r3n 0
 xl3p r3p l3mid ind_q15 l={l3_base}

@@ -223,9 +223,11 @@ Where a row is judged at typical alone, the other corners are left empty.
      - 5.47
      - model
 
-"No figure" marks a corner where the model bench stops, because 122 GHz lies outside the
-tuning range there. The agreement at those corners comes from ``make model-agreement``
-(doc/model_agreement.rst), which runs the bench's whole sequence outside the sign-off.
+"No figure" marks a corner where 122 GHz lies outside the tuning range, so the KVCO ratio
+and the phase noise can't be taken there. At the time of the run above the model bench
+stopped at those corners before the macro's transient, and the agreement there comes
+from ``make model-agreement`` (doc/model_agreement.rst). The bench now prints the
+agreement at every corner.
 
 The chirp logic, from the same run:
 
@@ -277,10 +279,6 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - at most -78 dBc/Hz
      - -79.3 dBc/Hz at tt (model, estimate from .noise), no figure elsewhere
      - met at tt; no figure where the band lies outside the tuning range
-   * - model_agreement
-     - at most 1 GHz
-     - 0.05 GHz at tt; 0.23 to 0.56 GHz elsewhere in the record
-     - met at tt; the sign-off run has no figure where the band lies outside the range
    * - phase_noise_stretch
      - at most -86 dBc/Hz
      - -79.3 dBc/Hz at tt (model)

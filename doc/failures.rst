@@ -284,10 +284,10 @@ one. In a trial copy of the core schematic each side's 70 lv devices became 40 l
 150 hv devices. The curve then rose in two steps, as meant, but the hv devices' large
 fixed capacitance and small ratio cut the span at typical from 3.53 GHz to 0.85 GHz, far
 below the 2 GHz band. Runs: the model bench at tt on the schematic netlists of the design
-and of the trial, each through its own configuration outside the project's, with
-WEYTONE_MODEL_WHOLE=1. The trial was not kept. At the other three corners the row has no figure, because the
-band lies outside the tuning range there (covers row) and the model bench stops. The
-row stays in signoff/pending.
+and of the trial, each through its own configuration outside the project's, with the
+bench's whole sequence. The trial was not kept. At the other three corners the row has
+no figure, because the band lies outside the tuning range there (covers row). The row
+stays in signoff/pending.
 
 Model amplitude balance at slow_hot
 -----------------------------------

@@ -59,7 +59,9 @@ header and netlist. Nothing is fitted to the oscillator's own transient.
 
 The driven transients (benches/model_drive.sp) hold the macro's blocks and inductors as in
 weytone_open, with a zero-volt probe in each resonator inductor, and force the base
-difference with a floating sine source, so the bases' common mode stays free. Each runs
+difference with a floating sine source, so the bases' common mode stays free. The
+fixture adds 1 Gohm across the line ends, without which the operating point fails at
+slow_hot at some tunings (doc/failures.rst); it adds 1 nS to a tank of a few mS. Each runs
 0.45 ns, and the fundamentals are taken over the last 0.25 ns at the drive frequency. The
 varactor gate's DC settles through its feed with a time constant near 0.5 ns, but runs of
 0.4 to 0.6 ns move the model's frequency by less than 0.05 GHz at every corner. From
@@ -129,15 +131,17 @@ The bench
 ``python3 -m model.bench`` is the model bench of signoff/weytone.toml. At each corner it
 runs the blocks as above, solves the model every 50 mV from 0 to 1.2 V and writes
 curve.csv, the curve at 5 mV steps through the 50 mV points by a monotone cubic, from
-which ``make chirp-curve`` makes the chirp table. Where 122 GHz lies outside the curve it
-then exits non-zero, since the corner fails whatever else it gives, and leaves out the
-macro's transient and the noise runs. Elsewhere it runs the macro's own transient at 0,
-0.6 and 1.2 V in a folder of its own, on one more ngspice thread beside the bias and
-noise runs (benches/model_macro.sp, started from a kick, 1.5 ns, with the running
-frequency taken over 0.75 to 1.5 ns, which gives the tune bench's 1 to 2 ns figure within
-13 MHz) and prints f_error_max_ghz, then kvco_ratio (over the 50 mV steps that reach into
-121 to 123 GHz), the tuning for 122 GHz, the phase-noise terms and pn_1mhz_dbc. One corner
-takes about 3 minutes, with a second ngspice thread for the macro's run at the corners
-that reach 122 GHz. ``make model-agreement`` runs the whole sequence at
-every corner (WEYTONE_MODEL_WHOLE=1) and records the agreement in
-doc/model_agreement.rst.
+which ``make chirp-curve`` makes the chirp table. It then runs the macro's own transient
+at 0, 0.6 and 1.2 V in a folder of its own (benches/model_macro.sp, started from a kick,
+1.5 ns, with the running frequency taken over 0.75 to 1.5 ns, which gives the tune
+bench's 1 to 2 ns figure within 13 MHz) and prints f_error_max_ghz at every corner, since
+the agreement does not depend on where 122 GHz lies.
+
+Where the curve spans 121 to 123 GHz, the macro's run goes on one more ngspice thread
+beside the bias and noise runs, and the bench also prints kvco_ratio (over the 50 mV
+steps that reach into 121 to 123 GHz), the tuning for 122 GHz, the phase-noise terms and
+pn_1mhz_dbc. Where it does not, the bench leaves out the noise runs, prints a comment
+line that says so, and gives kvco_ratio and pn_1mhz_dbc no figure, so those two rows fail
+at that corner. The bench exits non-zero only when a simulation or a measurement fails.
+One corner takes about 3 minutes. ``make model-agreement`` runs the bench at every
+corner and records the agreement in doc/model_agreement.rst.

@@ -32,10 +32,6 @@ LINE_NS = 0.05
 # the macro's own run, from a kick, and the window of its running frequency; the tune
 # bench's 1 to 2 ns window gives the same frequency within 13 MHz at every corner
 MACRO_NS = (0.75e-9, 1.5e-9)
-
-# set to run the macro and print the agreement even where 122 GHz lies outside the
-# curve, for the record of every corner (make model-agreement)
-WHOLE = os.environ.get("WEYTONE_MODEL_WHOLE") == "1"
 LINE_CYCLES = 4
 
 # bias steps for the sensitivities
@@ -481,13 +477,13 @@ def main():
     outputs_dbm = [dbm(point[4], 100.0) for point in curve]
     print(f"pout_model_min_dbm = {min(outputs_dbm):.3f}")
 
-    # where the band lies outside the curve the corner fails whatever the rest gives,
-    # so the macro's run and the noise runs are left out there
-    covered = in_band(frequency) and frequency.min() <= TARGET_HZ <= frequency.max()
-    outside = (f"122 GHz outside the model's range at {corner}: "
-               f"{frequency.min() / 1e9:.2f} to {frequency.max() / 1e9:.2f} GHz")
-    if not covered and not WHOLE:
-        raise BenchError(outside + "; the macro's transient and the noise runs were not run")
+    # The KVCO ratio and the phase noise are taken in the band and at 122 GHz, so they get
+    # no figure where the band lies outside the curve and their rows fail there. The
+    # agreement with the macro holds at any tuning and is printed at every corner.
+    covered = reaches_target(frequency)
+    if not covered:
+        print(f"# 122 GHz outside the model's range at {corner}, {frequency.min() / 1e9:.2f} to "
+              f"{frequency.max() / 1e9:.2f} GHz: no kvco_ratio or phase noise")
 
     # the macro's own run goes on beside the noise runs
     macro_job = start_macro(folder)
@@ -572,6 +568,16 @@ def main():
             macro_job[0].kill()
             macro_job[0].wait()
 
+    print_agreement(grid, frequency, macro)
+
+
+def reaches_target(frequency):
+    """Whether the model's curve spans the band and 122 GHz, where kvco_ratio and the phase noise are judged."""
+    return in_band(frequency) and frequency.min() <= TARGET_HZ <= frequency.max()
+
+
+def print_agreement(grid, frequency, macro):
+    """The model's curve against the macro's running frequency at each tuning, and the largest error."""
     errors = []
     for tune in TUNES:
         model_hz = frequency[int(np.argmin(np.abs(grid - tune)))]
@@ -579,8 +585,6 @@ def main():
         print(f"f_model_{label(tune)}_ghz = {model_hz / 1e9:.4f}")
         print(f"f_transistors_{label(tune)}_ghz = {macro[tune] / 1e9:.4f}")
     print(f"f_error_max_ghz = {max(errors) / 1e9:.4f}")
-    if not covered:
-        raise BenchError(outside)
 
 
 def write_phase_noise(path, table):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.bench import BenchError, Shape, echoed, inductor_values, noise_contributions, own_tail_noise, phasor
+from model.bench import (BenchError, Shape, echoed, inductor_values, noise_contributions, own_tail_noise, phasor,
+                         print_agreement, reaches_target)
 from model.tank import (BOLTZMANN, INDUCTOR_Q, INDUCTOR_Q_HZ, Branch, Drive, ModelError, Tank, Transistor,
                         admittance, inductor, kvco_ratio, leeson_dbc, leeson_factors, modulation_dbc,
                         oscillation, resonance, susceptance_slope, transistor_from_drive, tune_for)
@@ -256,3 +257,18 @@ def test_ac_slope_of_a_capacitor_and_a_falling_record():
         ac_slope(frequency, -2 * math.pi * frequency * 50e-15, 122e9)
     with pytest.raises(BenchError):
         ac_slope(frequency, 2 * math.pi * frequency * 50e-15, 150e9)
+
+
+def test_agreement_is_printed_where_122_ghz_lies_outside_the_curve(capsys):
+    grid = np.round(np.arange(0, 1.25, 0.05), 4)
+    frequency = np.linspace(110.3e9, 114.6e9, len(grid))
+    assert not reaches_target(frequency)
+    print_agreement(grid, frequency, {0.0: 110.0e9, 0.6: 112.6e9, 1.2: 114.1e9})
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_error_max_ghz"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(figures["f_transistors_0v6_ghz"]) == pytest.approx(112.6)
+
+
+def test_curve_across_the_band_reaches_the_target():
+    assert reaches_target(np.linspace(120.6e9, 123.6e9, 25))
+    assert not reaches_target(np.linspace(121.5e9, 123.6e9, 25))

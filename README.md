@@ -57,10 +57,10 @@ not met, and parts not built yet, are listed in signoff/pending.
 | Model frequency error (GHz) | at most 1 | 0.05 | no figure | no figure | no figure |
 | Pulling into VSWR 2, stretch (MHz) | at most 150 | 10.3 | 7.9 | 33.6 | 238.5 |
 
-Where 122 GHz lies outside the tuning range, the model bench stops and its rows have no
-figure. `make model-agreement` runs the bench's whole sequence there and records a model
-error of 0.23, 0.56 and 0.20 GHz at slow_hot, slow_cold and fast_hot
-(doc/model_agreement.rst).
+Where 122 GHz lies outside the tuning range, the KVCO ratio and phase-noise rows have no
+figure. The model bench still runs the macro there and prints its frequency error, which
+`make model-agreement` recorded as 0.23, 0.54 and 0.09 GHz at slow_hot, slow_cold and
+fast_hot (doc/model_agreement.rst).
 
 The chirp logic (rtl/chirp.sv, doc/chirp.rst) passes its Icarus testbench over whole
 chirps on the model's curve with no failure and no unknown output after reset, and
