@@ -2,7 +2,7 @@
 
 import os
 
-from benches.macro import check_log, post, run_folder
+from benches.macro import MAX_STEP, check_log, post, run_folder
 from weytone.measure import read_wrdata, tone, worst
 
 WINDOW = (0.7e-9, 1.5e-9)
@@ -10,7 +10,7 @@ PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
 
 
 def frequency(folder, name):
-    record = read_wrdata(os.path.join(folder, name), ["v(outp)", "v(outn)"])
+    record = read_wrdata(os.path.join(folder, name), ["v(outp)", "v(outn)"], max_step=MAX_STEP)
     return tone(record["time"], record["v(outp)"] - record["v(outn)"], *WINDOW)[0]
 
 

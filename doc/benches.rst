@@ -22,15 +22,17 @@ Records
 The transient decks step at most 0.1 ps, and their post scripts pass that step to
 ``read_wrdata``, which rejects a record with a longer step between two rows: a gap is
 damage to the record, never a measurement. It also rejects a cut last row, a row of
-the wrong width, a non-numeric or non-finite value and a time that does not increase.
+the wrong width, a non-finite value, a time that does not increase, and any field
+outside ngspice's number format, such as ``2.0_5e+00``, which Python's ``float`` would
+read as 2.05. The readers of raw files and printed figures check numbers the same way.
 
 Steady running
 --------------
 
 The tune, pair and pull benches start from a short differential current kick into the
 tank (10 mA for about 4 ps), from a plain DC operating point, and run 2 ns (pull
-1.5 ns). Frequency, power and the steady stress figures are taken over the last
-nanosecond.
+1.3 ns). Frequency, power and the steady stress figures are taken over the last
+nanosecond (pull 0.7 to 1.3 ns).
 
 =========  ==================================================================
 Bench      What it prints

@@ -302,6 +302,38 @@ predicted swing and frequency. Its error against the transistors is then 0.05, 0
 doc/model_agreement.rst). Runs: ``signoff sim signoff/weytone.toml model --corner C`` at
 each corner, then the record.
 
+Model agreement without a figure at three corners
+-------------------------------------------------
+
+The model bench stopped before the macro's transient wherever 122 GHz lay outside the
+model's curve, so the model_agreement row had no figure at slow_hot, slow_cold and
+fast_hot, although the agreement does not depend on 122 GHz. The bench now runs the
+macro and prints ``f_error_max_ghz`` at every corner, and leaves only kvco_ratio and the
+phase noise without a figure there. Its first run at slow_hot then failed before the
+model was solved: since the prescaler's input stage joined the model's fixture, the
+operating point of the line and drive decks failed at 0 V and at 13 of the 25 line
+tunings (gmin and source stepping both failed, after a NaN in an HBT's temperature
+limiting). Looser tolerances, more iterations, a larger gmin, an rshunt and KLU did not
+help, and the same deck without the input stage converged. A 1 Gohm resistor across
+the line ends in the fixture, which carries no current at the symmetric operating point,
+gets every operating point. The bench then gives 0.23 GHz at slow_hot and 0.05 GHz at
+tt. Runs: ``signoff sim signoff/weytone.toml model --corner slow_hot -j 1``, before and
+after, copies of the slow_hot line deck with one option changed each, and the same at
+tt.
+
+Record checks in the post scripts
+---------------------------------
+
+The record reader took its numbers with Python's ``float``, which reads digit-group
+underscores (``2.0_5e+00`` as 2.05), ``infinity`` and non-ASCII digits, so a garbled
+record could still give a figure. Every reader of ngspice records and logs
+(``read_wrdata``, the raw-file readers of ``weytone.stress`` and the model bench, and
+the printed figures) now matches each number against ngspice's format first and fails
+on anything else. The pull bench also read its records without the largest-step check
+that the other transient benches apply, so a record with a gap would have been
+measured. It now passes the deck's 0.1 ps step to ``read_wrdata``. Run:
+``python3 -m pytest tests``.
+
 Chirp table error with 33 breakpoints
 -------------------------------------
 

@@ -15,7 +15,7 @@ from benches.record_tank import admittance_zero
 from model.tank import (Drive, ModelError, blend, branch_from_phasors, in_band, kvco_ratio, lagrange,
                         leeson_dbc, leeson_factors, modulation_dbc, oscillation, susceptance_slope,
                         total_dbc, transistor_from_drive, tune_for, admittance, Tank)
-from weytone.measure import MeasureError, dbm, read_wrdata, tone
+from weytone.measure import MeasureError, dbm, number, read_wrdata, tone
 
 TUNES = (0.0, 0.6, 1.2)
 CURVE_STEP_V = 0.05
@@ -117,9 +117,9 @@ def echoed(text, key):
     found = {}
     for label, value in re.findall(rf"^model {key} (\S+) (\S+)\s*$", text, re.MULTILINE):
         try:
-            found[label] = float(value)
-        except ValueError:
-            raise BenchError(f"unreadable {key} value {value!r} for {label}")
+            found[label] = number(value)
+        except MeasureError:
+            raise BenchError(f"unreadable {key} value {value!r} for {label}") from None
         if not math.isfinite(found[label]):
             raise BenchError(f"{key} value {value!r} for {label} is not finite")
     if not found:
@@ -341,8 +341,8 @@ def noise_contributions(path, frequency_hz=1e6):
     if not names or names[0] != "frequency" or len(values) % width or not values:
         raise BenchError(f"{path}: {len(values)} values for {len(names)} variables")
     try:
-        points = np.array(values, dtype=float).reshape(-1, width)[:, 1:]
-    except ValueError:
+        points = np.array([number(value) for value in values]).reshape(-1, width)[:, 1:]
+    except MeasureError:
         raise BenchError(f"{path}: unreadable value") from None
     row = points[int(np.argmin(np.abs(points[:, 0] - frequency_hz)))]
     if abs(row[0] / frequency_hz - 1) > 1e-3:

@@ -3,6 +3,7 @@ import pytest
 
 from benches.loop_check import agrees
 from benches.macro import check_log
+from benches.pull import frequency as pull_frequency
 from benches.startup import rising_edge
 from weytone.measure import MeasureError
 
@@ -51,3 +52,20 @@ def test_enable_with_two_rising_edges_fails():
 def test_pole_rule_on_frequency_and_rate(pole_hz, pole_rate, held):
     assert agrees(pole_hz, pole_rate, 122.0e9, 70e9) is held
 
+
+def write_record(path, t, v):
+    with open(path, "w") as handle:
+        handle.write(" time v(outp) v(outn)\n")
+        for row in zip(t, 1.5 + v / 2, 1.5 - v / 2):
+            handle.write("".join(f" {value:.8e}" for value in row) + "\n")
+
+
+def test_pull_record_with_a_gap_fails(tmp_path):
+    t = np.arange(0, 1.3e-9, 0.09e-12)
+    v = 0.4 * np.sin(2 * np.pi * 121.5e9 * t)
+    write_record(tmp_path / "pull_matched.txt", t, v)
+    assert pull_frequency(str(tmp_path), "pull_matched.txt") == pytest.approx(121.5e9, rel=1e-4)
+    gap = (t < 1.0e-9) | (t > 1.0003e-9)
+    write_record(tmp_path / "pull_90", t[gap], v[gap])
+    with pytest.raises(MeasureError, match="gap"):
+        pull_frequency(str(tmp_path), "pull_90")

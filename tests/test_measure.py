@@ -326,7 +326,7 @@ def test_truncated_record_fails(record, cut, ending, message):
         read_wrdata(record, ["v(outp)", "v(outn)"])
 
 
-@pytest.mark.parametrize("token", ["2.1x0000e+00", "nan"])
+@pytest.mark.parametrize("token", ["2.1x0000e+00", "nan", "2.0_5e+00", "1_000", "infinity", "1.5e"])
 def test_garbled_record_fails(record, token):
     lines = record.read_text().splitlines(keepends=True)
     fields = lines[500].split()
@@ -335,6 +335,36 @@ def test_garbled_record_fails(record, token):
     record.write_text("".join(lines))
     with pytest.raises(MeasureError, match="line 501"):
         read_wrdata(record, ["v(outp)", "v(outn)"])
+
+
+@pytest.mark.parametrize("text, value", [
+    (" 1e-3", 1e-3), ("-2.5E+01", -25.0), ("1.23456789e-12", 1.23456789e-12), ("+.5", 0.5), ("3.", 3.0),
+    ("0", 0.0), ("-inf", -math.inf),
+])
+def test_number_in_ngspice_format(text, value):
+    assert measure.number(text) == value
+
+
+def test_nan_is_read_for_the_caller_to_judge():
+    assert math.isnan(measure.number("nan"))
+    assert math.isnan(measure.number("-NaN"))
+
+
+@pytest.mark.parametrize("text", [
+    "2.0_5e+00", "1_000", "infinity", "0x10", "1e", "e5", "", " ", "1.2.3", "1d-3", "\u0661\u0662", "--1", "1e+0_1",
+])
+def test_number_outside_ngspice_format_fails(text):
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.number(text)
+
+
+def test_printed_figure_with_digit_groups_fails(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("f_ghz = 122.5\n")
+    assert measure.printed_figures(path) == {"f_ghz": 122.5}
+    path.write_text("f_ghz = 12_2.5\n")
+    with pytest.raises(MeasureError, match="unreadable f_ghz"):
+        measure.printed_figures(path)
 
 
 def test_missing_column_fails(record):

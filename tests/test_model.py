@@ -244,6 +244,20 @@ def test_modulation_with_a_nan_sensitivity_fails():
         modulation_dbc(float("nan"), 4e-9, 1e6)
 
 
+def test_echoed_value_with_digit_groups_fails():
+    assert echoed("model vtail tail 1.25e-01\n", "vtail") == {"tail": 0.125}
+    with pytest.raises(BenchError, match="unreadable"):
+        echoed("model vtail tail 1.2_5e-01\n", "vtail")
+
+
+def test_noise_file_with_digit_groups_fails(tmp_path):
+    path = raw_noise(tmp_path / "tail.raw", ["onoise_spectrum"], [(1e6, 1.5e-9)])
+    assert noise_contributions(path) == {"onoise_spectrum": pytest.approx(1.5e-9)}
+    path.write_text(path.read_text().replace("1.500000e-09", "1.5_00000e-09"))
+    with pytest.raises(BenchError, match="unreadable"):
+        noise_contributions(path)
+
+
 def test_echoed_nan_fails():
     with pytest.raises(BenchError):
         echoed("model vtail tail nan\n", "vtail")

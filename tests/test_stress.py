@@ -109,8 +109,9 @@ def test_truncated_raw_file_fails(tmp_path):
         read_ascii_raw(path)
 
 
-def test_garbled_raw_file_fails(tmp_path):
+@pytest.mark.parametrize("garbled", ["1.0e-0x", "1.0_00e-01", "1.000000e-0_1"])
+def test_garbled_raw_file_fails(tmp_path, garbled):
     path = tmp_path / "op"
-    path.write_text(RAW.replace("1.000000e-01", "1.0e-0x"))
-    with pytest.raises(MeasureError):
+    path.write_text(RAW.replace("1.000000e-01", garbled))
+    with pytest.raises(MeasureError, match="garbled"):
         read_ascii_raw(path)

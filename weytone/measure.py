@@ -20,6 +20,19 @@ class MeasureError(Exception):
 
 # Records
 
+# a number as ngspice prints it; Python's float() also takes digit-group underscores,
+# "infinity" and non-ASCII digits, which in a record can only be damage
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|[-+]?(?:nan|inf)", re.IGNORECASE)
+
+
+def number(text):
+    """One number of a simulator record or log; nan and inf are read, for the caller to judge."""
+    field = text.strip()
+    if not NUMBER.fullmatch(field):
+        raise MeasureError(f"not a number: {text!r}")
+    return float(field)
+
+
 def read_wrdata(path, names, min_rows=100, scale="time", max_step=None):
     """The scale and the named columns of a wrdata record, after checking it whole.
 
@@ -55,15 +68,15 @@ def read_wrdata(path, names, min_rows=100, scale="time", max_step=None):
         raise MeasureError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
 
     values = np.empty((len(rows), len(header)))
-    for number, row in enumerate(rows, start=2):
+    for line, row in enumerate(rows, start=2):
         fields = row.split()
         if len(fields) != len(header):
             raise MeasureError(
-                f"{path}: line {number} has {len(fields)} values, {len(header)} expected")
+                f"{path}: line {line} has {len(fields)} values, {len(header)} expected")
         try:
-            values[number - 2] = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric: {row.strip()!r}") from None
+            values[line - 2] = [number(field) for field in fields]
+        except MeasureError:
+            raise MeasureError(f"{path}: line {line} is not numeric: {row.strip()!r}") from None
     bad = np.argwhere(~np.isfinite(values))
     if bad.size:
         raise MeasureError(f"{path}: line {bad[0][0] + 2} holds a non-finite value")
@@ -71,15 +84,15 @@ def read_wrdata(path, names, min_rows=100, scale="time", max_step=None):
     time = values[:, 0]
     step = np.diff(time)
     if np.any(step <= 0):
-        number = int(np.argmax(step <= 0)) + 3
-        raise MeasureError(f"{path}: {scale} does not increase at line {number}")
+        line = int(np.argmax(step <= 0)) + 3
+        raise MeasureError(f"{path}: {scale} does not increase at line {line}")
     if max_step is not None:
         if not max_step > 0:
             raise MeasureError(f"largest step {max_step} is not positive")
         # ngspice may round a step a little above its limit, never by a tenth of a percent
         if np.any(step > max_step * (1 + 1e-3)):
-            number = int(np.argmax(step > max_step * (1 + 1e-3))) + 3
-            raise MeasureError(f"{path}: gap of {step[number - 3]:.4g} at line {number}, "
+            line = int(np.argmax(step > max_step * (1 + 1e-3))) + 3
+            raise MeasureError(f"{path}: gap of {step[line - 3]:.4g} at line {line}, "
                                f"the deck's largest step is {max_step:.4g}")
 
     record = {scale: time}
@@ -406,8 +419,8 @@ def printed_figures(path):
     found = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE):
         try:
-            found[name] = float(value)
-        except ValueError:
+            found[name] = number(value)
+        except MeasureError:
             raise MeasureError(f"{path}: unreadable {name} = {value}") from None
     return found
 

@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from weytone.measure import MeasureError
+from weytone.measure import MeasureError, number
 
 HBT_MODELS = {"npn13g2"}
 THIN_OXIDE_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -109,9 +109,9 @@ def read_raw_point(path):
     if len(fields) != count + 1:
         raise MeasureError(f"{path}: {len(fields) - 1} values for {count} variables")
     try:
-        values = [float(field) for field in fields[1:]]
-    except ValueError:
-        raise MeasureError(f"{path}: garbled value") from None
+        values = [number(field) for field in fields[1:]]
+    except MeasureError as error:
+        raise MeasureError(f"{path}: garbled value, {error}") from None
     return dict(zip(names, values))
 
 
