@@ -115,8 +115,10 @@ by reviewers with no part in it. Their findings and what now covers each:
        which the noise-started macro grows, so its gain and the AC span are not the
        circuit's.
      - high
-     - The loop bench is rebuilt with the circuit closed and checked against the
-       growth frequency of the start-up record at every corner and tuning voltage.
+     - The loop bench is rebuilt with the circuit closed and checked against
+       noise-started growth at every corner and tuning voltage. In revision 3 the rule
+       is on its closed-loop pole (within 1 GHz and 10% of the growth rate), since a
+       fast-growing loop crosses zero phase below its pole.
      - ``make loop-check`` (doc/loop_check.rst); ``make span`` factor table
    * - DR13
      - slow_hot and fast_hot differ by 5.7 dB of loop gain with core currents within
