@@ -5,7 +5,7 @@ import os
 from benches.macro import MAX_STEP, check_log, post, run_folder
 from weytone.measure import read_wrdata, tone, worst
 
-WINDOW = (0.7e-9, 1.5e-9)
+WINDOW = (0.7e-9, 1.3e-9)
 PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
 
 

@@ -39,7 +39,7 @@ option method=gear reltol=1e-4
 alterparam mismatch=0
 reset
 save v(outp) v(outn)
-tran 0.1p 1.5n 0 0.1p
+tran 0.1p 1.3n 0 0.1p
 wrdata pull_matched.txt v(outp) v(outn)
 destroy all
 
@@ -48,7 +48,7 @@ foreach angle 0 45 90 135 180 225 270 315
   alterparam phase_deg = $angle
   reset
   save v(outp) v(outn)
-  tran 0.1p 1.5n 0 0.1p
+  tran 0.1p 1.3n 0 0.1p
   wrdata pull_$angle v(outp) v(outn)
   destroy all
 end

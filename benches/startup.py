@@ -28,7 +28,10 @@ def rising_edge(t, v, level):
 
 def startup_figures(path):
     """t90, settled frequency, its drift and the vtune drift over the last ns, of one record."""
-    record = read_wrdata(path, ["v(outp)", "v(outn)", "v(en)", "v(vtune)"], max_step=MAX_STEP)
+    return figures_of(read_wrdata(path, ["v(outp)", "v(outn)", "v(en)", "v(vtune)"], max_step=MAX_STEP))
+
+
+def figures_of(record):
     t, enable, vtune = record["time"], record["v(en)"], record["v(vtune)"]
     output = record["v(outp)"] - record["v(outn)"]
     edge = rising_edge(t, enable, np.max(enable) / 2)

@@ -149,11 +149,11 @@ The start-up bench runs at vtune 0, 0.6 and 1.2 V. Each run starts from the disa
 operating point with seeded Gaussian current noise (``trrandom``, 0.5 ps steps) between
 the tank nets, whose density is the tank's input noise density from a .noise run of the
 enabled macro at 122 GHz at that tuning (written to the log), so the oscillation grows
-from the circuit's own noise and from nothing larger. The noise drives the tank through
-a linear VCCS, and a switch shorts its control at 3 ns, well after the swing has settled, so that the last nanoseconds judge the circuit's own
-settling rather than the injected noise. en rises at 0.5 ns with a 50 ps edge, after
-the transient's numerical start (below) is over, and each run lasts 12 ns, long
-enough for the HBTs' self-heating, whose time constant is near 5.5 ns.
+from the circuit's own noise and from nothing larger. The noise runs to the end of the
+record, since every way of stopping it stalled the time step (doc/failures.rst). en
+rises at 0.5 ns with a 50 ps edge, after the transient's numerical start (below) is
+over, and each run lasts 10 ns, long enough for the HBTs' self-heating, whose time
+constant is near 5.5 ns (Record lengths, below).
 
 For each tuning the post script prints the settled frequency (``f_settled_0v0_ghz``
 and so on), the frequency drift over the last nanosecond (``f_drift_0v0_mhz``, from a
@@ -206,6 +206,72 @@ every HBT and varactor net stays within 10 mV of that point from 0.5 to 1.5 ns. 
 window after the running macro is disabled, 5.0 to 7.5 ns, is read whole. The printed
 ``vox_max_v`` is the largest of the two; ``vox_op_v`` and ``vox_after_disable_max_v``
 give each.
+
+Record lengths
+--------------
+
+CI's time goes mostly to the start-up, pull and off benches, so we keep their records
+as short as their measurements allow. Each length was checked on a full-length run at
+tt and at the bench's worst corner, with the core and buffer extracted. The figures at
+the shorter length come from the same record cut at that time, which is what a shorter
+run gives, since a transient depends only on its past. The shorter decks were then run
+at those corners, and they print the same figures. The 10 ns start-up deck also passes at
+slow_cold and fast_hot (``t90_ns`` 0.4085 and 0.3756, drifts of at most 19.9 and 27.7 MHz
+in the last nanosecond). Run times are those of ``signoff sim
+signoff/weytone.toml BENCH --corner C -j 1`` on one ngspice thread, on a machine that
+other runs shared at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Old length
+     - New length
+     - Seconds per corner at tt, old / new
+     - Figure at tt, old / new
+     - Figure at the worst corner, old / new
+   * - startup
+     - 12 ns, three runs
+     - 10 ns
+     - 526 / 416
+     - ``t90_ns`` 0.3828 / 0.3838
+     - slow_hot, ``t90_ns`` 0.7725 / 0.7736
+   * - pull
+     - 1.5 ns, nine runs, read over 0.7 to 1.5 ns
+     - 1.3 ns, read over 0.7 to 1.3 ns
+     - 147 / 121
+     - ``shift_max_mhz`` 52.05 / 51.86
+     - fast_hot, ``shift_max_mhz`` 430.32 / 429.82
+   * - off
+     - 7.5 ns
+     - 7.5 ns, unchanged
+     - 103 (the transient deck alone)
+     - unchanged
+     - unchanged
+
+The start-up record is bounded by its frequency drift check (at most 0.05% over the
+last nanosecond), which the HBTs' self-heating sets. At slow_hot a 9 ns record fails it
+at 0.6 V (70.6 MHz against 57 MHz), and a 10 ns record passes at every tuning with
+fitted drifts of 42.4, 42.9 and 20.2 MHz (38.6, 43.7 and 24.3 MHz at 12 ns). t90 moves
+by about 1 ps, well inside what the 1% swing tolerance of the final value allows. The
+settled frequencies, which the bench prints but no row judges, read up to 0.1 GHz higher
+at 10 ns (110.82 against 110.72 GHz at slow_hot and 0 V), since the self-heating tail
+has not finished.
+
+The pull figure is a difference of two frequencies over the same window. At the phases
+where the load barely pulls, it reads 0.1 to 1.8 MHz depending on the window, which puts
+the figure's resolution near 2 MHz. The 1.3 ns record moves it by 0.19 MHz at tt and
+0.50 MHz at fast_hot, while a 1.2 ns record would move fast_hot's by 5.1 MHz.
+
+The off bench was not shortened. Its late power window must begin about 1 ns after the
+disable edge, since the decaying tone still gives -115 dBm over 5.5 to 6.5 ns against
+-145 dBm over 6.0 to 7.5 ns at tt. Disabling at 3.5 ns instead of 5 ns would save 23 s
+a corner, but the macro is still settling then, and the oxide figure after disable falls
+from 1.0991 to 1.0924 V at tt. Ending at 7 ns leaves the printed figures at tt, but
+moves the late window's own power by 1.7 dB for about 7% of the run time. These off
+figures come from its transient deck alone, run through a configuration outside the
+project's, since the bench's operating point of the whole macro needs the prescaler's
+netlist.
 
 The numerical step at the start of a transient
 ----------------------------------------------

@@ -67,7 +67,7 @@ covers it. Findings are numbered as in the review of the plan.
      - high
      - The start-up measurement fails unless the swing over the last nanosecond is
        within 1% of the nanosecond before, the swing and frequency stop moving cycle by
-       cycle, and the record runs 12 ns.
+       cycle, and the record runs 10 ns.
      - startup bench; pytest case with a 1.45 ns settling time constant
    * - DR8
      - The off and start-up benches hold HBTs at zero current, where npn13G2

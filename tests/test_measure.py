@@ -127,8 +127,9 @@ def test_envelope_follows_each_cycle():
 
 # Start-up (a 1.45 ns settling has a true t90 of 3.34 ns)
 
-def test_settle_time_of_slow_startup():
-    t, v = startup(12e-9)
+@pytest.mark.parametrize("stop", [12e-9, 10e-9])
+def test_settle_time_of_slow_startup(stop):
+    t, v = startup(stop)
     assert settle_time(t, v, EDGE) == pytest.approx(TAU * math.log(10), abs=0.1e-9)
 
 

@@ -193,5 +193,5 @@ a period spread above 5% is rejected as noise rather than measured.
 The start-up figure counts a swing as final only when both the swing and the frequency
 have stopped moving, judged cycle by cycle over the last nanosecond, because a short
 record would otherwise report an early t90. For example, a start-up settling with a
-1.45 ns time constant has a t90 of 3.34 ns, which a 12 ns record reports as 3.33 ns,
-and a 5 ns record fails.
+1.45 ns time constant has a t90 of 3.34 ns, which the bench's 10 ns record reports as
+3.32 ns, and a 5 ns record fails.
