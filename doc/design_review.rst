@@ -67,7 +67,7 @@ covers it. Findings are numbered as in the review of the plan.
      - high
      - The start-up measurement fails unless the swing over the last nanosecond is
        within 1% of the nanosecond before, the swing and frequency stop moving cycle by
-       cycle, and the record runs 12 ns.
+       cycle, and the record runs 10 ns.
      - startup bench; pytest case with a 1.45 ns settling time constant
    * - DR8
      - The off and start-up benches hold HBTs at zero current, where npn13G2
@@ -115,8 +115,10 @@ by reviewers with no part in it. Their findings and what now covers each:
        which the noise-started macro grows, so its gain and the AC span are not the
        circuit's.
      - high
-     - The loop bench is rebuilt with the circuit closed and checked against the
-       growth frequency of the start-up record at every corner and tuning voltage.
+     - The loop bench is rebuilt with the circuit closed and checked against
+       noise-started growth at every corner and tuning voltage. In revision 3 the rule
+       is on its closed-loop pole (within 1 GHz and 10% of the growth rate), since a
+       fast-growing loop crosses zero phase below its pole.
      - ``make loop-check`` (doc/loop_check.rst); ``make span`` factor table
    * - DR13
      - slow_hot and fast_hot differ by 5.7 dB of loop gain with core currents within

@@ -152,19 +152,31 @@ Loop bench zero phase away from the growth frequency
 ----------------------------------------------------
 
 The loop bench takes the return ratio of T1's transconductance with the circuit closed.
-On the extracted core and buffer its closed-loop pole lands within 0.1 GHz of the
-frequency at which a noise-started transient grows at 10 of 12 points, and 1.7 and
-2.1 GHz above it at typical and fast_hot at vtune 0 V. Its zero-phase frequency sits
-1.0 to 7.8 GHz below the growth frequency, so the rule of 1 GHz is met at none of the
-12 points (doc/loop_check.rst). On the schematic of the previous design it was met at 2
-of 12. The cause is the loop itself. It grows fast (up to about 75 per ns at typical),
-and a return ratio whose magnitude slopes across the band crosses zero phase away from
-its pole. A first-order estimate from the slope gives 5.5 GHz at typical and 0.6 V on
-the previous design, against the 6.6 GHz measured there, and the gap shrinks with the
-gain (1.0 GHz at slow_hot and 1.2 V, 1.6 dB). A return ratio taken inside the
-transistor slopes just as steeply, so the bench keeps the terminal one and prints the
-pole (``f_pole_ghz``, ``growth_per_ns``) beside it. The comparison stays a listed miss
-in signoff/pending. Run: ``make loop-check``.
+Its zero-phase frequency sits 1.0 to 8.7 GHz below the frequency at which a
+noise-started transient grows, so a rule of 1 GHz on it was met at none of the 12
+points on the extracted core and buffer (2 of 12 on the schematic of the previous
+design). The cause is the loop itself. It grows fast (up to 81 per ns at fast_hot), and
+a return ratio whose magnitude slopes across the band crosses zero phase away from its
+pole. A first-order estimate from the slope gives 5.5 GHz at typical and 0.6 V on the
+previous design, against the 6.6 GHz measured there, and the gap shrinks with the gain
+(1.0 GHz at slow_hot and 1.2 V, 1.6 dB). A return ratio taken inside the transistor
+slopes just as steeply. The rule is therefore on the closed-loop pole that the bench
+fits (``f_pole_ghz``, ``growth_per_ns``): within 1 GHz of the growth frequency and 10%
+of the growth rate at every point.
+
+The first check of the pole rule met it at 10 of 12 points. At vtune 0 V the pole lay
+1.67 GHz (typical) and 2.10 GHz (fast_hot) above the growth, and its rate 10% and 13%
+above. The pole was not at fault: fits over other bands and orders moved it by at most
+0.13 GHz at typical. The growth was. Its window sat at 0.02 to 0.04 ns, before the noise
+source starts at 0.1 ns, so the tank had been started by the NQS varactors' numerical
+step at the first time step (doc/benches.rst) and grew while vtune and the gates were
+still far from their operating point. The growth bench now loads the tank with 20 ohm
+until 0.15 ns, released by 0.2 ns, and ``weytone.measure.growth`` fails a window that
+begins before 0.2 ns. At typical and 0 V the growth then passes 1% at 0.32 ns, at
+122.73 GHz and 77.4 per ns against the pole's 122.78 GHz and 77.5 per ns, and all 12
+points hold within 0.06 GHz and 1.0%. Runs: ``signoff sim signoff/weytone.toml growth
+--corner tt --at vt=0.0`` and the same at fast_hot, before and after, then ``make
+loop-check``.
 
 Frequency still moving at the end of the start-up record
 --------------------------------------------------------
@@ -273,10 +285,10 @@ one. In a trial copy of the core schematic each side's 70 lv devices became 40 l
 150 hv devices. The curve then rose in two steps, as meant, but the hv devices' large
 fixed capacitance and small ratio cut the span at typical from 3.53 GHz to 0.85 GHz, far
 below the 2 GHz band. Runs: the model bench at tt on the schematic netlists of the design
-and of the trial, each through its own configuration outside the project's, with
-WEYTONE_MODEL_WHOLE=1. The trial was not kept. At the other three corners the row has no figure, because the
-band lies outside the tuning range there (covers row) and the model bench stops. The
-row stays in signoff/pending.
+and of the trial, each through its own configuration outside the project's, with the
+bench's whole sequence. The trial was not kept. At the other three corners the row has
+no figure, because the band lies outside the tuning range there (covers row). The row
+stays in signoff/pending.
 
 Model amplitude balance at slow_hot
 -----------------------------------
@@ -290,6 +302,38 @@ predicted swing and frequency. Its error against the transistors is then 0.05, 0
 0.56 and 0.20 GHz at tt, slow_hot, slow_cold and fast_hot (``make model-agreement``,
 doc/model_agreement.rst). Runs: ``signoff sim signoff/weytone.toml model --corner C`` at
 each corner, then the record.
+
+Model agreement without a figure at three corners
+-------------------------------------------------
+
+The model bench stopped before the macro's transient wherever 122 GHz lay outside the
+model's curve, so the model_agreement row had no figure at slow_hot, slow_cold and
+fast_hot, although the agreement does not depend on 122 GHz. The bench now runs the
+macro and prints ``f_error_max_ghz`` at every corner, and leaves only kvco_ratio and the
+phase noise without a figure there. Its first run at slow_hot then failed before the
+model was solved: since the prescaler's input stage joined the model's fixture, the
+operating point of the line and drive decks failed at 0 V and at 13 of the 25 line
+tunings (gmin and source stepping both failed, after a NaN in an HBT's temperature
+limiting). Looser tolerances, more iterations, a larger gmin, an rshunt and KLU did not
+help, and the same deck without the input stage converged. A 1 Gohm resistor across
+the line ends in the fixture, which carries no current at the symmetric operating point,
+gets every operating point. The bench then gives 0.23 GHz at slow_hot and 0.05 GHz at
+tt. Runs: ``signoff sim signoff/weytone.toml model --corner slow_hot -j 1``, before and
+after, copies of the slow_hot line deck with one option changed each, and the same at
+tt.
+
+Record checks in the post scripts
+---------------------------------
+
+The record reader took its numbers with Python's ``float``, which reads digit-group
+underscores (``2.0_5e+00`` as 2.05), ``infinity`` and non-ASCII digits, so a garbled
+record could still give a figure. Every reader of ngspice records and logs
+(``read_wrdata``, the raw-file readers of ``weytone.stress`` and the model bench, and
+the printed figures) now matches each number against ngspice's format first and fails
+on anything else. The pull bench also read its records without the largest-step check
+that the other transient benches apply, so a record with a gap would have been
+measured. It now passes the deck's 0.1 ps step to ``read_wrdata``. Run:
+``python3 -m pytest tests``.
 
 Chirp table error with 33 breakpoints
 -------------------------------------

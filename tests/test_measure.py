@@ -127,8 +127,9 @@ def test_envelope_follows_each_cycle():
 
 # Start-up (a 1.45 ns settling has a true t90 of 3.34 ns)
 
-def test_settle_time_of_slow_startup():
-    t, v = startup(12e-9)
+@pytest.mark.parametrize("stop", [12e-9, 10e-9])
+def test_settle_time_of_slow_startup(stop):
+    t, v = startup(stop)
     assert settle_time(t, v, EDGE) == pytest.approx(TAU * math.log(10), abs=0.1e-9)
 
 
@@ -326,7 +327,7 @@ def test_truncated_record_fails(record, cut, ending, message):
         read_wrdata(record, ["v(outp)", "v(outn)"])
 
 
-@pytest.mark.parametrize("token", ["2.1x0000e+00", "nan"])
+@pytest.mark.parametrize("token", ["2.1x0000e+00", "nan", "2.0_5e+00", "1_000", "infinity", "1.5e"])
 def test_garbled_record_fails(record, token):
     lines = record.read_text().splitlines(keepends=True)
     fields = lines[500].split()
@@ -335,6 +336,36 @@ def test_garbled_record_fails(record, token):
     record.write_text("".join(lines))
     with pytest.raises(MeasureError, match="line 501"):
         read_wrdata(record, ["v(outp)", "v(outn)"])
+
+
+@pytest.mark.parametrize("text, value", [
+    (" 1e-3", 1e-3), ("-2.5E+01", -25.0), ("1.23456789e-12", 1.23456789e-12), ("+.5", 0.5), ("3.", 3.0),
+    ("0", 0.0), ("-inf", -math.inf),
+])
+def test_number_in_ngspice_format(text, value):
+    assert measure.number(text) == value
+
+
+def test_nan_is_read_for_the_caller_to_judge():
+    assert math.isnan(measure.number("nan"))
+    assert math.isnan(measure.number("-NaN"))
+
+
+@pytest.mark.parametrize("text", [
+    "2.0_5e+00", "1_000", "infinity", "0x10", "1e", "e5", "", " ", "1.2.3", "1d-3", "\u0661\u0662", "--1", "1e+0_1",
+])
+def test_number_outside_ngspice_format_fails(text):
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.number(text)
+
+
+def test_printed_figure_with_digit_groups_fails(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("f_ghz = 122.5\n")
+    assert measure.printed_figures(path) == {"f_ghz": 122.5}
+    path.write_text("f_ghz = 12_2.5\n")
+    with pytest.raises(MeasureError, match="unreadable f_ghz"):
+        measure.printed_figures(path)
 
 
 def test_missing_column_fails(record):
@@ -544,6 +575,22 @@ def test_natural_frequency_of_a_poor_fit_fails():
     noise = np.random.default_rng(5).standard_normal(901) + 1j * np.random.default_rng(6).standard_normal(901)
     with pytest.raises(MeasureError, match="fit"):
         measure.natural_frequencies(frequency, noise, orders=(2, 4))
+
+
+def test_growth_before_the_start_asked_for_fails():
+    # a ring from the record's start that grows at once, as the NQS step gives an unheld tank
+    t = time_grid(1.5e-9)
+    v = 0.4 / np.sqrt(1 + np.exp(-2 * 60e9 * (t - 0.12e-9))) * np.sin(2 * np.pi * 120.3e9 * t)
+    assert growth(t, v)[2] < 0.1e-9
+    with pytest.raises(MeasureError, match="before 0.2 ns"):
+        growth(t, v, after=0.2e-9)
+
+
+def test_growth_after_the_start_asked_for_passes():
+    t = time_grid(1.5e-9)
+    v = 0.4 / np.sqrt(1 + np.exp(-2 * 60e9 * (t - 0.4e-9))) * np.sin(2 * np.pi * 120.3e9 * t)
+    v += 1e-7 * np.random.default_rng(8).standard_normal(len(t))
+    assert growth(t, v, after=0.2e-9)[1] == pytest.approx(60e9, rel=0.05)
 
 
 def test_growth_without_a_final_swing_fails():

@@ -69,10 +69,10 @@ not met, and parts not built yet, are listed in signoff/pending.
 | Model frequency error (GHz) | at most 1 | 0.05 | no figure | no figure | no figure |
 | Pulling into VSWR 2, stretch (MHz) | at most 150 | 10.3 | 7.9 | 33.6 | 238.5 |
 
-Where 122 GHz lies outside the tuning range, the model bench stops and its rows have no
-figure. `make model-agreement` runs the bench's whole sequence there and records a model
-error of 0.23, 0.56 and 0.20 GHz at slow_hot, slow_cold and fast_hot
-(doc/model_agreement.rst).
+Where 122 GHz lies outside the tuning range, the KVCO ratio and phase-noise rows have no
+figure. The model bench still runs the macro there and prints its frequency error, which
+`make model-agreement` recorded as 0.23, 0.54 and 0.09 GHz at slow_hot, slow_cold and
+fast_hot (doc/model_agreement.rst).
 
 The chirp logic (rtl/chirp.sv, doc/chirp.rst) passes its Icarus testbench over whole
 chirps on the model's curve with no failure and no unknown output after reset, and
@@ -230,5 +230,5 @@ a period spread above 5% is rejected as noise rather than measured.
 The start-up figure counts a swing as final only when both the swing and the frequency
 have stopped moving, judged cycle by cycle over the last nanosecond, because a short
 record would otherwise report an early t90. For example, a start-up settling with a
-1.45 ns time constant has a t90 of 3.34 ns, which a 12 ns record reports as 3.33 ns,
-and a 5 ns record fails.
+1.45 ns time constant has a t90 of 3.34 ns, which the bench's 10 ns record reports as
+3.32 ns, and a 5 ns record fails.
