@@ -5,7 +5,9 @@ PDK ?= ihp-sg13g2
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BLOCKS := core buffer bias prescaler_input
+BLOCKS := core buffer bias prescaler
+# the prescaler's netlist carries its input stage, mixer and latch
+PRESCALER_PARTS := $(wildcard xschem/prescaler*.sch xschem/prescaler*.sym)
 XSCHEM_HOME := $(abspath build/home)
 
 export PDK_ROOT PDK FLOW_HOME
@@ -21,15 +23,19 @@ netlists: $(BLOCKS:%=build/netlist/%.spice) $(BLOCKS:%=build/lvs/%.spice) build/
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set lvs_ignore 0; set undo_type memory' -o $(@D) $<
+	  --tcl 'set top_is_subckt 1; set lvs_ignore 0; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
+	  -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # wire loads carry lvs_ignore=open and drop out here
 build/lvs/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(@D) $<
+	  --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
+	  -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+build/netlist/prescaler.spice build/lvs/prescaler.spice: $(PRESCALER_PARTS)
 
 # nets that the stress figures read, from the netlists just built
 build/probes.inc: $(BLOCKS:%=build/netlist/%.spice) netlist/weytone.spice weytone/stress.py
@@ -169,3 +175,22 @@ $(CHIRP_GDS): $(wildcard rtl/chirp*) $(wildcard flow/chirp/*)
 # the datasheet's picture, committed
 chirp-picture: $(CHIRP_GDS)
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(CHIRP_GDS) -rd png=doc/chirp_layout.png
+
+.PHONY: prescaler-sweep prescaler-enable
+
+# the prescaler alone from a 50 ohm source at every corner, doc/prescaler_sweep.csv and
+# its plot; one corner at a time, one thread each
+SWEEP_CORNERS := tt slow_hot slow_cold fast_hot
+prescaler-sweep: netlists
+	rm -rf build/prescaler_sweep
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/record.toml prescaler_sweep --corner $$corner -j 1 --out build/prescaler_sweep/$$corner || exit 1; \
+	done
+	$(PYTHON) -m benches.prescaler_record build/prescaler_sweep
+
+# the prescaler alone at enable, at slow_cold and slow_hot; figures in the run logs
+prescaler-enable: netlists
+	rm -rf build/prescaler_enable
+	for corner in slow_cold slow_hot; do \
+	  signoff sim benches/record.toml prescaler_enable --corner $$corner -j 1 --out build/prescaler_enable/$$corner || exit 1; \
+	done

@@ -5,7 +5,7 @@ Weytone buffer stability, differential mu from 1 to 400 GHz
 .include ../netlist/weytone.spice
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/bias.spice
-.include ../build/netlist/prescaler_input.spice
+.include ../build/netlist/prescaler.spice
 .param vdd=3.3
 
 * supply, and a bias block for each copy, fed as in the macro benches: 100 uA into

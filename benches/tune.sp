@@ -19,10 +19,11 @@ rloadn outn 0 50
 rdivp divp 0 50
 rdivn divn 0 50
 
-* differential kicks into the tank and the first divider stage to start from, since a
+* differential kicks into the tank and both divider stages to start from, since a
 * symmetric divider has an exact solution with every differential at zero
 ikick tankn tankp dc 0 pulse(0 10m 1p 2p 2p 4p 1)
-ikickdiv x1.xpre.master1n x1.xpre.master1p dc 0 pulse(0 2m 1p 2p 2p 4p 1)
+ikickdiv x1.xpre.halfn x1.xpre.halfp dc 0 pulse(0 2m 1p 2p 2p 4p 1)
+ikickdiv2 x1.xpre.xpre.mastern x1.xpre.xpre.masterp dc 0 pulse(0 1m 1p 2p 2p 4p 1)
 
 .include ../build/probes_div.inc
 .save i(vcc) i(vccd) v(divp) v(divn)

@@ -2,6 +2,7 @@
 
 * lumped inductors, Q 15, outside the layout
 .param l1_tail=100p l2_line=28p l3_base=30.7p l4_tap=5p l5_tap=15p l7_load=70p
+.param l8_half=220p l9_choke=2n
 
 .subckt weytone vcc vccd gnd vtune iref en outp outn divp divn
 xmacro vcc vccd gnd vtune iref en outp outn divp divn b1p b1n b1p b1n e1p e1n weytone_div_open
@@ -12,8 +13,19 @@ xmacro vcc vccd gnd vtune iref en outp outn divp divn b1p b1n b1p b1n e1p e1n we
 * ports. The tune bench runs the whole prescaler on outp/outn.
 .subckt weytone_div_open vcc vccd gnd vtune iref en outp outn divp divn b1p b1n r1p r1n e1p e1n
 xvco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n weytone_vco
-xpre vccd gnd outp outn idiv en divp divn prescaler
+xpre vccd gnd outp outn idiv en divp divn weytone_prescaler
 .ends weytone_div_open
+
+* The whole prescaler with its inductors: L8 tunes the first stage's outputs to f/2,
+* and L9 feeds the output pair's collectors, so that the 50 ohm loads take its whole
+* current. Benches of the prescaler alone use this subcircuit too.
+.subckt weytone_prescaler vccd gnd inp inn idiv en divp divn
+xpre vccd gnd inp inn idiv en divp divn halfp halfn colp coln prescaler
+xl8p halfp vccd ind_q15 l={l8_half}
+xl8n halfn vccd ind_q15 l={l8_half}
+xl9p colp vccd ind_q15 l={l9_choke}
+xl9n coln vccd ind_q15 l={l9_choke}
+.ends weytone_prescaler
 
 * Every other bench carries only the prescaler's input stage, the output's next stage,
 * to save the divider's run time.
