@@ -48,12 +48,13 @@ def measure(path):
     dbm, frequency = record_name(path)
     record = read_record(path, MAX_STEP)
     t = record["time"]
-    rise = float(np.interp(0.5, record["v(en)"] / record["v(en)"].max(), t))
+    enable = record["v(en)"]
+    rise = float(t[np.argmax(enable >= 0.5 * enable.max())])
     divided = record["v(divp)"] - record["v(divn)"]
     begin = divides_from(t, divided, frequency, rise)
     try:
         error = divide_error_ppm(t, record["v(inp)"] - record["v(inn)"], record["v(divp)"], record["v(divn)"], 4,
-                                 rise + LIMIT_NS, t[-1])
+                                 rise + LIMIT_NS * 1e-9, t[-1])
     except MeasureError:
         error = None
     return dbm, frequency, rise, begin, error

@@ -72,8 +72,9 @@ def plot(rows, path=PNG_PATH):
         axis.set_yticks([0, 1], ["-8 dBm", "+5.5 dBm"])
         axis.set_ylim(-0.7, 1.7)
         axis.set_ylabel(corner, rotation=0, ha="right", va="center")
-    axes[-1].set_xlabel("input frequency (GHz); shaded: range needed; o divides by four, x does not")
-    figure.suptitle(f"Prescaler alone, schematic ({COMMAND})", fontsize=10)
+    axes[-1].set_xlabel("input frequency (GHz)")
+    figure.suptitle(f"Prescaler alone, schematic ({COMMAND})\no divides by four, x does not, shaded: range needed",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

@@ -48,7 +48,10 @@ def measure_point(path):
         return row
     row["error_ppm"] = round(error, 1)
     row["divides"] = "yes" if error <= LIMIT_PPM else "no"
-    row["pout_dbm"] = round(differential_power_dbm(t, record["v(divp)"], record["v(divn)"], *WINDOW), 2)
+    try:
+        row["pout_dbm"] = round(differential_power_dbm(t, record["v(divp)"], record["v(divn)"], *WINDOW), 2)
+    except MeasureError as failure:
+        row["note"] = str(failure)
     return row
 
 

@@ -303,3 +303,46 @@ code of the 14-bit DAC word moved the frequency by about 1 MHz at the steepest p
 code is now 16 bits wide (0.24 MHz a code there), and the final curve leaves 0.273 MHz
 of error and steps of 3.661 to 4.210 MHz. Runs: ``make chirp-table CURVE=...`` on each
 curve, then the chirp_rtl bench.
+
+Prescaler
+---------
+
+Each note gives the run that showed it. All come from the schematic.
+
+First stage with resistive loads never divides
+   The first stage was a Gilbert cell whose quad is driven from its own outputs, with
+   150 ohm rppd loads. A start-up kick decayed at every input from 40 to 140 GHz, even
+   from 0.27 V a side, and with series peaking of 30 to 250 pH too. With a single pole
+   the loop is a first-order system whose sign is swapped by the input, and such a loop
+   can't reverse its own output. The loads became L8 (220 pH to vccd) with no resistor,
+   and the stage divides. Run: plain ngspice transients of the first stage alone, tt,
+   driven by ideal sources.
+
+First stage at slow_hot from -8 dBm
+   With an Nx=1 rf pair the stage did not divide at slow_hot even from 58 mV a side.
+   Nx=2 made it divide from 58 mV a side at 102 to 114 GHz, but the input followers
+   pass only 35 to 40 mV a side there, and nothing from 2.3 to 3.8 mA in the stage
+   made it divide from 45 mV. Unresolved. Runs: the same plain ngspice transients at
+   slow_hot, then ``make prescaler-sweep`` (no division at -8 dBm at slow_hot).
+
+Second stage too slow at slow_hot
+   In the tune bench at slow_hot the first stage divides 110.28 GHz to 55.14 GHz, and
+   the second stage runs free at 17.6 GHz. Its latches carry about 1.0 mA at slow_hot
+   against 1.24 mA at typical, since each tail is an rppd from a node referenced to vccd
+   through two Vbe. Raising the latches from 1.0 to 1.24 mA at typical fixed slow_cold's
+   top end (121 GHz) but not slow_hot. Unresolved within 12 mA. Run:
+   ``signoff sim signoff/weytone.toml tune --corner slow_hot -j 1``.
+
+Output below -10 dBm
+   With 250 ohm rppd collector loads the output pair at 2.8 mA gave -12.9 dBm at
+   typical, because the loads took a sixth of its current and the drive from the slave
+   is nearly sinusoidal. The loads became L9 (2 nH to vccd) and the latch swing rose to
+   0.34 V, giving -9.8 dBm at typical, -8.3 dBm at fast_hot and -12.1 dBm at
+   slow_cold, which is still short for the reason above. Run:
+   ``signoff sim signoff/weytone.toml tune --corner C -j 1`` at each corner.
+
+vccd current over 12 mA at typical
+   The first tune run with 1.5 mA input followers gave 12.43 mA into vccd, since the
+   macro's +6 dBm output raises the first stage's current above its no-input 11.8 mA.
+   The followers went to 1.2 mA each, and the figure is 11.96 mA. Run:
+   ``signoff sim signoff/weytone.toml tune --corner tt -j 1``, before and after.
