@@ -21,7 +21,7 @@ xcore vcc 0 vtune vb1 vb2 vvar en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp
 xbuf vcc 0 tapp tapn vbf vbc en_buf outp outn colp coln buffer
 rloadp outp 0 50
 rloadn outn 0 50
-xpre vccd 0 outp outn idiv en clkp clkn prescaler_input
+xpre vccd 0 outp outn idiv en clkp clkn divbias prescaler_input
 
 vl3p b1p r3p 0
 vl3n b1n r3n 0

@@ -39,7 +39,7 @@ foreach level 0.0889 0.421
     alterparam amp=$level
     alterparam freq=$f
     reset
-    tran 0.2p 4.5n 0 0.2p
+    tran 0.2p 5.5n 0 0.2p
     wrdata enable_{$level}_{$f} v(inp) v(inn) v(divp) v(divn) v(en) i(vccd)
     destroy all
   end

@@ -16,7 +16,7 @@ vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
 x1 vcc 0 vtune iref en outp outn idiv tankp tankn tankp tankn emitp emitn
 + gnd_core gnd_buffer gnd_bias vb1 vb2 vvar vbf vbc tail weytone_sense
-xpre vccd 0 outp outn idiv en clkp clkn prescaler_input
+xpre vccd 0 outp outn idiv en clkp clkn divbias prescaler_input
 rloadp outp 0 50
 rloadn outn 0 50
 

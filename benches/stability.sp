@@ -19,7 +19,7 @@ creff iref_fwd 0 1p
 renf en_src en_fwd 1k
 xbias_fwd vcc 0 iref_fwd en_fwd vb1_fwd vb2_fwd vvar_fwd vbf_fwd vbc_fwd en_core_fwd en_buf_fwd idiv_fwd bias
 xbuf vcc 0 inp_fwd inn_fwd vbf_fwd vbc_fwd en_buf_fwd outp_fwd outn_fwd colp_fwd coln_fwd buffer
-xpre_fwd vcc 0 outp_fwd outn_fwd idiv_fwd en_fwd clkp_fwd clkn_fwd prescaler_input
+xpre_fwd vcc 0 outp_fwd outn_fwd idiv_fwd en_fwd clkp_fwd clkn_fwd divbias_fwd prescaler_input
 xl7p_fwd colp_fwd vcc ind_q15 l={l7_load}
 xl7n_fwd coln_fwd vcc ind_q15 l={l7_load}
 vtapp tapp 0 dc 0 ac 0.5
@@ -35,7 +35,7 @@ crefr iref_rev 0 1p
 renr en_src en_rev 1k
 xbias_rev vcc 0 iref_rev en_rev vb1_rev vb2_rev vvar_rev vbf_rev vbc_rev en_core_rev en_buf_rev idiv_rev bias
 xbuf_rev vcc 0 inp_rev inn_rev vbf_rev vbc_rev en_buf_rev outp_rev outn_rev colp_rev coln_rev buffer
-xpre_rev vcc 0 outp_rev outn_rev idiv_rev en_rev clkp_rev clkn_rev prescaler_input
+xpre_rev vcc 0 outp_rev outn_rev idiv_rev en_rev clkp_rev clkn_rev divbias_rev prescaler_input
 xl7p_rev colp_rev vcc ind_q15 l={l7_load}
 xl7n_rev coln_rev vcc ind_q15 l={l7_load}
 rsrcp_rev inp_rev 0 30

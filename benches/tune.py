@@ -1,6 +1,7 @@
 """Figures of the tune bench: frequency, power, supply current and device stress."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -12,6 +13,20 @@ from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb
 TUNES = {"0": "0v0", "0.6": "0v6", "1.2": "1v2"}
 BAND_GHZ = (121.0, 123.0)
 WINDOW = (1e-9, 2e-9)
+
+
+def divided_figures(t, clock, divp, divn):
+    """Division error and output power of the prescaler, or None where it does not divide.
+
+    A divider that slips or runs free leaves its rows without a value, while the
+    oscillator's own figures are still printed.
+    """
+    try:
+        return (divide_error_ppm(t, clock, divp, divn, 4, *WINDOW),
+                differential_power_dbm(t, divp, divn, *WINDOW))
+    except MeasureError as error:
+        print(f"tune: {error}", file=sys.stderr)
+        return None
 
 
 def main():
@@ -33,9 +48,11 @@ def main():
             raise MeasureError(f"tank swings more in common mode than differentially at vtune {tune} V")
         frequency[label] = tone(t, outp - outn, *WINDOW)[0] / 1e9
         power[label] = differential_power_dbm(t, outp, outn, *WINDOW)
-        divp, divn = voltage(record, "divp"), voltage(record, "divn")
-        divide[label] = divide_error_ppm(t, outp - outn, divp, divn, 4, *WINDOW)
-        divided_power[label] = differential_power_dbm(t, divp, divn, *WINDOW)
+        divided = divided_figures(t, outp - outn, voltage(record, "divp"), voltage(record, "divn"))
+        if divided is None:
+            print(f"tune: no division at vtune {tune} V", file=sys.stderr)
+        else:
+            divide[label], divided_power[label] = divided
 
         # both pins of the rail count in the supply row
         time = steady["time"]
@@ -59,8 +76,9 @@ def main():
     print(f"idd_div_ma = {worst(divider_current, 'max')[1]:.3f}")
     for label, value in divide.items():
         print(f"divide_error_{label}_ppm = {value:.1f}")
-    print(f"divide_error_ppm = {worst(divide, 'max')[1]:.1f}")
-    print(f"div_pout_min_dbm = {worst(divided_power, 'min')[1]:.3f}")
+    if len(divide) == len(TUNES):
+        print(f"divide_error_ppm = {worst(divide, 'max')[1]:.1f}")
+        print(f"div_pout_min_dbm = {worst(divided_power, 'min')[1]:.3f}")
     print(f"vce_op_max_v = {worst(vce, 'max')[1]:.4f}")
     print(f"vcb_peak_max_v = {worst(vcb, 'max')[1]:.4f}")
     print(f"vox_max_v = {worst(oxide, 'max')[1]:.4f}")

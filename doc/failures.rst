@@ -307,7 +307,9 @@ curve, then the chirp_rtl bench.
 Prescaler
 ---------
 
-Each note gives the run that showed it. All come from the schematic.
+Each note gives the run that showed it. All come from the schematic. "Plain ngspice
+runs" below are transients or operating points of the prescaler alone (its subcircuit
+with L8 and L9) at the named corner, driven from 50 ohm a side as in the sweep.
 
 First stage with resistive loads never divides
    The first stage was a Gilbert cell whose quad is driven from its own outputs, with
@@ -318,31 +320,107 @@ First stage with resistive loads never divides
    and the stage divides. Run: plain ngspice transients of the first stage alone, tt,
    driven by ideal sources.
 
-First stage at slow_hot from -8 dBm
-   With an Nx=1 rf pair the stage did not divide at slow_hot even from 58 mV a side.
-   Nx=2 made it divide from 58 mV a side at 102 to 114 GHz, but the input followers
-   pass only 35 to 40 mV a side there, and nothing from 2.3 to 3.8 mA in the stage
-   made it divide from 45 mV. Unresolved. Runs: the same plain ngspice transients at
-   slow_hot, then ``make prescaler-sweep`` (no division at -8 dBm at slow_hot).
+Tails that follow vccd and the resistor corner
+   Every tail and follower load was an rppd from a node one or two Vbe below vccd. At
+   3.13 V with wcs resistors the prescaler drew 9.6 mA against 12.0 mA at typical, and
+   14.5 mA at fast_hot, so slow_hot lost its second stage and slow_cold its output
+   level. Every tail and follower load is now an npn13G2 whose base sits on a bias line
+   set by QD, which carries twice the idiv copy through the MPD and MPO mirror. The
+   operating points then had every current within 2 % of typical's at slow_cold and
+   fast_hot and 1 to 5 % low at slow_hot. Runs: plain ngspice operating points at tt,
+   slow_hot, slow_cold and fast_hot, before and after.
+
+Base current of the tails on the reference
+   With QD's base and collector tied, the tails' base current came out of QD's 0.3 mA
+   and left it 0.26 mA at slow_hot against 0.29 mA at typical, because beta falls with
+   the wcs HBTs. MNH, an sg13_hv_nmos follower from QD's collector, now carries the base
+   current, and RPD keeps it on with en low. QD then holds 0.20 mA at every corner. Run:
+   plain ngspice operating points at each corner.
+
+QD over 1.6 V
+   With MNH's gate on QD's collector, QD stood at 1.70 V collector-emitter at typical.
+   RQD (3.5 kohm) between MPO's drain and QD's collector takes 0.7 V, and QD sits at
+   1.0 V. Run: plain ngspice operating point at tt.
+
+Tails short of their aims
+   The first sizes, degeneration in proportion to the aim currents, gave 77 to 80 % of
+   most aims, because QD runs at a lower current density than the tails (Nx=1 at 0.2 mA
+   against 0.5 to 1.5 mA a unit), so its Vbe is 30 to 50 mV lower. The degeneration
+   widths were raised by the measured shortfall. The offset grows with temperature,
+   which is why slow_hot stays about 4 % below typical. Run: plain ngspice operating
+   points at each corner.
+
+Tail sources over 1.6 V with en low
+   With only the emitter switch, a disabled source's emitter rests a little below the
+   bias line while its collector rises with its pair's emitters to within a Vbe of
+   vccd. The off bench gave 1.64 to 2.10 V collector-emitter on the sources at tt
+   (2.10 V on the output tail's). A second sg13_hv_nmos switch on en now stands between
+   each tail and its source's collector, so with en low the collector falls to the
+   base, and the disabled prescaler's largest Vce is QD's. Run:
+   ``signoff sim signoff/weytone.toml off --corner tt -j 1``.
+
+Tail source over 1.6 V at fast_hot
+   The first tune run at fast_hot put the rf tail's source QST at 1.56 V and the output
+   tail's at 1.54 V collector-emitter, 0.1 V more than the plain operating points had
+   shown. Rppd in series with the tails took the excess at first. Once the top switches
+   were in, their drop did part of that work, and the series rppd were shortened again
+   so that the sources keep about 0.45 V at slow_hot. The largest prescaler Vce at
+   fast_hot is now 1.26 V. Runs: ``signoff sim signoff/weytone.toml tune --corner
+   fast_hot -j 1``, with the largest prescaler collector-emitter voltage read from the
+   bench's operating point, and plain ngspice operating points at slow_hot.
+
+Switch gates slow down en
+   With the emitter switches at 20 um a mA and the top switches at twice that, about
+   750 um of sg13_hv gate hung on en. In the enable record en, driven through 1 kohm,
+   crossed half its swing at 1.27 ns instead of near 0.6 ns and ended the run at
+   2.93 V, so the division-error window 3 ns after it held only five divided cycles and
+   no point counted as dividing. The emitter switches are now 8 um a mA (MSD scaled
+   with them) and the top switches twice that, about 280 um in all, and the enable run
+   lasts 5.5 ns. Run: ``make prescaler-enable`` (slow_cold).
 
 Second stage too slow at slow_hot
-   In the tune bench at slow_hot the first stage divides 110.28 GHz to 55.14 GHz, and
-   the second stage runs free at 17.6 GHz. Its latches carry about 1.0 mA at slow_hot
-   against 1.24 mA at typical, since each tail is an rppd from a node referenced to vccd
-   through two Vbe. Raising the latches from 1.0 to 1.24 mA at typical fixed slow_cold's
-   top end (121 GHz) but not slow_hot. Unresolved within 12 mA. Run:
-   ``signoff sim signoff/weytone.toml tune --corner slow_hot -j 1``.
+   With rppd tails, whose latches carried 1.0 mA there, the second stage ran free at 17.6 GHz in
+   the tune bench at slow_hot. Typical's currents at slow_hot (1.1 mA latches, 0.27 mA
+   clock followers) still did not toggle at 118 GHz from +5.5 dBm, nor did clock
+   followers at 0.6 mA alone. Latches at 1.5 mA with 230 ohm loads and clock followers
+   at 0.6 mA did. The latches now run at 1.7 mA into 180 ohm and the clock followers at
+   0.45 mA, and the second stage toggles at 118 GHz from -3.5 dBm at slow_hot. Runs:
+   plain ngspice transients at slow_hot, 106 and 118 GHz, then the tune bench at
+   slow_hot.
 
-Output below -10 dBm
+First stage at slow_hot near the macro's level
+   With L8 at 220 pH and 24 fF coupling, the first tune run at slow_hot divided at 0 and
+   0.6 V tuning and slipped at 1.2 V (114.6 GHz, where the macro gives -3.5 dBm). The
+   first stage needs about 55 mV a side on its rf pair there. Coupling of about 30 fF
+   (4.5 um square, 9.0 fF input load at typical and 9.7 fF at wcs) and L8 at 250 pH
+   now let it divide at all three tunings. A 6 um square gave 1.2 dB more drive but 10.6 fF
+   at wcs. Runs: ``signoff sim signoff/weytone.toml tune --corner slow_hot -j 1``, plain
+   ngspice transients at slow_hot, and an AC run of the input at 122 GHz.
+
+First stage at slow_hot from -8 dBm
+   At -8 dBm the rf pair gets 36 to 42 mV a side at slow_hot, and the first stage needs
+   about 55 mV. None of these made it divide at 112 GHz from -8 dBm: input followers at
+   Nx=1 (1.0 and 1.4 mA), rf tail currents from 2.0 to 4.0 mA, an rf pair of Nx=1 or
+   Nx=3, L8 from 180 to 350 pH, and 54 fF of coupling. Lower rf tail current helped at
+   118 GHz from -5 dBm (2.0 mA divided, 2.7 and 3.4 mA did not), and 2.3 mA was kept.
+   Unresolved. Runs: plain ngspice transients at slow_hot, 106 to 118 GHz, -8 to
+   -2 dBm.
+
+Output below -10 dBm at slow_hot
    With 250 ohm rppd collector loads the output pair at 2.8 mA gave -12.9 dBm at
-   typical, because the loads took a sixth of its current and the drive from the slave
-   is nearly sinusoidal. The loads became L9 (2 nH to vccd) and the latch swing rose to
-   0.34 V, giving -9.8 dBm at typical, -8.3 dBm at fast_hot and -12.1 dBm at
-   slow_cold, which is still short for the reason above. Run:
-   ``signoff sim signoff/weytone.toml tune --corner C -j 1`` at each corner.
+   typical, so its loads became L9 (2 nH to vccd). With every current now
+   held, the output gives -8.9 dBm at typical but -11.9 dBm at slow_hot, where the
+   master swings 0.45 V peak to peak against 0.58 V at typical. Tried at slow_hot,
+   114.6 GHz and -3.5 dBm: the output tail from 2.9 to 3.3 mA (+0.7 dB), latch loads of
+   220 ohm (+0.35 dB, and 260 ohm stops the second stage), clock followers at 0.7 mA
+   (+0.3 dB), an Nx=2 output pair (no change) and 30 or 50 ohm of emitter
+   degeneration in the output pair (-2.1 and -3.4 dB). The first three together give
+   -11.7 dBm but take the typical current to about 12.0 mA. Unresolved within 12 mA.
+   Runs: plain ngspice transients at slow_hot and tt.
 
 vccd current over 12 mA at typical
    The first tune run with 1.5 mA input followers gave 12.43 mA into vccd, since the
-   macro's +6 dBm output raises the first stage's current above its no-input 11.8 mA.
-   The followers went to 1.2 mA each, and the figure is 11.96 mA. Run:
+   macro's +6 dBm output raised the resistor-tailed first stage's current above its
+   no-input 11.8 mA. With every tail a current source the input no longer moves it.
+   The input followers now run at 0.85 mA, and the figure is 11.81 mA. Runs:
    ``signoff sim signoff/weytone.toml tune --corner tt -j 1``, before and after.

@@ -2,7 +2,7 @@
 
 * lumped inductors, Q 15, outside the layout
 .param l1_tail=100p l2_line=28p l3_base=30.7p l4_tap=5p l5_tap=15p l7_load=70p
-.param l8_half=220p l9_choke=2n
+.param l8_half=250p l9_choke=2n
 
 .subckt weytone vcc vccd gnd vtune iref en outp outn divp divn
 xmacro vcc vccd gnd vtune iref en outp outn divp divn b1p b1n b1p b1n e1p e1n weytone_div_open
@@ -31,7 +31,7 @@ xl9n coln vccd ind_q15 l={l9_choke}
 * to save the divider's run time.
 .subckt weytone_open vcc vccd gnd vtune iref en outp outn b1p b1n r1p r1n e1p e1n
 xvco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n weytone_vco
-xpre vccd gnd outp outn idiv en clkp clkn prescaler_input
+xpre vccd gnd outp outn idiv en clkp clkn divbias prescaler_input
 .ends weytone_open
 
 .subckt weytone_vco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n

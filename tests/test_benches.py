@@ -3,6 +3,7 @@ import pytest
 
 from benches.macro import check_log
 from benches.startup import rising_edge
+from benches.tune import divided_figures
 from weytone.measure import MeasureError
 
 
@@ -38,3 +39,22 @@ def test_enable_with_two_rising_edges_fails():
     enable = 3.3 * ((t > 0.2e-9) & (t < 0.4e-9) | (t > 0.6e-9))
     with pytest.raises(MeasureError):
         rising_edge(t, enable, 1.65)
+
+
+# Divided figures of the tune bench
+
+def divider_record(divided_hz, step=0.1e-12, stop=2e-9):
+    t = np.arange(0, stop + step / 2, step)
+    clock = np.sin(2 * np.pi * 120e9 * t)
+    divided = 0.1 * np.tanh(4 * np.sin(2 * np.pi * divided_hz * t))
+    return t, clock, divided, -divided
+
+
+def test_tune_divided_figures_of_a_divider():
+    error_ppm, dbm = divided_figures(*divider_record(30e9))
+    assert error_ppm < 1
+    assert -12 < dbm < -5
+
+
+def test_tune_free_running_divider_gives_no_figures():
+    assert divided_figures(*divider_record(17.6e9)) is None

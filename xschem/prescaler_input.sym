@@ -35,5 +35,8 @@ T {clkp} 115 -6 0 1 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=clkn dir=out sim_pinnumber=8}
 L 4 140 20 120 20 {}
 T {clkn} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 37.5 142.5 42.5 {name=bias dir=out sim_pinnumber=9}
+L 4 140 40 120 40 {}
+T {bias} 115 34 0 1 0.2 0.2 {}
 T {@symname} -60 135 0 0 0.3 0.3 {}
 T {@name} 80 -50 0 0 0.2 0.2 {}

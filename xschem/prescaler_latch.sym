@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -30 120 -30 {}
-L 4 -120 150 120 150 {}
-L 4 -120 -30 -120 150 {}
-L 4 120 -30 120 150 {}
+L 4 -120 170 120 170 {}
+L 4 -120 -30 -120 170 {}
+L 4 120 -30 120 170 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vccd dir=inout sim_pinnumber=1}
 L 4 -140 0 -120 0 {}
 T {vccd} -115 -6 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {qp} 115 -6 0 1 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=qn dir=out sim_pinnumber=9}
 L 4 140 20 120 20 {}
 T {qn} 115 14 0 1 0.2 0.2 {}
-T {@symname} -60 155 0 0 0.3 0.3 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=bias dir=in sim_pinnumber=10}
+L 4 -140 140 -120 140 {}
+T {bias} -115 134 0 0 0.2 0.2 {}
+T {@symname} -60 175 0 0 0.3 0.3 {}
 T {@name} 80 -50 0 0 0.2 0.2 {}

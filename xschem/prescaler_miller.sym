@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -30 120 -30 {}
-L 4 -120 110 120 110 {}
-L 4 -120 -30 -120 110 {}
-L 4 120 -30 120 110 {}
+L 4 -120 130 120 130 {}
+L 4 -120 -30 -120 130 {}
+L 4 120 -30 120 130 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vccd dir=inout sim_pinnumber=1}
 L 4 -140 0 -120 0 {}
 T {vccd} -115 -6 0 0 0.2 0.2 {}
@@ -32,5 +32,8 @@ T {outp} 115 -6 0 1 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=outn dir=out sim_pinnumber=7}
 L 4 140 20 120 20 {}
 T {outn} 115 14 0 1 0.2 0.2 {}
-T {@symname} -60 115 0 0 0.3 0.3 {}
+B 5 -142.5 97.5 -137.5 102.5 {name=bias dir=in sim_pinnumber=8}
+L 4 -140 100 -120 100 {}
+T {bias} -115 94 0 0 0.2 0.2 {}
+T {@symname} -60 135 0 0 0.3 0.3 {}
 T {@name} 80 -50 0 0 0.2 0.2 {}
