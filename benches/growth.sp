@@ -2,6 +2,8 @@ Weytone growth from tank noise at the enabled operating point
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
+* weytone_open carries prescaler_input, which no cell of the deck names
+.include ../build/netlist/prescaler.spice
 
 .param vdd=3.3 vt=0.6 noise_rms=0
 

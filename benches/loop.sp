@@ -2,6 +2,8 @@ Weytone loop gain, return ratio of T1's transconductance with the loop closed
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
+* weytone_open carries prescaler_input, which no cell of the deck names
+.include ../build/netlist/prescaler.spice
 
 .param vdd=3.3 vt=0.6 
 

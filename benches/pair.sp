@@ -2,6 +2,8 @@ Weytone output pair under mismatch at 0.6 V tuning
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
+* weytone_open carries prescaler_input, which no cell of the deck names
+.include ../build/netlist/prescaler.spice
 
 .param vdd=3.3
 

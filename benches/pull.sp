@@ -2,6 +2,8 @@ Weytone pulling into a VSWR 2 load at eight phases
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
+* weytone_open carries prescaler_input, which no cell of the deck names
+.include ../build/netlist/prescaler.spice
 
 .param vdd=3.3 phase_deg=0 mismatch=0
 * load of reflection mismatch/3 at angle phase, as R in series with L or C at 122 GHz

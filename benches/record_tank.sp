@@ -2,6 +2,8 @@ Weytone tank admittance with the loop closed, at vtune 0, 0.6 and 1.2 V
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
+* weytone_open carries prescaler_input, which no cell of the deck names
+.include ../build/netlist/prescaler.spice
 
 .param vdd=3.3 vt=0
 

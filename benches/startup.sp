@@ -2,6 +2,8 @@ Weytone start-up from tank noise after enable, at 0, 0.6 and 1.2 V tuning
 
 .include ../netlist/inductors.spice
 .include ../netlist/weytone.spice
+* weytone_open carries prescaler_input, which no cell of the deck names
+.include ../build/netlist/prescaler.spice
 
 .param vdd=3.3 vt=0 enabled=0 noise_rms=0 t_edge=0.5n
 
