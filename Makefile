@@ -178,18 +178,23 @@ chirp-picture: $(CHIRP_GDS)
 .PHONY: prescaler-sweep prescaler-enable
 
 # the prescaler alone from a 50 ohm source at every corner, doc/prescaler_sweep.csv and
-# its plot; one corner at a time, one thread each
+# its plot; the corners run side by side, one thread each
 SWEEP_CORNERS := tt slow_hot slow_cold fast_hot
 prescaler-sweep: netlists
-	rm -rf build/prescaler_sweep
-	for corner in $(SWEEP_CORNERS); do \
-	  signoff sim benches/record.toml prescaler_sweep --corner $$corner -j 1 --out build/prescaler_sweep/$$corner || exit 1; \
-	done
+	rm -rf build/prescaler_sweep build/prescaler_marks/sweep_*
+	$(MAKE) -j 4 $(SWEEP_CORNERS:%=build/prescaler_marks/sweep_%)
 	$(PYTHON) -m benches.prescaler_record build/prescaler_sweep
 
-# the prescaler alone at enable, at slow_cold and slow_hot; figures in the run logs
+build/prescaler_marks/sweep_%:
+	signoff sim benches/record.toml prescaler_sweep --corner $* -j 1 --out build/prescaler_sweep/$*
+	@mkdir -p $(@D) && touch $@
+
+# the prescaler alone at enable, at slow_cold and slow_hot side by side; figures in the
+# run logs
 prescaler-enable: netlists
-	rm -rf build/prescaler_enable
-	for corner in slow_cold slow_hot; do \
-	  signoff sim benches/record.toml prescaler_enable --corner $$corner -j 1 --out build/prescaler_enable/$$corner || exit 1; \
-	done
+	rm -rf build/prescaler_enable build/prescaler_marks/enable_*
+	$(MAKE) -j 2 build/prescaler_marks/enable_slow_cold build/prescaler_marks/enable_slow_hot
+
+build/prescaler_marks/enable_%:
+	signoff sim benches/record.toml prescaler_enable --corner $* -j 1 --out build/prescaler_enable/$*
+	@mkdir -p $(@D) && touch $@

@@ -398,3 +398,74 @@ out of reach within the specification's topology, lv MOS varactors, 1.2 V of tun
 of the 16 to 20 GHz that the process spread needs. The row is still run at every corner
 and stays printed as unmet with its best figure in signoff/pending, and so does the
 phase-noise row, which can't be judged where 122 GHz lies outside the tuning range.
+
+Review of the prescaler plan
+----------------------------
+
+The prescaler's plan was read by a reviewer with no part in it, with the requirements,
+the plan and the measured figures of the landed macro, and no simulation. Each finding
+below is numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - outp and outn sit at 0 V DC behind the buffer's DC block, so input followers with
+       their bases on them carry no current at any corner, and even fast_hot's 0.42 V
+       peak a side never reaches one Vbe.
+     - medium
+     - Each follower base is fed through a cap_cmim (about 30 fF) from its output and
+       biased through 3 kohm of rppd from the prescaler's own line, 0.16 V below vccd.
+       The load is 9.0 fF a side enabled at typical and 9.7 fF with the ss and wcs
+       models, including a 2 fF plate and wire estimate (doc/prescaler.rst).
+     - ``prescaler`` rows at every corner, ``output_power`` row with the prescaler's
+       input stage on the outputs in every macro bench
+   * - PR2
+     - The specification's supply row is the macro's current and vccd is a second pin
+       of the same rail, so a 30 mA prescaler beside the landed 68.5 mA gives 98.5 mA
+       against 70 mA.
+     - high
+     - The tune bench's idd_max_ma sums vcc and vccd, and it prints vccd alone as
+       idd_div_ma. The prescaler runs at 11.8 mA at typical, and the buffer's current
+       was halved (8.1 mA tail, 2.2 mA followers), which keeps slow_hot's output above
+       -8 dBm.
+     - ``supply_current`` row at typical, ``output_power`` row at slow_hot
+   * - PR3
+     - With followers between the latches, a latch pair's Vce is Vbe(follower) plus
+       Vbe(pair): 1.74 V at tt and 1.87 V at slow_cold at the balanced point, above
+       1.6 V.
+     - high
+     - Each latch of the static stage is driven straight from the other latch's
+       collectors, and followers stand only before the clock pairs. The prescaler's
+       largest operating-point Vce is 1.26 V (fast_hot).
+     - ``hbt_vce`` row (the tune bench's stress figures include every prescaler HBT),
+       ``hbt_vce_disabled`` row
+   * - PR4
+     - If en stops the iref copy, the bias lines fall to 0 V and the followers and
+       output pair stand the whole supply, and they charge at enable for longer than
+       3 ns. A symmetric divider under a differential clock also has an exact solution
+       with every differential at zero, so in a noiseless transient only roundoff
+       starts it.
+     - high
+     - The iref copy and both bias lines stay live with en low, and en only opens the
+       switches below each current source and between each tail and its source. The
+       prescaler draws 0.35 mA from vccd with en low. The tune deck kicks the first
+       stage's tank and the second stage's master latch.
+     - off bench (operating point of the whole macro with en low, ``hbt_vce_disabled``,
+       ``hbt_vcb_disabled``), ``make prescaler-enable`` at slow_cold and slow_hot
+   * - PR5
+     - The clean-clone CI run measured 1850 s at this review, over the 30 minutes
+       already, and the prescaler roughly doubles the device count of each macro run
+       that carries it.
+     - high
+     - Only the tune bench runs the whole prescaler. Every other macro bench carries
+       its input stage, the output's next stage. The start-up record went from 12 to
+       10 ns and the pull record from 1.5 to 1.3 ns, each shown to give the same figure
+       within its resolution (doc/benches.rst).
+     - CI time printed by ``.ci/run``

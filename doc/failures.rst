@@ -523,6 +523,21 @@ Output below -10 dBm at slow_hot
    -11.7 dBm but take the typical current to about 12.0 mA. Unresolved within 12 mA.
    Runs: plain ngspice transients at slow_hot and tt.
 
+First stage at slow_hot after the buffer's current cut
+   With the buffer at half its current the macro's output at slow_hot fell to -5.8 dBm
+   at vtune 1.2 V (114.57 GHz), and there the first stage did not start: the divided
+   output was the second stage running free at 22 GHz (2.98e5 ppm), while 0 and 0.6 V
+   still divided. The first stage's tank rang down after its kick in every trial at
+   that point: L8 at 220 and 200 pH, the buffer's tail 12% higher (RRF 12% longer,
+   +0.4 dB of input), the kick moved to 0.4 and 0.6 ns after the oscillator had started,
+   followers at Nx=1, and an rf pair at Nx=1 with Nx=1 followers. A lower rf tail
+   current decayed more slowly (2.0, 1.7, 1.4 and 1.1 mA, slowest at 1.4 mA), and the
+   rf pair at Nx=1 with a 1.4 mA tail came close. Nx=1 at 1.4 mA with the input
+   followers raised from 0.85 to 1.25 mA each divides (16 ppm), and the current that the
+   rf tail gave up pays for the followers. Runs: plain ngspice on copies of the run
+   folder of ``signoff sim signoff/weytone.toml tune --corner slow_hot -j 1``, at 1.2 V
+   only, with the netlist edited for each trial.
+
 vccd current over 12 mA at typical
    The first tune run with 1.5 mA input followers gave 12.43 mA into vccd, since the
    macro's +6 dBm output raised the resistor-tailed first stage's current above its

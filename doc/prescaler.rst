@@ -53,7 +53,7 @@ the ratio of the widths. QD runs at a lower current density than the sources, wh
 makes their Vbe 30 to 50 mV larger, and the widths carry the measured correction. That
 offset grows with temperature, so slow_hot runs about 4 % below typical.
 
-A second switch on en, twice as wide, stands between each tail and its source's
+A second switch on en, at least twice as wide, stands between each tail and its source's
 collector. With en low both switches are open, the source's collector falls to its base
 and every source stays far below 1.6 V. Where a tail sits high (the output pair and the
 followers' loads) an rppd in series with that switch takes the excess, so that no source
@@ -107,60 +107,49 @@ Ports
 Devices
 -------
 
-Collector currents at the operating point without input (plain ngspice operating point
-of build/netlist/prescaler.spice with L8 and L9, schematic). The slow_hot column shows
-the bias holding the currents at the corner where rppd tails lost a fifth (Design
-failures, Prescaler).
+Each current below is set by its source's degeneration width against QD's, so it is
+the design value at every corner. The whole prescaler's measured current comes from the
+tune bench further down.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Devices
-     - tt
-     - slow_hot
+     - Current
    * - input followers
      - QFP, QFN, npn13G2 Nx=2, source loads
-     - 0.88 mA each
-     - 0.85
+     - 1.25 mA each
    * - first stage rf pair
-     - QRP, QRN, Nx=2, source tail QST (Nx=2)
-     - 2.32 mA in all
-     - 2.23
+     - QRP, QRN, Nx=1, source tail QST (Nx=2)
+     - 1.4 mA in all
    * - first stage quad
      - QAP, QAN, QBP, QBN, Nx=1
      - a quarter of the rf tail each
-     -
    * - followers to the second stage
      - QFP, QFN (top level), Nx=1, source loads
-     - 0.46 mA each
-     - 0.46
+     - 0.45 mA each
    * - latches (master and slave)
      - clock, track and hold pairs Nx=1, 180 ohm loads, source tail
-     - 1.67 mA a latch
-     - 1.62
+     - 1.7 mA a latch
    * - output pair
      - QOP, QON, Nx=1, source tail QSTO (Nx=2)
-     - 2.94 mA in all
-     - 2.84
+     - 2.9 mA in all
    * - bias
      - RBL, MPD, MPO, QD, MNH, RPD
      - 0.35 mA
-     - 0.35 mA
-   * - whole prescaler
-     -
-     - 11.63 mA
-     - 11.32 mA
 
 A single npn13G2 at 1 V collector-emitter peaks at 346 GHz fT near 3 mA at Nx=1 and
 near 5 mA at Nx=2 (tt, AC run of one device), so every device runs at or below its peak
-density. The rf pair is Nx=2 because at Nx=1 the first stage needs more input at
-slow_hot.
+density. The rf pair is Nx=1 at 1.4 mA because the first stage starts from the least
+input at slow_hot there. A larger rf pair loads the followers more, and a larger rf
+current damps the tank through the diode-connected half of the quad more than it pumps
+it (Design failures, Prescaler).
 
 Results
 -------
 
-Tune bench, whole macro with the schematic prescaler
+Tune bench, whole macro with the schematic prescaler and the extracted core and buffer
 (``signoff sim signoff/weytone.toml tune --corner C -j 1``). The stress column is the
 largest operating-point collector-emitter voltage of any prescaler HBT, read from the
 bench's operating points, and the macro's own output (pout_min_dbm) is the prescaler's
@@ -176,32 +165,31 @@ input.
      - Prescaler Vce
      - Macro output
    * - tt
-     - 2.1
-     - -8.86
-     - 11.81
+     - 4.0
+     - -8.89
+     - 11.67
      - 1.06 V
-     - +5.6 dBm
+     - +1.9 dBm
    * - slow_hot
-     - 2.0
-     - -11.95
-     - 11.42
+     - 9.4
+     - -13.00
+     - 11.29
      - 1.03 V
-     - -3.5 dBm
+     - -5.7 dBm
    * - slow_cold
-     - 29.3
-     - -9.02
-     - 11.69
+     - 26.2
+     - -9.05
+     - 11.55
      - 1.17 V
-     - +3.8 dBm
+     - +0.7 dBm
    * - fast_hot
-     - 4.7
-     - -9.37
-     - 11.74
+     - 5.6
+     - -9.40
+     - 11.61
      - 1.26 V
-     - +5.6 dBm
+     - +2.0 dBm
 
 The largest Vce is QD's at every corner but fast_hot, where it is a latch's tail source.
-The smallest, a source's, is 0.56 V at slow_hot and 0.63 V at slow_cold.
 
 Off bench (``signoff sim signoff/weytone.toml off --corner C -j 1``): the disabled
 prescaler's largest Vce is QD's, 1.04 V at tt and 1.15 V at slow_cold, and it draws
@@ -222,26 +210,26 @@ without input.
      - Output where it divides
    * - tt
      - 116 to 128 GHz
-     - 90 to 140
+     - 95 to 140
      - 90 to 150
-     - -9.9 to -8.5 dBm
+     - -10.0 to -8.6 dBm
    * - slow_hot
      - 106 to 118
      - nowhere
      - 90 to 125
-     - -13.3 to -10.6 dBm
+     - -14.0 to -11.1 dBm
    * - slow_cold
      - 109 to 121
-     - 90 to 135
+     - 95 to 135
      - 90 to 150
-     - -10.4 to -8.6 dBm
+     - -10.6 to -8.8 dBm
    * - fast_hot
      - 124 to 134
-     - 95 to 140
+     - 100 to 140
      - 90 to 150
-     - -10.4 to -8.9 dBm
+     - -10.5 to -9.1 dBm
 
-Without input the first stage stays quiet at every corner (3 to 12 mV on halfp - halfn),
+Without input the first stage stays quiet at every corner (3 to 13 mV on halfp - halfn),
 but the second stage runs free (200 to 256 mV peak to peak on divp - divn), as a static
 divider does under a balanced clock, so during start-up the PLL can see a tone before
 the VCO's output reaches the prescaler.
@@ -262,40 +250,39 @@ after en is at most 250 ppm.
      - Error from 3 ns
    * - slow_cold
      - -8 dBm
-     - 0.31 ns, 0.35 ns
-     - 2.8 ppm, 2.8 ppm
+     - 0.29 ns, 0.28 ns
+     - 3.0 ppm, 2.9 ppm
    * - slow_cold
      - +5.5 dBm
-     - 0.26 ns, 0.24 ns
-     - 4.0 ppm, 3.6 ppm
+     - 0.27 ns, 0.27 ns
+     - 1.7 ppm, 5.0 ppm
    * - slow_hot
      - -8 dBm
      - does not divide
      - -
    * - slow_hot
      - +5.5 dBm
-     - 0.70 ns, 0.71 ns
-     - 1.4 ppm, 1.0 ppm
+     - 0.80 ns, 0.81 ns
+     - 4.9 ppm, 7.3 ppm
 
 What is not met
 ---------------
 
 At slow_hot the prescaler does not divide from -8 dBm anywhere from 90 to 150 GHz. The
-input followers pass 36 to 42 mV a side to the rf pair there, and the first stage needs
-about 55 mV. It divides at slow_hot from the macro's own level in the tune bench (-2.2
-to -3.5 dBm) and from +5.5 dBm over 90 to 125 GHz. The attempts are in Design
-failures, Prescaler.
+followers pass about 40 mV a side to the rf pair there, and the first stage needs more.
+In the macro it divides at every tuning of every corner, since the macro's own output at
+slow_hot is -4.7 to -5.7 dBm, and alone it divides from +5.5 dBm over 90 to 125 GHz.
+The attempts are in Design failures, Prescaler.
 
-The output at slow_hot is -11.9 dBm in the tune bench against -10, and -13.3 to -10.6
-dBm in the sweep. The master swings 0.45 V peak to peak at slow_hot against 0.58 V at
-typical, and the output pair follows it. The changes that helped (more output current,
-larger latch loads, faster clock followers) together reach -11.7 dBm but take the
-typical current to about 12.0 mA.
+The output at slow_hot is -13.0 dBm in the tune bench against the plan's -10 dBm, and
+-14.0 to -11.1 dBm in the sweep. The master swings about three quarters of its typical
+swing at slow_hot, and the output pair follows it. The changes that helped (more output
+current, larger latch loads, faster clock followers) gave about 1.2 dB together but take
+the typical current past the 12 mA budget.
 
-In the sweep the output falls to -10.4 dBm at the top of the band at slow_cold and
-fast_hot from +5.5 dBm, and to -10.1 dBm at fast_hot from -8 dBm. The tune bench's
-figures at those corners are -9.0 and -9.4 dBm.
+In the sweep the output falls to -10.0 to -10.6 dBm at the edges of the range at tt,
+slow_cold and fast_hot. The tune bench's figures at those corners are -8.9 to -9.4 dBm.
 
 Every figure here comes from the schematic with wire estimates. The prescaler has no
-layout yet, so the margins of 0.19 mA at typical and 0.34 V of Vce at fast_hot are still
+layout yet, so the margins of 0.33 mA at typical and 0.34 V of Vce at fast_hot are still
 to be checked on an extracted layout.

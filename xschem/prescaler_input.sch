@@ -94,12 +94,12 @@ C {lab_pin.sym} 920 70 0 1 {name=l43 sig_type=std_logic lab=vccd}
 C {lab_pin.sym} 880 100 0 0 {name=l44 sig_type=std_logic lab=basep}
 C {lab_pin.sym} 920 130 0 1 {name=l45 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 920 100 0 1 {name=l46 sig_type=std_logic lab=gnd}
-T {follower, Nx=2 at 0.85 mA to drive the Nx=2 rf pair} 940 50 0 0 0.2 0.2 {}
+T {follower, Nx=2 at 1.25 mA to drive the rf pair at 115 GHz, slow_hot} 940 50 0 0 0.2 0.2 {}
 C {capa.sym} 1200 100 0 0 {name=CWCP m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1200 70 0 1 {name=l47 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 1200 130 0 1 {name=l48 sig_type=std_logic lab=gnd}
 T {wire estimate} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RCLP w=1u l=3.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RCLP w=1.47u l=3.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l49 sig_type=std_logic lab=clkp}
 C {lab_pin.sym} 0 330 0 1 {name=l50 sig_type=std_logic lab=rlp}
 T {860 ohm takes 0.75 V, under 1.6 V Vce at fast_hot} 40 250 0 0 0.2 0.2 {}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 620 270 0 1 {name=l55 sig_type=std_logic lab=clp}
 C {lab_pin.sym} 580 300 0 0 {name=l56 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 620 330 0 1 {name=l57 sig_type=std_logic lab=elp}
 C {lab_pin.sym} 620 300 0 1 {name=l58 sig_type=std_logic lab=gnd}
-T {follower load, 0.85 mA} 640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RELP w=2.24u l=1.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {follower load, 1.25 mA} 640 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RELP w=3.29u l=1.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 1 {name=l59 sig_type=std_logic lab=elp}
 C {lab_pin.sym} 900 330 0 1 {name=l60 sig_type=std_logic lab=slp}
 T {degeneration} 940 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MSLP l=0.45u w=7u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MSLP l=0.45u w=10.3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l61 sig_type=std_logic lab=slp}
 C {lab_pin.sym} 1180 300 0 0 {name=l62 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 330 0 1 {name=l63 sig_type=std_logic lab=gnd}
@@ -147,7 +147,7 @@ C {capa.sym} 1200 600 0 0 {name=CWCN m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1200 570 0 1 {name=l75 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 1200 630 0 1 {name=l76 sig_type=std_logic lab=gnd}
 T {wire estimate} 1240 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RCLN w=1u l=3.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RCLN w=1.47u l=3.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l77 sig_type=std_logic lab=clkn}
 C {lab_pin.sym} 0 830 0 1 {name=l78 sig_type=std_logic lab=rln}
 T {drops 0.75 V} 40 750 0 0 0.2 0.2 {}
@@ -163,11 +163,11 @@ C {lab_pin.sym} 580 800 0 0 {name=l84 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 620 830 0 1 {name=l85 sig_type=std_logic lab=eln}
 C {lab_pin.sym} 620 800 0 1 {name=l86 sig_type=std_logic lab=gnd}
 T {follower load} 640 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RELN w=2.24u l=1.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RELN w=3.29u l=1.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 770 0 1 {name=l87 sig_type=std_logic lab=eln}
 C {lab_pin.sym} 900 830 0 1 {name=l88 sig_type=std_logic lab=sln}
 T {degeneration} 940 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MSLN l=0.45u w=7u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MSLN l=0.45u w=10.3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l89 sig_type=std_logic lab=sln}
 C {lab_pin.sym} 1180 800 0 0 {name=l90 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 830 0 1 {name=l91 sig_type=std_logic lab=gnd}

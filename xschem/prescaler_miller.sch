@@ -12,13 +12,13 @@ C {ipin.sym} -400 -520 0 0 {name=p5 lab=en}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=outp}
 C {opin.sym} -400 -480 0 0 {name=p7 lab=outn}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=bias}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QRP model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QRP model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ma}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {rf pair, Nx=2 keeps 1.15 mA below high injection at 125 C} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QRN model=npn13G2 spiceprefix=X Nx=2}
+T {rf pair, Nx=1 at 0.7 mA a side, the least input load on the followers} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QRN model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=tail}
@@ -35,12 +35,12 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=et}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {tail, 2.3 mA from the bias line} 1240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RET w=6.6u l=1.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {tail, 1.4 mA, nearest the start threshold at slow_hot} 1240 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RET w=3.98u l=1.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l17 sig_type=std_logic lab=et}
 C {lab_pin.sym} 1500 30 0 1 {name=l18 sig_type=std_logic lab=st}
 T {degeneration} 1540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MST l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MST l=0.45u w=10.9u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l19 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1780 0 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1820 30 0 1 {name=l21 sig_type=std_logic lab=gnd}
