@@ -48,7 +48,7 @@ foreach tune 0 0.6 1.2
   alterparam enabled=0
   reset
   save v(outp) v(outn) v(en) v(vtune)
-  tran 0.1p 10n 0 0.1p
+  tran 0.1p 12n 0 0.1p
   wrdata startup_$tune v(outp) v(outn) v(en) v(vtune)
   destroy all
 end

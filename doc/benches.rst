@@ -215,9 +215,8 @@ as short as their measurements allow. Each length was checked on a full-length r
 tt and at the bench's worst corner, with the core and buffer extracted. The figures at
 the shorter length come from the same record cut at that time, which is what a shorter
 run gives, since a transient depends only on its past. The shorter decks were then run
-at those corners, and they print the same figures. The 10 ns start-up deck also passes at
-slow_cold and fast_hot (``t90_ns`` 0.4085 and 0.3756, drifts of at most 19.9 and 27.7 MHz
-in the last nanosecond). Run times are those of ``signoff sim
+at those corners, and they print the same figures. The start-up record was cut to 10 ns
+this way and then went back to 12 ns (below). Run times are those of ``signoff sim
 signoff/weytone.toml BENCH --corner C -j 1`` on one ngspice thread, on a machine that
 other runs shared at the time.
 
@@ -232,10 +231,10 @@ other runs shared at the time.
      - Figure at the worst corner, old / new
    * - startup
      - 12 ns, three runs
-     - 10 ns
-     - 526 / 416
-     - ``t90_ns`` 0.3828 / 0.3838
-     - slow_hot, ``t90_ns`` 0.7725 / 0.7736
+     - 12 ns, unchanged (10 ns was tried)
+     - 526 / 416 at 10 ns
+     - ``t90_ns`` 0.3828 / 0.3838 at 10 ns
+     - slow_hot, ``t90_ns`` 0.7725 / 0.7736 at 10 ns
    * - pull
      - 1.5 ns, nine runs, read over 0.7 to 1.5 ns
      - 1.3 ns, read over 0.7 to 1.3 ns
@@ -250,13 +249,16 @@ other runs shared at the time.
      - unchanged
 
 The start-up record is bounded by its frequency drift check (at most 0.05% over the
-last nanosecond), which the HBTs' self-heating sets. At slow_hot a 9 ns record fails it
-at 0.6 V (70.6 MHz against 57 MHz), and a 10 ns record passes at every tuning with
-fitted drifts of 42.4, 42.9 and 20.2 MHz (38.6, 43.7 and 24.3 MHz at 12 ns). t90 moves
-by about 1 ps, well inside what the 1% swing tolerance of the final value allows. The
-settled frequencies, which the bench prints but no row judges, read up to 0.1 GHz higher
-at 10 ns (110.82 against 110.72 GHz at slow_hot and 0 V), since the self-heating tail
-has not finished.
+last nanosecond), which the HBTs' self-heating and the tank noise set. Before the
+buffer's current was halved, a 9 ns record failed it at slow_hot and 0.6 V (70.6 MHz
+against 57 MHz), and a 10 ns record passed at every tuning with fitted drifts of 42.4,
+42.9 and 20.2 MHz (38.6, 43.7 and 24.3 MHz at 12 ns), with t90 moving by about 1 ps.
+With the buffer at half its current and the prescaler's input stage on the outputs, the
+clean-clone run of commit b677f5f failed the 10 ns record at 0.6 V at slow_hot
+(-62.7 MHz) and slow_cold (94.5 MHz), so the record is 12 ns again. At 12 ns the drifts
+are -38.1, -43.7 and -29.0 MHz at slow_hot and 1.1, -54.5 and 1.3 MHz at slow_cold
+(``signoff sim signoff/weytone.toml startup --corner C -j 1``, extracted core and
+buffer), and slow_cold's 0.6 V point has the least margin.
 
 The pull figure is a difference of two frequencies over the same window. At the phases
 where the load barely pulls, it reads 0.1 to 1.8 MHz depending on the window, which puts

@@ -422,8 +422,8 @@ below is numbered as in that review.
      - medium
      - Each follower base is fed through a cap_cmim (about 30 fF) from its output and
        biased through 3 kohm of rppd from the prescaler's own line, 0.16 V below vccd.
-       The load is 9.0 fF a side enabled at typical and 9.7 fF with the ss and wcs
-       models, including a 2 fF plate and wire estimate (doc/prescaler.rst).
+       The load is 7.7 fF a side at typical and 8.9 fF at slow_hot, including a 2 fF
+       plate and wire estimate (AC run of the prescaler alone, doc/prescaler.rst).
      - ``prescaler`` rows at every corner, ``output_power`` row with the prescaler's
        input stage on the outputs in every macro bench
    * - PR2
@@ -432,7 +432,7 @@ below is numbered as in that review.
        against 70 mA.
      - high
      - The tune bench's idd_max_ma sums vcc and vccd, and it prints vccd alone as
-       idd_div_ma. The prescaler runs at 11.8 mA at typical, and the buffer's current
+       idd_div_ma. The prescaler runs at 11.7 mA at typical, and the buffer's current
        was halved (8.1 mA tail, 2.2 mA followers), which keeps slow_hot's output above
        -8 dBm.
      - ``supply_current`` row at typical, ``output_power`` row at slow_hot
@@ -465,7 +465,8 @@ below is numbered as in that review.
        that carries it.
      - high
      - Only the tune bench runs the whole prescaler. Every other macro bench carries
-       its input stage, the output's next stage. The start-up record went from 12 to
-       10 ns and the pull record from 1.5 to 1.3 ns, each shown to give the same figure
-       within its resolution (doc/benches.rst).
+       its input stage, the output's next stage. The pull record went from 1.5 to
+       1.3 ns, shown to give the same figure within its resolution. A 10 ns start-up
+       record failed its drift check with the final design, so it stays 12 ns
+       (doc/benches.rst).
      - CI time printed by ``.ci/run``

@@ -139,14 +139,14 @@ reaches 90% of its swing 0.45 ns after the en edge at typical, so the 3 ns row h
 there with room. Run: bias block bench (benches/bias_dc.sp) at the four corners, and
 ``signoff sim signoff/weytone.toml startup --corner tt``.
 
-Pulling at slow_cold (stretch row)
-----------------------------------
+Pulling (stretch row)
+---------------------
 
-Into a VSWR 2 load the frequency moves by at most 42 MHz at typical, 8 MHz at slow_hot
-and 1 MHz at fast_hot, but by 239 MHz at slow_cold with the load at 225 degrees,
-against the stretch goal of 150 MHz. The cause has not been analysed yet, and nothing
-was changed, since the row gates nothing. Run: the pull bench in ``signoff run
-signoff/weytone.toml``.
+Into a VSWR 2 load the frequency once moved by 239 MHz at one corner, against the stretch
+goal of 150 MHz, and the cause was not analysed. With the prescaler's input stage on the
+outputs and the buffer's current halved it moves by at most 50.8 MHz (slow_cold), and
+the row is met at every corner. Nothing was changed for it. Runs: the pull bench in
+``signoff run signoff/weytone.toml``, extracted core and buffer.
 
 Loop bench zero phase away from the growth frequency
 ----------------------------------------------------
@@ -521,7 +521,9 @@ Output below -10 dBm at slow_hot
    (+0.3 dB), an Nx=2 output pair (no change) and 30 or 50 ohm of emitter
    degeneration in the output pair (-2.1 and -3.4 dB). The first three together give
    -11.7 dBm but take the typical current to about 12.0 mA. Unresolved within 12 mA.
-   Runs: plain ngspice transients at slow_hot and tt.
+   With the buffer's current halved and the first stage changed for slow_hot, the tune
+   bench gives -13.0 dBm at slow_hot. Runs: plain ngspice transients at slow_hot and tt,
+   and ``signoff sim signoff/weytone.toml tune --corner slow_hot -j 1``.
 
 First stage at slow_hot after the buffer's current cut
    With the buffer at half its current the macro's output at slow_hot fell to -5.8 dBm

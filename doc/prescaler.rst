@@ -15,8 +15,9 @@ How it works
 
 The input followers take outp/outn through about 30 fF of cap_cmim each, so the
 prescaler puts at most 10 fF a side on the output. A plain ngspice AC run of the
-prescaler alone at 122 GHz, including the 2 fF plate and wire estimate, gives 9.0 fF
-enabled and 7.8 fF disabled at typical, and 9.7 and 8.3 fF with the ss and wcs models.
+prescaler alone (weytone_prescaler) at 122 GHz, including the 2 fF plate and wire
+estimate, gives 7.7 fF a side enabled and disabled at typical, and 8.9 fF enabled and
+8.1 fF disabled at slow_hot (ss, wcs, 125 C, 3.13 V).
 The followers' bases sit on the line, 0.16 V below vccd.
 
 The first stage is a regenerative (Miller) divider. It is a double-balanced mixer: the
@@ -271,7 +272,7 @@ What is not met
 At slow_hot the prescaler does not divide from -8 dBm anywhere from 90 to 150 GHz. The
 followers pass about 40 mV a side to the rf pair there, and the first stage needs more.
 In the macro it divides at every tuning of every corner, since the macro's own output at
-slow_hot is -4.7 to -5.7 dBm, and alone it divides from +5.5 dBm over 90 to 125 GHz.
+slow_hot is -4.6 to -5.7 dBm, and alone it divides from +5.5 dBm over 90 to 125 GHz.
 The attempts are in Design failures, Prescaler.
 
 The output at slow_hot is -13.0 dBm in the tune bench against the plan's -10 dBm, and

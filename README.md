@@ -40,39 +40,47 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit 0919acb,
-1765 s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
+Every figure below comes from one run of `.ci/run` on a clean clone (commit RUNCOMMIT,
+RUNTIME s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
 signoff/buffer.toml and signoff/weytone.toml. The core and buffer are simulated from
-their extracted layouts (wiring capacitance, parallel fingers merged) and the bias
-block from its schematic with estimated wire loads. Model figures come from the model
-bench of the same run (doc/model.rst), and every phase-noise figure is an estimate from
-.noise. doc/datasheet.rst gives every figure at every corner, with plots. Rows that are
-not met, and parts not built yet, are listed in signoff/pending.
+their extracted layouts (wiring capacitance, parallel fingers merged), and the bias
+block and the prescaler from their schematics with estimated wire loads. Model figures
+come from the model bench of the same run (doc/model.rst), and every phase-noise figure
+is an estimate from .noise. doc/datasheet.rst gives every figure at every corner, with
+plots. Rows that are not met are listed in signoff/pending.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.66 / 121.55 / 123.63 | 110.26 / 112.73 / 114.57 | 112.78 / 113.95 / 117.12 | 126.89 / 127.80 / 129.31 |
-| Cover margin (GHz) | at least 0 | 0.34 | -8.43 | -5.88 | -5.89 |
-| Output power, lowest of three (dBm) | at least -8 | 5.33 | -3.87 | 3.52 | 5.50 |
-| Supply current (mA) | at most 70 at tt | 68.5 | 53.5 | 66.6 | 67.5 |
-| HBT collector-emitter at its operating point (V) | at most 1.6 | 1.369 | 1.317 | 1.339 | 1.509 |
-| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.222 | 0.776 | 0.814 | 1.360 |
-| Varactor oxide (V) | at most 1.5 | 1.119 | 0.993 | 1.226 | 0.954 |
-| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.359 | 0.719 | 0.404 | 0.372 |
-| Output with en low (dBm) | at most -40 | -141.3 | -134.9 | -139.9 | -143.1 |
+| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.67 / 121.56 / 123.64 | 110.31 / 112.74 / 114.57 | 112.81 / 114.03 / 117.13 | 127.09 / 128.02 / 129.52 |
+| Cover margin (GHz) | at least 0 | 0.33 | -8.43 | -5.87 | -6.09 |
+| Output power, lowest of three (dBm) | at least -8 | 1.89 | -5.67 | 0.67 | 1.96 |
+| Supply current, vcc plus vccd (mA) | at most 70 at tt | 68.57 | 55.33 | 66.46 | 66.76 |
+| of which vccd, the prescaler (mA) | | 11.67 | 11.29 | 11.55 | 11.61 |
+| Division error, worst of three tunings (ppm) | at most 250 | 4.0 | 9.4 | 26.2 | 5.6 |
+| Divided output power into 2 x 50 ohm (dBm) | | -8.89 | -13.00 | -9.05 | -9.40 |
+| HBT collector-emitter at its operating point (V) | at most 1.6 | 1.403 | 1.345 | 1.356 | 1.501 |
+| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.222 | 0.775 | 0.815 | 1.357 |
+| Varactor oxide (V) | at most 1.5 | 1.119 | 0.992 | 1.225 | 0.953 |
+| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | STARTUP |
+| Output with en low (dBm) | at most -40 | -141.7 | -135.4 | -140.3 | -143.4 |
 | HBT collector-emitter with en low (V) | at most 1.6 | 1.291 | 1.111 | 1.188 | 1.511 |
-| Buffer stability factor, 1 to 400 GHz | at least 1 | 1.180 | 1.167 | 1.168 | 1.191 |
+| vccd with en low (mA) | | 0.356 | 0.350 | 0.351 | 0.359 |
+| Buffer stability factor, 1 to 400 GHz | at least 1 | 1.130 | 1.158 | 1.149 | 1.118 |
 | Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 7.56 | | | |
-| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 4.75 to 5.64 | | | |
-| KVCO ratio within 121 to 123 GHz (model) | at most 4 | 7.30 | no figure | no figure | no figure |
+| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 1.50 to 2.16 | | | |
+| KVCO ratio within 121 to 123 GHz (model) | at most 4 | 7.26 | no figure | no figure | no figure |
 | Phase noise at 1 MHz from 122 GHz (model, dBc/Hz) | at most -78 | -79.3 | no figure | no figure | no figure |
-| Model frequency error (GHz) | at most 1 | 0.05 | no figure | no figure | no figure |
-| Pulling into VSWR 2, stretch (MHz) | at most 150 | 10.3 | 7.9 | 33.6 | 238.5 |
+| Model frequency error (GHz) | at most 1 | 0.06 | 0.23 | 0.56 | 0.10 |
+| Pulling into VSWR 2, stretch (MHz) | at most 150 | 8.4 | 4.4 | 50.8 | 1.2 |
 
 Where 122 GHz lies outside the tuning range, the KVCO ratio and phase-noise rows have no
-figure. The model bench still runs the macro there and prints its frequency error, which
-`make model-agreement` recorded as 0.23, 0.54 and 0.09 GHz at slow_hot, slow_cold and
-fast_hot (doc/model_agreement.rst).
+figure. The model bench still runs the macro there and prints its frequency error.
+
+The prescaler's rows are judged on the division error in the tune bench, where the
+whole prescaler runs on outp/outn. Alone, from a 50 ohm source, it divides over every
+corner's range with 4 GHz to spare from -8 and +5.5 dBm, except at slow_hot from
+-8 dBm, and its output at slow_hot is below the plan's -10 dBm (doc/prescaler.rst).
+Both stand in signoff/pending.
 
 The chirp logic (rtl/chirp.sv, doc/chirp.rst) passes its Icarus testbench over whole
 chirps on the model's curve with no failure and no unknown output after reset, and
@@ -82,13 +90,14 @@ violation.
 
 The drawn blocks on their own (signoff/core.toml and signoff/buffer.toml, both SIGNOFF
 PASS): zero DRC errors and an LVS match for each, loop gain 7.55 dB at typical on the
-extracted core, and a buffer stability factor of at least 1.167 (slow_hot) on the
+extracted core, and a buffer stability factor of at least 1.118 (fast_hot) on the
 extracted buffer. The planted faults caught are the missing buffer tail via (LVS), the
-mistyped vb1 trim resistor (loop gain) and the chirp logic's slope taken from the wrong
-breakpoint pair (chirp testbench). The fourth, the ref1 filter capacitors on the wrong
-net, moves the phase noise at typical from -79.3 to -67.6 dBc/Hz, but signoff can't count
-the catch while the phase-noise row has no figure at three corners, so it stands in
-signoff/pending.
+mistyped vb1 trim resistor (loop gain), the chirp logic's slope taken from the wrong
+breakpoint pair (chirp testbench) and the prescaler's master latch fed from the slave
+the wrong way round (division error). The fifth, the ref1 filter capacitors on the
+wrong net, moves the phase noise at typical from -79.3 to -67.6 dBc/Hz, but signoff
+can't count the catch while the phase-noise row has no figure at three corners, so it
+stands in signoff/pending.
 
 ### Band coverage
 
@@ -232,5 +241,5 @@ a period spread above 5% is rejected as noise rather than measured.
 The start-up figure counts a swing as final only when both the swing and the frequency
 have stopped moving, judged cycle by cycle over the last nanosecond, because a short
 record would otherwise report an early t90. For example, a start-up settling with a
-1.45 ns time constant has a t90 of 3.34 ns, which the bench's 10 ns record reports as
-3.32 ns, and a 5 ns record fails.
+1.45 ns time constant has a t90 of 3.34 ns, which the bench's 12 ns record reports as
+3.33 ns, and a 5 ns record fails.
