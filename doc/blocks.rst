@@ -1,8 +1,11 @@
 Blocks
 ======
 
-The macro is three xschem schematics joined by a hand-written top level
-(netlist/weytone.spice) that also holds the lumped inductors. Each inductor is the
+The oscillator is three xschem schematics, core, buffer and bias, joined by a
+hand-written top level (netlist/weytone.spice) that also holds the lumped inductors.
+The prescaler on outp/outn is a fourth (xschem/prescaler.sch with its input stage,
+regenerative first stage and latch), described in doc/prescaler.rst, and its L8 and L9
+sit in the same top level. Each inductor is the
 ``ind_q15`` subcircuit: an inductance with the series resistance that gives Q 15 at
 122 GHz. The inductors stay outside the layout, which is why their ends are ports of
 the blocks.

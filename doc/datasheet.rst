@@ -28,7 +28,7 @@ Every figure below names the run that made it and its source:
   at the same corner; every phase-noise figure is an estimate from .noise;
 - routed: the chirp logic after the kit's OpenROAD flow.
 
-The run is the clean-clone run of ``.ci/run`` on commit 0919acb (1765 s on
+The run is the clean-clone run of ``.ci/run`` on commit a8e3aa6 (1170 s on
 8 cores).
 
 Ports
@@ -162,9 +162,9 @@ Where a row is judged at typical alone, the other corners are left empty.
      - extracted, tune; prescaler schematic
    * - Swing to 90% after enable, worst of 0 / 0.6 / 1.2 V (at most 3 ns)
      - 0.380
-     - no figure
-     - no figure
-     - 0.393
+     - 0.767
+     - 0.433
+     - 0.392
      - extracted, startup
    * - Output with en low (at most -40 dBm)
      - -141.7

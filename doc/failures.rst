@@ -322,6 +322,18 @@ tt. Runs: ``signoff sim signoff/weytone.toml model --corner slow_hot -j 1``, bef
 after, copies of the slow_hot line deck with one option changed each, and the same at
 tt.
 
+Start-up record at 10 ns
+------------------------
+
+The start-up record was cut from 12 to 10 ns to save CI time, after full-length runs
+showed the same t90 and drifts within the check at slow_hot, slow_cold and fast_hot.
+With the buffer's current halved and the prescaler's input stage on the outputs, the
+clean-clone run of commit b677f5f then failed the drift check at 0.6 V at slow_hot
+(-62.7 MHz over the last nanosecond against 57 MHz) and slow_cold (94.5 MHz), so those
+corners had no start-up figure. The record is 12 ns again, where the drifts are at most
+43.7 MHz at slow_hot and 54.5 MHz at slow_cold. Runs: ``.ci/run`` on a clean clone, then
+``signoff sim signoff/weytone.toml startup --corner C -j 1`` at 12 ns.
+
 Record checks in the post scripts
 ---------------------------------
 

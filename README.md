@@ -40,8 +40,8 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit RUNCOMMIT,
-RUNTIME s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
+Every figure below comes from one run of `.ci/run` on a clean clone (commit a8e3aa6,
+1170 s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
 signoff/buffer.toml and signoff/weytone.toml. The core and buffer are simulated from
 their extracted layouts (wiring capacitance, parallel fingers merged), and the bias
 block and the prescaler from their schematics with estimated wire loads. Model figures
@@ -61,7 +61,7 @@ plots. Rows that are not met are listed in signoff/pending.
 | HBT collector-emitter at its operating point (V) | at most 1.6 | 1.403 | 1.345 | 1.356 | 1.501 |
 | HBT collector-base at the swing's peak (V) | at most 3.5 | 1.222 | 0.775 | 0.815 | 1.357 |
 | Varactor oxide (V) | at most 1.5 | 1.119 | 0.992 | 1.225 | 0.953 |
-| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | STARTUP |
+| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.380 | 0.767 | 0.433 | 0.392 |
 | Output with en low (dBm) | at most -40 | -141.7 | -135.4 | -140.3 | -143.4 |
 | HBT collector-emitter with en low (V) | at most 1.6 | 1.291 | 1.111 | 1.188 | 1.511 |
 | vccd with en low (mA) | | 0.356 | 0.350 | 0.351 | 0.359 |
