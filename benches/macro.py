@@ -6,6 +6,8 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 from weytone.measure import MeasureError, read_wrdata
 from weytone.stress import flatten, read_subcircuits
 
@@ -100,6 +102,12 @@ def window(record, start, stop):
     """The part of a record between two times."""
     keep = (record["time"] >= start) & (record["time"] <= stop)
     return {name: values[keep] for name, values in record.items()}
+
+
+def mean_current_ma(record, branch):
+    """Average current into a supply over a record, in mA, from its ngspice branch current."""
+    time = record["time"]
+    return float(-np.trapezoid(record[branch], time) / (time[-1] - time[0]) * 1e3)
 
 
 def post(name, main):

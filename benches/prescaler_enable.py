@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from benches.macro import check_log, post, read_record, run_folder, window
+from benches.macro import check_log, post, read_record, run_folder
 from weytone.measure import MeasureError, divide_error_ppm
 
 MAX_STEP = 0.2e-12

@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from benches.macro import check_log, post, read_record, run_folder, window
+from benches.macro import check_log, mean_current_ma, post, read_record, run_folder, window
 from weytone.measure import MeasureError, differential_power_dbm, divide_error_ppm
 
 WINDOW = (0.9e-9, 2.0e-9)
@@ -27,18 +27,13 @@ def point_name(path):
     return found.group(1), float(found.group(2))
 
 
-def mean_current_ma(record):
-    time = record["time"]
-    return float(-np.trapezoid(record["i(vccd)"], time) / (time[-1] - time[0]) * 1e3)
-
-
 def measure_point(path):
     """One row: whether the point divides, its error, output power and vccd current."""
     level, frequency = point_name(path)
     record = read_record(path, MAX_STEP)
     steady = window(record, *WINDOW)
     t = record["time"]
-    row = {"dbm": LEVELS_DBM[level], "f_ghz": frequency / 1e9, "idd_ma": round(mean_current_ma(steady), 3),
+    row = {"dbm": LEVELS_DBM[level], "f_ghz": frequency / 1e9, "idd_ma": round(mean_current_ma(steady, "i(vccd)"), 3),
            "error_ppm": "", "pout_dbm": "", "note": ""}
     try:
         error = divide_error_ppm(t, record["v(inp)"] - record["v(inn)"], record["v(divp)"], record["v(divn)"], 4,

@@ -192,7 +192,10 @@ def simulate(benches, corner, out, netlists=None, at=None, config=CONFIG):
 
 def read_figures(text):
     """Every 'name = number' line, the last value of each name."""
-    found = re.findall(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", text, re.MULTILINE)
+    # the number must end where its field ends: a word boundary alone would read "2.0_5e+00"
+    # as 2. and "1.5GHz" as 1.
+    found = re.findall(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])", text,
+                       re.MULTILINE)
     return {name: float(value) for name, value in found}
 
 

@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from benches.macro import (DIVIDER_NETS, MAX_STEP, check_log, macro_devices, post, read_record, run_folder,
-                           window)
+from benches.macro import (DIVIDER_NETS, MAX_STEP, check_log, macro_devices, mean_current_ma, post, read_record,
+                           run_folder, window)
 from weytone.measure import MeasureError, differential_power_dbm, divide_error_ppm, tone, worst
 from weytone.stress import hbts, read_ascii_raw, voltage, worst_oxide, worst_vcb, worst_vce
 
@@ -55,9 +55,7 @@ def main():
             divide[label], divided_power[label] = divided
 
         # both pins of the rail count in the supply row
-        time = steady["time"]
-        supply = {pin: -np.trapezoid(steady[f"{pin}#branch"], time) / (time[-1] - time[0]) * 1e3
-                  for pin in ("vcc", "vccd")}
+        supply = {pin: mean_current_ma(steady, f"{pin}#branch") for pin in ("vcc", "vccd")}
         current[label] = supply["vcc"] + supply["vccd"]
         divider_current[label] = supply["vccd"]
         vce[label] = worst_vce(devices, point)[0]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.loop_check import agrees
-from benches.macro import check_log
+from benches.macro import check_log, mean_current_ma
 from benches.pull import frequency as pull_frequency
 from benches.startup import rising_edge
 from benches.tune import divided_figures
@@ -89,3 +89,9 @@ def test_tune_divided_figures_of_a_divider():
 
 def test_tune_free_running_divider_gives_no_figures():
     assert divided_figures(*divider_record(17.6e9)) is None
+
+
+def test_mean_supply_current_from_branch():
+    t = np.linspace(0, 1e-9, 101)
+    record = {"time": t, "vccd#branch": -11.7e-3 + 1e-3 * np.sin(2 * np.pi * 10e9 * t)}
+    assert mean_current_ma(record, "vccd#branch") == pytest.approx(11.7, abs=1e-3)

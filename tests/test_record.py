@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.record import judged, read_echoes, rppd_subcircuit
+from benches.record import judged, read_echoes, read_figures, rppd_subcircuit
 from benches.record_op import convergence, read_point
 from benches.record_tank import admittance_zero
 from weytone.measure import MeasureError
@@ -164,3 +164,12 @@ def test_echoed_figures_and_limits():
     assert judged("tune", "vce_op_max_v", 1.5)[1] is True
     assert judged("tune", "pout_min_dbm", -9.0)[1] is False
     assert judged("tune", "pout_min_dbm", -7.0)[1] is True
+
+
+def test_figures_read_only_whole_numbers():
+    figures = read_figures("f_ghz = 121.5\npout_dbm = -2.5E+00\nidd_ma = 68.6, vccd\n")
+    assert figures == {"f_ghz": 121.5, "pout_dbm": -2.5, "idd_ma": 68.6}
+
+
+def test_garbled_figures_are_not_read():
+    assert read_figures("f_ghz = 2.0_5e+00\nspan = 1.5GHz\nstep = 1.2.3\n") == {}
