@@ -13,7 +13,7 @@ iref0 0 iref0 100u
 ciref0 iref0 0 1p
 ven en_drive 0 pulse(0 {vdd} 1n 50p 50p 2n 10n)
 ren0 en_drive en0 1k
-x0 vcc0 0 iref0 en0 vb1_0 vb2_0 vvar_0 vbf_0 vbc_0 en_core0 en_buf0 idiv0 bias
+x0 vcc0 0 iref0 en0 vb1_0 vb2_0 vvar_0 vvar_mid_0 vvar_low_0 vbf_0 vbc_0 en_core0 en_buf0 idiv0 bias
 ridiv0 vcc0 idiv0 1.57k
 ccore0 en_core0 0 0.5p
 cbuf0 en_buf0 0 0.5p
@@ -23,7 +23,7 @@ vcc1 vcc1 0 {vdd}
 iref1 0 iref1 100u
 ciref1 iref1 0 1p
 ren1 en_drive en1 1k
-x1 vcc1 0 iref1 en1 vb1_1 vb2_1 vvar_1 vbf_1 vbc_1 en_core1 en_buf1 idiv1 bias
+x1 vcc1 0 iref1 en1 vb1_1 vb2_1 vvar_1 vvar_mid_1 vvar_low_1 vbf_1 vbc_1 en_core1 en_buf1 idiv1 bias
 ridiv1 vcc1 idiv1 1.57k
 ccore1 en_core1 0 0.5p
 cbuf1 en_buf1 0 0.5p
@@ -33,8 +33,8 @@ iload_vb1 vb1_1 0 200u
 iload_vb2 vb2_1 0 200u
 iload_vbf vbf_1 0 50u
 iload_vbc vbc_1 0 100u
-rvar_p vvar_1 var_gate_p 250
-rvar_n vvar_1 var_gate_n 250
+rvar_p vvar_1 vvar_mid_1 vvar_low_1 var_gate_p 250
+rvar_n vvar_1 vvar_mid_1 vvar_low_1 var_gate_n 250
 cvar_p var_gate_p 0 0.3p
 cvar_n var_gate_n 0 0.3p
 

@@ -13,11 +13,11 @@ vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
 
 * offsets on vb1, vb2 and the tail move the bias for the sensitivities
-xbias vcc 0 iref en vb1_bias vb2_bias vvar vbf vbc en_core en_buf idiv bias
+xbias vcc 0 iref en vb1_bias vb2_bias vvar vvar_mid vvar_low vbf vbc en_core en_buf idiv bias
 vofs1 vb1 vb1_bias {vofs1}
 vofs2 vb2 vb2_bias {vofs2}
 itail 0 tail {itail}
-xcore vcc 0 vtune vb1 vb2 vvar en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn l3mid core
+xcore vcc 0 vtune vb1 vb2 vvar vvar_mid vvar_low en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn l3mid core
 xbuf vcc 0 tapp tapn vbf vbc en_buf outp outn colp coln buffer
 rloadp outp 0 50
 rloadn outn 0 50

@@ -17,7 +17,7 @@ ven en_src 0 {vdd}
 ireff 0 iref_fwd dc 100u
 creff iref_fwd 0 1p
 renf en_src en_fwd 1k
-xbias_fwd vcc 0 iref_fwd en_fwd vb1_fwd vb2_fwd vvar_fwd vbf_fwd vbc_fwd en_core_fwd en_buf_fwd idiv_fwd bias
+xbias_fwd vcc 0 iref_fwd en_fwd vb1_fwd vb2_fwd vvar_fwd vvar_mid_fwd vvar_low_fwd vbf_fwd vbc_fwd en_core_fwd en_buf_fwd idiv_fwd bias
 xbuf vcc 0 inp_fwd inn_fwd vbf_fwd vbc_fwd en_buf_fwd outp_fwd outn_fwd colp_fwd coln_fwd buffer
 xpre_fwd vcc 0 outp_fwd outn_fwd idiv_fwd en_fwd clkp_fwd clkn_fwd divbias_fwd prescaler_input
 xl7p_fwd colp_fwd vcc ind_q15 l={l7_load}
@@ -33,7 +33,7 @@ rloadn_fwd outn_fwd 0 50
 irefr 0 iref_rev dc 100u
 crefr iref_rev 0 1p
 renr en_src en_rev 1k
-xbias_rev vcc 0 iref_rev en_rev vb1_rev vb2_rev vvar_rev vbf_rev vbc_rev en_core_rev en_buf_rev idiv_rev bias
+xbias_rev vcc 0 iref_rev en_rev vb1_rev vb2_rev vvar_rev vvar_mid_rev vvar_low_rev vbf_rev vbc_rev en_core_rev en_buf_rev idiv_rev bias
 xbuf_rev vcc 0 inp_rev inn_rev vbf_rev vbc_rev en_buf_rev outp_rev outn_rev colp_rev coln_rev buffer
 xpre_rev vcc 0 outp_rev outn_rev idiv_rev en_rev clkp_rev clkn_rev divbias_rev prescaler_input
 xl7p_rev colp_rev vcc ind_q15 l={l7_load}

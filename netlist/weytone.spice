@@ -36,8 +36,8 @@ xpre vccd gnd outp outn idiv en clkp clkn divbias prescaler_input
 
 .subckt weytone_vco vcc gnd vtune iref en outp outn idiv b1p b1n r1p r1n e1p e1n
 
-xbias vcc gnd iref en vb1 vb2 vvar vbf vbc en_core en_buf idiv bias
-xcore vcc gnd vtune vb1 vb2 vvar en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn l3mid core
+xbias vcc gnd iref en vb1 vb2 vvar vvar_mid vvar_low vbf vbc en_core en_buf idiv bias
+xcore vcc gnd vtune vb1 vb2 vvar vvar_mid vvar_low en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn l3mid core
 xbuf vcc gnd tapp tapn vbf vbc en_buf outp outn colp coln buffer
 
 * resonator: L3 base, L1 emitter to tail, L2 line to varactor. The L3 pair meets

@@ -11,6 +11,8 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=en}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=vb1}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=vb2}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=vvar}
+C {opin.sym} -460 -280 0 0 {name=p13 lab=vvar_mid}
+C {opin.sym} -520 -280 0 0 {name=p14 lab=vvar_low}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=vbf}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=vbc}
 C {opin.sym} -400 -220 0 0 {name=p10 lab=en_core}
@@ -200,14 +202,14 @@ C {capa.sym} 1800 1200 0 0 {name=C7 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} 1800 1170 0 1 {name=l131 lab=en_buf}
 C {lab_pin.sym} 1800 1230 0 1 {name=l132 lab=gnd}
 T {wire estimate} 1840 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RVT w=1e-6 l=17e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RVT w=1e-6 l=10.3e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l133 lab=vmul}
-C {lab_pin.sym} 0 1530 0 1 {name=l134 lab=vbv}
-T {sets vvar, 1.3 Vbe} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1500 0 0 {name=RVB w=1e-6 l=40e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 1 {name=l134 lab=tap_mid}
+T {sets vvar, 1.4 Vbe with RVT2} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1500 0 0 {name=RVB w=1e-6 l=3.6e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 1 {name=l135 lab=vbv}
-C {lab_pin.sym} 300 1530 0 1 {name=l136 lab=gnd}
-T {20 uA divider} 340 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 1530 0 1 {name=l136 lab=tap_low}
+T {tap 0.4 V below vmul} 340 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=QV Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l137 lab=vmul}
 C {lab_pin.sym} 580 1500 0 0 {name=l138 lab=vbv}
@@ -371,3 +373,91 @@ C {capa.sym} 2700 2700 0 0 {name=C8 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 2700 2670 0 1 {name=l320 lab=idiv}
 C {lab_pin.sym} 2700 2730 0 1 {name=l321 lab=gnd}
 T {wire estimate} 2740 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RVT2 w=1e-6 l=6.7e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 2970 0 1 {name=lx1 lab=tap_mid}
+C {lab_pin.sym} 0 3030 0 1 {name=lx2 lab=vbv}
+T {tap 0.2 V below vmul} 40 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 3000 0 0 {name=RVB2 w=1e-6 l=36.4e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 1 {name=lx5 lab=tap_low}
+C {lab_pin.sym} 300 3030 0 1 {name=lx6 lab=gnd}
+T {rest of the 40 um} 340 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 3000 0 0 {name=RVFM w=0.5e-6 l=200e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 600 2970 0 1 {name=lx9 lab=tap_mid}
+C {lab_pin.sym} 600 3030 0 1 {name=lx10 lab=vvar_mid}
+T {100 kohm filter} 640 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 3000 0 0 {name=RVFL w=0.5e-6 l=200e-6 body=gnd b=0 m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 900 2970 0 1 {name=lx13 lab=tap_low}
+C {lab_pin.sym} 900 3030 0 1 {name=lx14 lab=vvar_low}
+T {100 kohm filter} 940 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3000 0 0 {name=CVM1 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 2970 0 1 {name=lx17 lab=vvar_mid}
+C {lab_pin.sym} 1200 3030 0 1 {name=lx18 lab=gnd}
+T {eight, as vvar's} 1240 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 3000 0 0 {name=CVM2 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 2970 0 1 {name=lx21 lab=vvar_mid}
+C {lab_pin.sym} 1500 3030 0 1 {name=lx22 lab=gnd}
+T {eight, as vvar's} 1540 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 3000 0 0 {name=CVM3 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 2970 0 1 {name=lx25 lab=vvar_mid}
+C {lab_pin.sym} 1800 3030 0 1 {name=lx26 lab=gnd}
+T {eight, as vvar's} 1840 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 3000 0 0 {name=CVM4 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 2970 0 1 {name=lx29 lab=vvar_mid}
+C {lab_pin.sym} 2100 3030 0 1 {name=lx30 lab=gnd}
+T {eight, as vvar's} 2140 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 3000 0 0 {name=CVM5 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2400 2970 0 1 {name=lx33 lab=vvar_mid}
+C {lab_pin.sym} 2400 3030 0 1 {name=lx34 lab=gnd}
+T {eight, as vvar's} 2440 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 3000 0 0 {name=CVM6 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2700 2970 0 1 {name=lx37 lab=vvar_mid}
+C {lab_pin.sym} 2700 3030 0 1 {name=lx38 lab=gnd}
+T {eight, as vvar's} 2740 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 3000 0 0 {name=CVM7 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3000 2970 0 1 {name=lx41 lab=vvar_mid}
+C {lab_pin.sym} 3000 3030 0 1 {name=lx42 lab=gnd}
+T {eight, as vvar's} 3040 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 3000 0 0 {name=CVM8 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3300 2970 0 1 {name=lx45 lab=vvar_mid}
+C {lab_pin.sym} 3300 3030 0 1 {name=lx46 lab=gnd}
+T {eight, as vvar's} 3340 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3300 0 0 {name=CVL1 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 3270 0 1 {name=lx49 lab=vvar_low}
+C {lab_pin.sym} 1200 3330 0 1 {name=lx50 lab=gnd}
+T {eight, as vvar's} 1240 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 3300 0 0 {name=CVL2 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 3270 0 1 {name=lx53 lab=vvar_low}
+C {lab_pin.sym} 1500 3330 0 1 {name=lx54 lab=gnd}
+T {eight, as vvar's} 1540 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 3300 0 0 {name=CVL3 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1800 3270 0 1 {name=lx57 lab=vvar_low}
+C {lab_pin.sym} 1800 3330 0 1 {name=lx58 lab=gnd}
+T {eight, as vvar's} 1840 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 3300 0 0 {name=CVL4 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2100 3270 0 1 {name=lx61 lab=vvar_low}
+C {lab_pin.sym} 2100 3330 0 1 {name=lx62 lab=gnd}
+T {eight, as vvar's} 2140 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 3300 0 0 {name=CVL5 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2400 3270 0 1 {name=lx65 lab=vvar_low}
+C {lab_pin.sym} 2400 3330 0 1 {name=lx66 lab=gnd}
+T {eight, as vvar's} 2440 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 3300 0 0 {name=CVL6 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2700 3270 0 1 {name=lx69 lab=vvar_low}
+C {lab_pin.sym} 2700 3330 0 1 {name=lx70 lab=gnd}
+T {eight, as vvar's} 2740 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 3300 0 0 {name=CVL7 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3000 3270 0 1 {name=lx73 lab=vvar_low}
+C {lab_pin.sym} 3000 3330 0 1 {name=lx74 lab=gnd}
+T {eight, as vvar's} 3040 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 3300 0 0 {name=CVL8 w=120e-6 l=120e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3300 3270 0 1 {name=lx77 lab=vvar_low}
+C {lab_pin.sym} 3300 3330 0 1 {name=lx78 lab=gnd}
+T {eight, as vvar's} 3340 3340 0 0 0.2 0.2 {}
+C {capa.sym} 0 3300 0 0 {name=C20 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 0 3270 0 1 {name=lw0a lab=vvar_mid}
+C {lab_pin.sym} 0 3330 0 1 {name=lw0b lab=gnd}
+T {wire estimate} 40 3340 0 0 0.2 0.2 {}
+C {capa.sym} 300 3300 0 0 {name=C21 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 300 3270 0 1 {name=lw1a lab=vvar_low}
+C {lab_pin.sym} 300 3330 0 1 {name=lw1b lab=gnd}
+T {wire estimate} 340 3340 0 0 0.2 0.2 {}
