@@ -29,23 +29,44 @@ setplot noise1
 let density = onoise_spectrum[5]*1e9
 echo "vvar_nv_rthz = $&density"
 
-noise v(x1.xvco.xcore.vgp) vcc dec 5 1e5 1e7
+noise v(x1.xvco.vvar_mid) vcc dec 5 1e5 1e7
 setplot noise3
 let density = onoise_spectrum[5]*1e9
-echo "gate_nv_rthz = $&density"
+echo "vvar_mid_nv_rthz = $&density"
+
+noise v(x1.xvco.vvar_low) vcc dec 5 1e5 1e7
+setplot noise5
+let density = onoise_spectrum[5]*1e9
+echo "vvar_low_nv_rthz = $&density"
+
+* one gate of each segment, its feed's own noise on top of its level's
+noise v(x1.xvco.xcore.vgp1) vcc dec 5 1e5 1e7
+setplot noise7
+let density = onoise_spectrum[5]*1e9
+echo "gate_top_nv_rthz = $&density"
+
+noise v(x1.xvco.xcore.vgp2) vcc dec 5 1e5 1e7
+setplot noise9
+let density = onoise_spectrum[5]*1e9
+echo "gate_mid_nv_rthz = $&density"
+
+noise v(x1.xvco.xcore.vgp3) vcc dec 5 1e5 1e7
+setplot noise11
+let density = onoise_spectrum[5]*1e9
+echo "gate_low_nv_rthz = $&density"
 
 noise v(x1.xvco.vb2, x1.xvco.vb1) vcc dec 5 1e5 1e7
-setplot noise5
+setplot noise13
 let density = onoise_spectrum[5]*1e9
 echo "vb2_vb1_nv_rthz = $&density"
 
 noise v(x1.xvco.vb1) vcc dec 5 1e5 1e7
-setplot noise7
+setplot noise15
 let density = onoise_spectrum[5]*1e9
 echo "vb1_nv_rthz = $&density"
 
 noise v(vtune) vcc dec 5 1e5 1e7
-setplot noise9
+setplot noise17
 let density = onoise_spectrum[5]*1e9
 echo "vtune_nv_rthz = $&density"
 .endc

@@ -1,7 +1,7 @@
 * Weytone model fixture: the blocks wired as in weytone_open (keep the two in step),
 * with a probe in each resonator inductor; vdd comes from the corner header
 
-.param vt=0.6 vofs1=0 vofs2=0 itail=0
+.param vt=0.6 vofs1=0 vofs2=0 itail=0 ofs_vvar=0 ofs_vvar_mid=0 ofs_vvar_low=0
 
 vcc vcc 0 {vdd}
 vccd vccd 0 {vdd}
@@ -12,10 +12,13 @@ ren en_drive en 1k
 vtune tune_drive 0 {vt}
 rtune tune_drive vtune 1k
 
-* offsets on vb1, vb2 and the tail move the bias for the sensitivities
-xbias vcc 0 iref en vb1_bias vb2_bias vvar vvar_mid vvar_low vbf vbc en_core en_buf idiv bias
+* offsets on vb1, vb2, the varactor levels and the tail move the bias for the sensitivities
+xbias vcc 0 iref en vb1_bias vb2_bias vvar_bias vvar_mid_bias vvar_low_bias vbf vbc en_core en_buf idiv bias
 vofs1 vb1 vb1_bias {vofs1}
 vofs2 vb2 vb2_bias {vofs2}
+vofs_vvar vvar vvar_bias {ofs_vvar}
+vofs_vvar_mid vvar_mid vvar_mid_bias {ofs_vvar_mid}
+vofs_vvar_low vvar_low vvar_low_bias {ofs_vvar_low}
 itail 0 tail {itail}
 xcore vcc 0 vtune vb1 vb2 vvar vvar_mid vvar_low en_core b1p b1n e1p e1n tail l2p l2n c2p c2n tapp tapn l3mid core
 xbuf vcc 0 tapp tapn vbf vbc en_buf outp outn colp coln buffer

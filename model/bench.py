@@ -8,11 +8,10 @@ import subprocess
 import sys
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 from benches.macro import MAX_STEP, check_log
 from benches.record_tank import admittance_zero
-from model.tank import (Drive, ModelError, blend, branch_from_phasors, in_band, kvco_ratio, lagrange,
+from model.tank import (Drive, ModelError, blend, branch_from_phasors, fine_curve, in_band, kvco_ratio, lagrange,
                         leeson_dbc, leeson_factors, modulation_dbc, oscillation, susceptance_slope,
                         total_dbc, transistor_from_drive, tune_for, admittance, Tank)
 from weytone.measure import MeasureError, dbm, number, read_wrdata, tone
@@ -158,6 +157,62 @@ def op_elements(netlist):
     raise BenchError("no cap_cmim from e1p to gnd in the core")
 
 
+def core_lines(netlist):
+    """Instance lines of the core subcircuit, as simulated, each split into words."""
+    inside, found, ports = False, [], None
+    for line in open(netlist):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "core"
+            if inside:
+                ports = words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and not words[0].startswith("*"):
+            found.append(words)
+    if ports is None:
+        raise BenchError(f"{netlist}: no core subcircuit")
+    return ports, found
+
+
+def varactor_gates(netlist):
+    """Each varactor level of the core with its gate nets, {level: (p gate, n gate)}.
+
+    A level is a core port named vvar*, a gate is the far end of an rppd feed from it,
+    and its side is the L2 node that the gate's DC block meets.
+    """
+    ports, lines = core_lines(netlist)
+    levels = [port for port in ports if port.startswith("vvar")]
+    if not levels:
+        raise BenchError(f"{netlist}: the core has no vvar level")
+    sides = {}
+    for words in lines:
+        if "cap_cmim" in (word.lower() for word in words):
+            ends = set(words[1:3])
+            for side in ("l2p", "l2n"):
+                if side in ends and len(ends) == 2:
+                    sides[(ends - {side}).pop()] = side
+    gates = {}
+    for words in lines:
+        if "rppd" not in (word.lower() for word in words):
+            continue
+        ends = words[1:3]
+        for level in levels:
+            if level in ends:
+                gate = ends[1 - ends.index(level)]
+                if gate in sides:
+                    gates.setdefault(level, {})[sides[gate]] = gate
+    found = {}
+    for level in levels:
+        pair = gates.get(level, {})
+        if set(pair) != {"l2p", "l2n"}:
+            raise BenchError(f"{netlist}: level {level} feeds no gate on both sides")
+        found[level] = (pair["l2p"], pair["l2n"])
+    return found
+
+
 def tank_admittance(record):
     """Lines of an AC run of the differential tank admittance, written to record."""
     return ["ac lin 801 80G 160G", "let y = 1/(v(b1p)-v(b1n))", "let y_re = real(y)", "let y_im = imag(y)",
@@ -216,17 +271,24 @@ def drives(folder, name, runs, bias=None):
     return found, [tails[f"{name}_{k}"] for k in range(len(runs))]
 
 
-def line_sweep(folder, points):
-    """Varactor branches driven through their lines, each point (tune, amplitude, frequency)."""
+def line_sweep(folder, points, offsets=None, tag="line"):
+    """Varactor branches driven through their lines, each point (tune, amplitude, frequency).
+
+    offsets, one per point, moves varactor levels from the bias block's values, as
+    {"vvar_mid": 0.01} for the fixture's parameter ofs_vvar_mid.
+    """
+    offsets = offsets or [{}] * len(points)
     saves = "v(l2p) v(l2n) i(vlinep) i(vlinen) i(vl2p) i(vl2n)"
     lines = [f"save {saves}"]
-    for k, (tune, amplitude, frequency) in enumerate(points):
-        lines += [f"alterparam vt={tune:.4f}", f"alterparam amp={amplitude:.6f}", f"alterparam freq={frequency:.6e}",
-                  "reset", f"tran 0.1p {LINE_NS}n 0 0.1p", f"wrdata line_{k} {saves}", "destroy all"]
-    run(folder, "line", lines)
+    for k, ((tune, amplitude, frequency), moved) in enumerate(zip(points, offsets)):
+        lines += [f"alterparam vt={tune:.4f}", f"alterparam amp={amplitude:.6f}", f"alterparam freq={frequency:.6e}"]
+        lines += [f"alterparam ofs_{level}={value}" for level, value in moved.items()]
+        lines += ["reset", f"tran 0.1p {LINE_NS}n 0 0.1p", f"wrdata {tag}_{k} {saves}", "destroy all"]
+        lines += [f"alterparam ofs_{level}=0" for level in moved]
+    run(folder, "line", lines, tag)
     branches = []
     for k, (tune, amplitude, frequency) in enumerate(points):
-        record = read_wrdata(os.path.join(folder, f"line_{k}"), saves.split(), max_step=MAX_STEP)
+        record = read_wrdata(os.path.join(folder, f"{tag}_{k}"), saves.split(), max_step=MAX_STEP)
         value = {key: phasor(record["time"], record[key], frequency, LINE_NS * 1e-9, LINE_CYCLES)
                  for key in saves.split()}
         voltage = half(value, "v(l2p)", "v(l2n)")
@@ -255,11 +317,16 @@ def macro_frequencies(job):
     return found
 
 
-def small_signal(folder, tune, frequency_hz):
+def small_signal(folder, tune, frequency_hz, gates):
     """At one tuning: tank noise at 122 GHz, bias-line noise spectra, small-signal bias
-    sensitivities, and the differential tank's susceptance slope at a frequency."""
-    nodes = {"vvar": "v(vvar)", "vb1": "v(vb1)", "vb2": "v(vb2)", "vb2_vb1": "v(vb2,vb1)",
-             "vtune": "v(vtune)", "gates": "v(xcore.vgp,xcore.vgn)"}
+    sensitivities, and the differential tank's susceptance slope at a frequency.
+
+    gates gives each varactor level with its gate nets; each level's line and each gate
+    pair's difference get a spectrum of their own."""
+    nodes = {"vb1": "v(vb1)", "vb2": "v(vb2)", "vb2_vb1": "v(vb2,vb1)", "vtune": "v(vtune)"}
+    for level, (positive, negative) in gates.items():
+        nodes[level] = f"v({level})"
+        nodes[f"gates_{level}"] = f"v(xcore.{positive},xcore.{negative})"
     lines = [f"alterparam vt={tune:.4f}", "reset", "op",
              "noise v(b1p,b1n) itest lin 3 121.9G 122.1G", "setplot noise1",
              'let density = inoise_spectrum[1]', 'echo "model noise tank $&density"']
@@ -310,14 +377,19 @@ def ac_slope(frequency, susceptance, at_hz):
     return slope
 
 
-def phase_noise_terms(offset, k, tank_term_1mhz, kvco, spectra, sensitivity):
-    """Each term at the k-th offset of the noise runs, in dBc/Hz."""
+def phase_noise_terms(offset, k, tank_term_1mhz, kvco, spectra, sensitivity, levels):
+    """Each term at the k-th offset of the noise runs, in dBc/Hz.
+
+    sensitivity holds vb1, vb2 and the tail, and each level of levels in Hz/V."""
     density = {label: values[k] for label, values in spectra.items()}
     terms = {"tank": tank_term_1mhz - 20 * math.log10(offset / OFFSET_HZ)}
     terms["vtune"] = modulation_dbc(kvco, density["vtune"], offset)
-    terms["vvar"] = modulation_dbc(kvco, density["vvar"], offset)
-    # each gate moves its own side, half the KVCO, and the two are independent
-    terms["gates"] = modulation_dbc(kvco / 2, density["gates"], offset)
+    for level in levels:
+        terms[level] = modulation_dbc(sensitivity[level], density[level], offset)
+    # each gate of a pair moves its own side, half its level's sensitivity, and the two
+    # feeds' noise is independent
+    for level in levels:
+        terms[f"gates_{level}"] = modulation_dbc(sensitivity[level] / 2, density[f"gates_{level}"], offset)
     # vb1 and vb2 are correlated, and their cross density comes from the noise of their difference
     cross = (density["vb1"] ** 2 + density["vb2"] ** 2 - density["vb2_vb1"] ** 2) / 2
     bias_density = (sensitivity["vb1"] ** 2 * density["vb1"] ** 2 + sensitivity["vb2"] ** 2 * density["vb2"] ** 2
@@ -417,6 +489,7 @@ def main():
     inductances = inductor_values(os.path.join("netlist", "weytone.spice"))
 
     # small-signal zeros and the linear elements
+    gates = varactor_gates(netlist)
     zeros, collector_caps, emitter_caps = tank_zeros(folder, op_elements(netlist))
     tanks = {tune: Tank(inductances["l3_base"], inductances["l1_tail"], inductances["l2_line"],
                         emitter_caps[str(tune)], collector_caps[str(tune)]) for tune in TUNES}
@@ -431,7 +504,8 @@ def main():
     # varactor branches along the curve, at the line swing of the middle run
     grid = np.round(np.arange(0, 1.2 + CURVE_STEP_V / 2, CURVE_STEP_V), 4)
     small_signal_zeros = [zeros[tune] for tune in TUNES]
-    swept = line_sweep(folder, [(tune, abs(shape_runs[1].line), float(np.interp(tune, TUNES, small_signal_zeros)))
+    line_swing = abs(shape_runs[1].line)
+    swept = line_sweep(folder, [(tune, line_swing, float(np.interp(tune, TUNES, small_signal_zeros)))
                                 for tune in grid])
 
     def swept_at(tune):
@@ -489,7 +563,10 @@ def main():
     macro_job = start_macro(folder)
     try:
         if covered:
-            ratio, kvco_max, kvco_min = kvco_ratio(grid, frequency)
+            # on the 5 mV monotone cubic through the 50 mV points, so that no single
+            # 50 mV step straddling a band edge sets the figure
+            fine, fine_frequency = fine_curve(grid, frequency)
+            ratio, kvco_max, kvco_min = kvco_ratio(fine, fine_frequency)
             print(f"kvco_ratio = {ratio:.4f}")
             print(f"kvco_max_ghz_per_v = {kvco_max / 1e9:.4f}")
             print(f"kvco_min_ghz_per_v = {kvco_min / 1e9:.4f}")
@@ -505,9 +582,8 @@ def main():
                                         vbe_range)
             print(f"f_model_122_ghz = {f0 / 1e9:.4f}")
 
-            # the largest KVCO inside the band on the fine curve, for the terms of vtune, vvar and the gates
-            fine = np.round(np.arange(0, grid[-1] + 0.0025, 0.005), 4)
-            kvco_noise = kvco_ratio(fine, PchipInterpolator(grid, frequency)(fine))[1]
+            # the largest KVCO inside the band, for the term of vtune
+            kvco_noise = kvco_max
             print(f"kvco_noise_ghz_per_v = {kvco_noise / 1e9:.4f}")
 
             # bias sensitivities of the running oscillator: one drive at the 122 GHz swing for each
@@ -531,8 +607,21 @@ def main():
                 "tail": (shifted["tail"] - shifted["nominal"]) / (tail_voltage["tail"] - tail_voltage["nominal"]),
             }
 
+            # each level stepped on its own in the driven line runs, the branch solved as the curve's
+            levels = list(gates)
+            stepped = line_sweep(folder, [(tune_122, line_swing, f0)] * (len(levels) + 1),
+                                 [{}] + [{level: OFFSET_V} for level in levels], tag="levels")
+            correction = interpolated(corrections, tune_122, how=straight)
+            moved_frequency = [oscillation(tank, lambda value: transistor_at(tune_122, value),
+                                           add(branch, correction), f0, vbe_range)[0] for branch in stepped]
+            for level, moved_hz in zip(levels, moved_frequency[1:]):
+                sensitivity[level] = (moved_hz - moved_frequency[0]) / OFFSET_V
+            local = float(np.interp(tune_122, fine[1:], np.diff(fine_frequency) / np.diff(fine)))
+            print(f"# levels together {sum(sensitivity[level] for level in levels) / 1e9:.3f} GHz/V, "
+                  f"against -{local / 1e9:.3f} GHz/V of the curve at 122 GHz")
+
             transistor = transistor_at(tune_122, vbe)
-            tank_noise, offsets, spectra, small_sensitivity, slope = small_signal(folder, tune_122, f0)
+            tank_noise, offsets, spectra, small_sensitivity, slope = small_signal(folder, tune_122, f0, gates)
             amplitude = 2 * base
             model_slope = susceptance_slope(tank, transistor, branch, f0) / 2
             loss = admittance(2 * math.pi * f0, tank, transistor, branch, transconductance=False).real / 2
@@ -542,7 +631,7 @@ def main():
             # low-frequency terms at each offset, each its density times its sensitivity
             table = []
             for k, offset in enumerate(offsets):
-                each = phase_noise_terms(offset, k, tank_term, kvco_noise, spectra, sensitivity)
+                each = phase_noise_terms(offset, k, tank_term, kvco_noise, spectra, sensitivity, levels)
                 table.append((offset, total_dbc(each.values()), each))
             write_phase_noise(os.path.join(folder, "phase_noise.csv"), table)
             at_1mhz = int(np.argmin(np.abs(np.asarray(offsets) - OFFSET_HZ)))
@@ -556,6 +645,8 @@ def main():
             for name in ("vb1", "vb2", "tail"):
                 print(f"# sensitivity {name}: {sensitivity[name] / 1e9:.3f} GHz/V driven at the swing, "
                       f"{small_sensitivity[name] / 1e9:.3f} GHz/V from the small-signal zero")
+            for level in levels:
+                print(f"# sensitivity {level}: {sensitivity[level] / 1e9:.3f} GHz/V driven through the line")
             print(f"# tank slope from AC {slope * 1e15:.2f} fS s, from the model {model_slope * 1e15:.2f} fS s")
             print(f"# tank: Q {quality:.2f}, signal power {power * 1e3:.3f} mW, "
                   f"noise factor {10 * math.log10(factor):.2f} dB, "
@@ -613,8 +704,7 @@ def inductor_values(path):
 
 def write_curve(path, grid, frequency, step_v=0.005):
     """The model's curve for the chirp table, through its 0.05 V points by a monotone cubic."""
-    fine = np.round(np.arange(0, grid[-1] + step_v / 2, step_v), 4)
-    values = PchipInterpolator(grid, frequency)(fine)
+    fine, values = fine_curve(grid, frequency, step_v)
     with open(path, "w") as handle:
         handle.write("vtune_v,f_ghz\n")
         for tune, value in zip(fine, values):

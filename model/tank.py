@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
@@ -201,6 +202,14 @@ def local_kvco(tune_v, frequency_hz):
 def in_band(frequency_hz, band_hz=BAND_HZ):
     frequency_hz = np.asarray(frequency_hz, float)
     return frequency_hz.min() <= band_hz[0] and frequency_hz.max() >= band_hz[1]
+
+
+def fine_curve(tune_v, frequency_hz, step_v=0.005):
+    """The curve through its points by a monotone cubic, at every step_v."""
+    tune_v, frequency_hz = np.asarray(tune_v, float), np.asarray(frequency_hz, float)
+    local_kvco(tune_v, frequency_hz)
+    fine = np.round(np.arange(tune_v[0], tune_v[-1] + step_v / 2, step_v), 6)
+    return fine, PchipInterpolator(tune_v, frequency_hz)(fine)
 
 
 def kvco_ratio(tune_v, frequency_hz, band_hz=BAND_HZ):

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from model.bench import (BenchError, Shape, echoed, inductor_values, noise_contributions, own_tail_noise, phasor,
-                         print_agreement, reaches_target)
+                         print_agreement, reaches_target, varactor_gates)
 from model.tank import (BOLTZMANN, INDUCTOR_Q, INDUCTOR_Q_HZ, Branch, Drive, ModelError, Tank, Transistor,
-                        admittance, inductor, kvco_ratio, leeson_dbc, leeson_factors, modulation_dbc,
+                        admittance, fine_curve, inductor, kvco_ratio, leeson_dbc, leeson_factors, modulation_dbc,
                         oscillation, resonance, susceptance_slope, transistor_from_drive, tune_for)
 from weytone.measure import MeasureError, read_wrdata
 
@@ -125,6 +125,81 @@ def test_kvco_ratio_with_unequal_steps_in_both_orders(reverse):
     assert largest == pytest.approx(inside.max())
     assert smallest == pytest.approx(inside.min())
     assert ratio > 1.5
+
+
+def smooth_curve(tune, shift_hz=0.0):
+    """A curve whose KVCO rises from 2 to 6.8 GHz/V, with its exact slope."""
+    return 120.4e9 + 2e9 * tune + 2e9 * tune ** 2 + shift_hz, 2e9 + 4e9 * tune
+
+
+def exact_ratio(shift_hz):
+    tune = np.linspace(0, 1.2, 120001)
+    frequency, slope = smooth_curve(tune, shift_hz)
+    inside = slope[(frequency >= 121e9) & (frequency <= 123e9)]
+    return inside.max() / inside.min()
+
+
+def test_kvco_ratio_on_the_fine_curve_follows_a_shift_of_50_mhz():
+    grid = np.round(np.arange(0, 1.2 + 0.025, 0.05), 4)
+    ratios = []
+    for shift in (0.0, 50e6, -50e6):
+        ratio = kvco_ratio(*fine_curve(grid, smooth_curve(grid, shift)[0]))[0]
+        assert ratio == pytest.approx(exact_ratio(shift), rel=0.05)
+        ratios.append(ratio)
+    assert max(ratios) / min(ratios) < 1.10
+
+
+def test_fine_curve_keeps_the_points_and_steps_5_mv():
+    grid = np.round(np.arange(0, 1.2 + 0.025, 0.05), 4)
+    frequency = smooth_curve(grid)[0]
+    fine, values = fine_curve(grid, frequency)
+    assert fine.size == 241 and fine[1] - fine[0] == pytest.approx(0.005)
+    assert np.allclose(values[::10], frequency)
+
+
+def test_fine_curve_of_a_garbled_grid_fails():
+    grid = np.array([0.0, 0.05, 0.05, 0.1])
+    with pytest.raises(ModelError):
+        fine_curve(grid, 121e9 + 1e9 * grid)
+
+
+CORE = """.subckt core vcc gnd vtune vb1 vb2 vvar vvar_mid vvar_low en_core b1p b1n e1p e1n tail l2p l2n
+X1 l2p vgp1 cap_cmim w=16e-6 l=16e-6 m=1
+X2 vgp1 vvar gnd rppd w=2e-6 l=1.8e-6
+X3 l2n vgn1 cap_cmim w=16e-6 l=16e-6 m=1
+X4 vvar vgn1 gnd rppd w=2e-6 l=1.8e-6
+X5 l2p vgp2 cap_cmim w=16e-6 l=16e-6 m=1
+X6 vgp2 vvar_mid gnd rppd w=2e-6 l=1.8e-6
+X7 l2n vgn2 cap_cmim w=16e-6 l=16e-6 m=1
+X8 vgn2 vvar_mid gnd rppd w=2e-6 l=1.8e-6
+X9 l2p vgp3 cap_cmim w=19.6e-6 l=19.6e-6 m=1
+X10 vgp3 vvar_low gnd rppd w=2e-6 l=1.8e-6
+X11 l2n vgn3 cap_cmim w=19.6e-6 l=19.6e-6 m=1
+X12 vgn3 vvar_low gnd rppd w=2e-6 l=1.8e-6
+X13 e1p gnd cap_cmim w=11e-6 l=11e-6 m=1
+.ends
+"""
+
+
+def test_varactor_gates_found_by_their_feeds(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    assert varactor_gates(path) == {"vvar": ("vgp1", "vgn1"), "vvar_mid": ("vgp2", "vgn2"),
+                                     "vvar_low": ("vgp3", "vgn3")}
+
+
+def test_varactor_level_without_a_gate_on_one_side_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace("X12 vgn3 vvar_low", "X12 vgn3 vvar_mid"))
+    with pytest.raises(BenchError, match="vvar_low"):
+        varactor_gates(path)
+
+
+def test_varactor_gates_without_a_core_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace(".subckt core", ".subckt other"))
+    with pytest.raises(BenchError):
+        varactor_gates(path)
 
 
 def test_kvco_ratio_of_a_curve_short_of_the_band_fails():
