@@ -89,6 +89,11 @@ that. The levers left are a PTAT term in vvar (the temperature term), a pmos var
 at the emitter with a rising vvar, and more core current taken from the buffer once
 the phase-noise budget is known.
 
+The record of each attempt, with its design, its run and its figures at each corner, is
+in doc/attempts/: covers_first_cut.rst, covers_bias_levers.rst and
+covers_emitter_varactor.rst, the last with the wide-tuning readings WT1 to WT5. The
+phase_noise row names the same three records.
+
 First loop gain below 6 dB
 --------------------------
 
@@ -289,6 +294,9 @@ and of the trial, each through its own configuration outside the project's, with
 bench's whole sequence. The trial was not kept. At the other three corners the row has
 no figure, because the band lies outside the tuning range there (covers row). The row
 stays in signoff/pending.
+
+The records of attempts 1 and 2, with their designs, runs and figures, are
+doc/attempts/kvco_first_cut.rst and doc/attempts/kvco_hv_varactors.rst.
 
 Model amplitude balance at slow_hot
 -----------------------------------
