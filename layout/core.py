@@ -4,16 +4,22 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, Capacitor, Mos, Resistor, cascode  # noqa: E402
+from draw import Block, Capacitor, Mos, Resistor, cascode, um  # noqa: E402
 
 # device sizes, as in xschem/core.sch
 SIZES = {
     "Q1": {"Nx": 10},
     "Q2": {"Nx": 10},
     "CE": {"w": "11u"},
-    "CD": {"w": "30u"},
-    "RV": {"w": "2u", "l": "1.8u"},
-    "MV": {"w": "2u", "l": "0.5u", "ng": 2, "m": 70},
+    "CD1": {"w": "16u"},
+    "CD2": {"w": "16u"},
+    "CD3": {"w": "19.6u"},
+    "RV1": {"w": "2u", "l": "1.8u"},
+    "RV2": {"w": "2u", "l": "1.8u"},
+    "RV3": {"w": "2u", "l": "1.8u"},
+    "MV1": {"w": "2u", "l": "0.5u", "ng": 2, "m": 20},
+    "MV2": {"w": "2u", "l": "0.5u", "ng": 2, "m": 20},
+    "MV3": {"w": "2u", "l": "0.5u", "ng": 2, "m": 30},
     "RS": {"w": "10u", "l": "1.1u"},
     "RT": {"w": "17u", "l": "0.5u"},
     "MSW": {"w": "200u", "l": "0.45u", "ng": 20},
@@ -27,27 +33,65 @@ SIZES = {
 VARACTOR_ROW = 20
 VARACTOR_PITCH = 3.5
 
+# varactor segments from the top row down: number, level line (name, y), DC block corner,
+# gate pad under the block (0 left, 1 right) and the Metal4 lane down to the level line.
+# Segment 3's 19.6 um block stands beside the two 16 um ones, so it takes the middle
+# three rows, whose right ends lie under it.
+SEGMENTS = (
+    ("1", "vvar", -46.0, (1.5, -22.0), 0, 30.0),
+    ("3", "vvar_low", -47.2, (20.5, -25.6), 1, 28.0),
+    ("2", "vvar_mid", -42.0, (1.5, -41.0), 0, 26.0),
+)
+
 block = Block("core")
 via = block.via
 wire = block.wire
 
 
-def varactor(side):
-    size = SIZES["MV"]
-    finger = float(size["w"].rstrip("u")) / size["ng"]
-    fingers = size["ng"] * size["m"]
-    if fingers % VARACTOR_ROW:
-        raise SystemExit(f"the varactor's {fingers} fingers do not fill rows of {VARACTOR_ROW}")
+def varactor(side, s):
     rows = []
-    for k in range(fingers // VARACTOR_ROW):
-        y = -9.5 - VARACTOR_PITCH * k
-        rows.append(Mos(block, "nmos", f"{finger * VARACTOR_ROW:g}u", size["l"], VARACTOR_ROW, 3.0, y, side, tied=True))
+    for number, level, line, corner, end, lane in SEGMENTS:
+        size = SIZES["MV" + number]
+        finger = um(size["w"]) / size["ng"]
+        fingers = size["ng"] * size["m"]
+        if fingers % VARACTOR_ROW:
+            raise SystemExit(f"MV{number}'s {fingers} fingers do not fill rows of {VARACTOR_ROW}")
+        segment = []
+        for k in range(fingers // VARACTOR_ROW):
+            y = -9.5 - VARACTOR_PITCH * (len(rows) + k)
+            segment.append(Mos(block, "nmos", f"{finger * VARACTOR_ROW:g}u", size["l"], VARACTOR_ROW, 3.0, y, side, tied=True))
+        rows += segment
+
+        # gates joined within the segment, to its DC block and feed
+        for pad in segment[0].pads:
+            for row in segment:
+                via(pad, row.gate_y, "Metal1", "Metal3", side)
+            wire("Metal3", [(pad, segment[-1].gate_y), (pad, segment[0].gate_y)], 0.7, side)
+        middle = (segment[0].gate_y + segment[-1].gate_y) / 2
+        via(segment[0].pads[end], middle, "Metal3", "Metal5", side)
+        Capacitor(block, SIZES["CD" + number]["w"], *corner, side=side)
+
+        # feed beside the right pads, its high end level with the middle gate
+        feed_size = SIZES["RV" + number]
+        feed = Resistor(block, feed_size["w"], feed_size["l"], 23.5, middle - um(feed_size["l"]) - 0.88, side)
+        via(23.75, feed.high, "Metal1", "Metal3", side)
+        wire("Metal3", [(segment[0].pads[1], middle), (23.75, middle)], 0.7, side)
+        via(23.75, feed.low, "Metal1", "Metal4", side)
+        wire("Metal4", [(23.75, feed.low), (lane, feed.low), (lane, line)], 0.7, side)
+        via(lane, line, "Metal3", "Metal4", side)
+
+    # vtune from every row
     for row in rows:
-        for pad in row.pads:
-            via(pad, row.gate_y, "Metal1", "Metal3", side)
         for x in (6.0, 12.0, 18.0):
             via(x, row.low - 0.2, "Metal1", "Metal2", side)
-    return rows
+    for x in (6.0, 12.0, 18.0):
+        wire("Metal2", [(x, rows[0].low - 0.2), (x, -44.0)], 0.6, side)
+        via(x, -44.0, "Metal2", "Metal3", side)
+
+    # DC block top plates joined on TopMetal1
+    block.box("TopMetal1", 15.0, -26.0, 17.0, -21.0, side)
+    block.box("TopMetal1", 16.5, -15.0, 21.5, -13.0, side)
+    block.pin("TopMetal1", 19.0, -14.0, "l2" + s, side)
 
 
 def half(side, s):
@@ -76,22 +120,8 @@ def half(side, s):
     wire("Metal4", [(13.0, supply.high), (13.0, 21.0)], 0.7, side)
     via(13.0, 21.0, "Metal3", "Metal4", side)
 
-    # varactor rows under the DC block, gates fed from vvar
-    rows = varactor(side)
-    for pad in rows[0].pads:
-        wire("Metal3", [(pad, rows[-1].gate_y), (pad, rows[0].gate_y)], 0.7, side)
-    feed = Resistor(block, SIZES["RV"]["w"], SIZES["RV"]["l"], 23.5, -28.0, side)
-    via(23.75, feed.high, "Metal1", "Metal3", side)
-    wire("Metal3", [(21.5, -38.5), (21.5, feed.high), (23.75, feed.high)], 0.7, side)
-    via(21.5, -38.5, "Metal3", "Metal5", side)
-    via(23.75, feed.low, "Metal1", "Metal4", side)
-    wire("Metal4", [(23.75, feed.low), (23.75, -46.0)], 0.7, side)
-    via(23.75, -46.0, "Metal3", "Metal4", side)
-    Capacitor(block, SIZES["CD"]["w"], 1.5, -36.0, top=(10.0, -41.0), bottom=(21.5, -38.5), side=side)
-    block.pin("TopMetal1", 10.0, -41.0, "l2" + s, side)
-    for x in (6.0, 12.0, 18.0):
-        wire("Metal2", [(x, rows[0].low - 0.2), (x, -44.0)], 0.6, side)
-        via(x, -44.0, "Metal2", "Metal3", side)
+    # varactor rows under their DC blocks
+    varactor(side, s)
 
     # gnd rails at the sides
     wire("Metal4", [(42.0, -76.0), (42.0, 58.0)], 2.0, side)
@@ -135,8 +165,9 @@ for side in (-1, 1):
 # varactor lines across the axis
 wire("Metal3", [(-18.0, -44.0), (18.0, -44.0)], 0.7)
 block.pin("Metal3", 0.0, -44.0, "vtune")
-wire("Metal3", [(-23.75, -46.0), (23.75, -46.0)], 0.7)
-block.pin("Metal3", 0.0, -46.0, "vvar")
+for number, level, line, corner, end, lane in SEGMENTS:
+    wire("Metal3", [(-lane, line), (lane, line)], 0.7)
+    block.pin("Metal3", 0.0, line, level)
 
 # tail resistor and switch
 tail = Resistor(block, SIZES["RT"]["w"], SIZES["RT"]["l"], -5.0, -50.0)

@@ -122,12 +122,15 @@ class Resistor:
 
 
 class Capacitor:
-    """A cmim from (x, y), with 2 um strips of its TopMetal1 top plate and Metal5 bottom plate out to landings."""
+    """A cmim from (x, y), with 2 um strips of its TopMetal1 top plate and Metal5 bottom plate out to landings, where given."""
 
-    def __init__(self, block, w, x, y, top, bottom, side=1):
+    def __init__(self, block, w, x, y, top=None, bottom=None, side=1):
         block.place(block.pcell("cmim", w=w, l=w), x, y, side)
         size = um(w)
-        for layer, (lx, ly), inside, pad in (("TopMetal1", top, 2.0, 0.82), ("Metal5", bottom, 0.0, 0.4)):
+        for layer, landing, inside, pad in (("TopMetal1", top, 2.0, 0.82), ("Metal5", bottom, 0.0, 0.4)):
+            if landing is None:
+                continue
+            lx, ly = landing
             if ly < y:
                 block.box(layer, lx - 1.0, ly - pad, lx + 1.0, y + inside, side)
             else:
