@@ -1,7 +1,7 @@
 * Weytone 122 GHz VCO macro, top level
 
 * lumped inductors, Q 15, outside the layout
-.param l1_tail=100p l2_line=28p l3_base=30.7p l4_tap=5p l5_tap=15p l7_load=70p
+.param l1_tail=100p l2_line=28p l3_base=30.85p l4_tap=5p l5_tap=15p l7_load=70p
 .param l8_half=250p l9_choke=2n
 
 .subckt weytone vcc vccd gnd vtune iref en outp outn divp divn
