@@ -33,10 +33,18 @@ iload_vb1 vb1_1 0 200u
 iload_vb2 vb2_1 0 200u
 iload_vbf vbf_1 0 50u
 iload_vbc vbc_1 0 100u
-rvar_p vvar_1 vvar_mid_1 vvar_low_1 var_gate_p 250
-rvar_n vvar_1 vvar_mid_1 vvar_low_1 var_gate_n 250
-cvar_p var_gate_p 0 0.3p
-cvar_n var_gate_n 0 0.3p
+rvar_p vvar_1 var_gate_p 250
+rvar_n vvar_1 var_gate_n 250
+cvar_p var_gate_p 0 0.1p
+cvar_n var_gate_n 0 0.1p
+rmid_p vvar_mid_1 mid_gate_p 250
+rmid_n vvar_mid_1 mid_gate_n 250
+cmid_p mid_gate_p 0 0.1p
+cmid_n mid_gate_n 0 0.1p
+rlow_p vvar_low_1 low_gate_p 250
+rlow_n vvar_low_1 low_gate_n 250
+clow_p low_gate_p 0 0.15p
+clow_n low_gate_n 0 0.15p
 
 .control
 set num_threads=1
@@ -50,6 +58,8 @@ let vcc_v = v(vcc0)
 let vb1_v = v(vb1_0)
 let vb2_v = v(vb2_0)
 let vvar_v = v(vvar_0)
+let vvar_mid_v = v(vvar_mid_0)
+let vvar_low_v = v(vvar_low_0)
 let vbf_v = v(vbf_0)
 let vbc_v = v(vbc_0)
 let vb2_from_vcc = v(vcc0) - v(vb2_0)
@@ -92,6 +102,8 @@ echo "vcc $&vcc_v"
 echo "vb1 $&vb1_v"
 echo "vb2 $&vb2_v"
 echo "vvar $&vvar_v"
+echo "vvar_mid $&vvar_mid_v"
+echo "vvar_low $&vvar_low_v"
 echo "vbf $&vbf_v"
 echo "vbc $&vbc_v"
 echo "vcc_minus_vb2 $&vb2_from_vcc"
