@@ -14,14 +14,20 @@ Core
 ----
 
 T1 (npn13G2, Nx=10) is a common-collector Colpitts transistor on each side. Its base
-reaches vb1 through L3 (31 pH), and the two L3s meet at l3mid, which sits behind a
+reaches vb1 through L3 (30.85 pH), and the two L3s meet at l3mid, which sits behind a
 49 ohm rppd to the decoupled vb1 line. In the differential mode l3mid is a virtual
 ground, so the resistor only damps the common mode. At each emitter are a fixed
-cap_cmim CE (11 um square), L1 (100 pH) to the shared tail, and L2 (28 pH) to a
-cap_cmim DC block and the varactor. The varactor is an sg13_lv_nmos with rfmode=1
-(w 2 um, l 0.5 um, ng 2, m 70) whose gate is fed from vvar through 250 ohm and whose
-source and drain sit on vtune. With the gate near 1.1 V its C-V step falls inside the
-tuning range. T2 (Nx=10) is the common-base cascode on each T1 collector, with its base
+cap_cmim CE (11 um square), L1 (100 pH) to the shared tail, and L2 (28 pH) to the
+varactor. The varactor is 70 sg13_lv_nmos devices with rfmode=1 (w 2 um, l 0.5 um, ng 2)
+in three segments of 20, 20 and 30, each behind its own cap_cmim DC block (16, 16 and
+19.6 um square, the same area per device) and with its own gate fed through 250 ohm.
+Source and drain sit on vtune. The gates sit at three levels, vvar (1.08 V at typical),
+vvar_mid and vvar_low, about 0.2 and 0.4 V below it, so the three C-V steps fall about
+0.2 V apart along vtune and the curve rises over about 0.6 V rather than 0.4 V. The
+segment on the lowest level steps first, near vtune 0, where every other segment is
+still in inversion and a femtofarad moves the frequency least, so it is the largest.
+With L3 at 30.85 pH the range at typical lies 0.4 GHz outside the band at each end, and
+the local KVCO within the band stays between 4.3 and 5.9 GHz/V (model). T2 (Nx=10) is the common-base cascode on each T1 collector, with its base
 on the decoupled vb2 line and a collector load of L4 (5 pH) to the tap and L5 (15 pH)
 with a 36 ohm rppd to vcc. The tail is a 13 ohm rppd in series with a 200 um sg13_hv
 switch gated by en_core.
@@ -52,26 +58,26 @@ its base resistance matters more than its current density here: Nx=2 gave 0.4 dB
 at slow_hot in trial runs. The follower keeps Nx=2 for the same reason (Nx=1 gave 2 dB
 less).
 
-=====  ===============================  =========  ============================
-Name   Device                           Value      At tt
-=====  ===============================  =========  ============================
-CIN    cap_cmim, 6 um square            55 fF      AC coupling from the tap
-RBF    rppd, w 0.5 um, l 1 um           660 ohm    follower base bias from vbf
-QF     npn13G2, Nx=2                               2.2 mA, 1.18 V
-RCF    rppd, w 5 um, l 4.4 um           243 ohm    0.54 V drop
-CB     cap_cmim, 20 um square           0.6 pF     follower collector decoupling
-RD     rppd, w 12 um, l 0.5 um          17 ohm     damping into the pair's base
-REF    rppd, w 1 um, l 2.2 um           640 ohm    follower load, 2.2 mA
-MSF    sg13_hv_nmos, 20/0.45 um, ng 4              follower load switch
-Q1     npn13G2, Nx=4                               4.05 mA, 1.17 V
-Q2     npn13G2, Nx=4                               cascode, 1.40 V
-CS     cap_cmim, 5 um square            38 fF      DC block and match with L7
-RSH    rppd, w 1 um, l 2 um             590 ohm    output loss below the band
-RT     rppd, w 4.2 um, l 1 um           79 ohm     tail, 8.1 mA
-MST    sg13_hv_nmos, 160/0.45 um, ng 16            tail switch, 72 mV
-CVBC   cap_cmim, 25 um square                      vbc decoupling
-CVBF   cap_cmim, 25 um square                      vbf decoupling
-=====  ===============================  =========  ============================
+=====  ================================  =========  ============================
+Name   Device                            Value      At tt
+=====  ================================  =========  ============================
+CIN    cap_cmim, 6 um square             55 fF      AC coupling from the tap
+RBF    rppd, w 0.5 um, l 1 um            660 ohm    follower base bias from vbf
+QF     npn13G2, Nx=2                                2.2 mA, 1.18 V
+RCF    rppd, w 5 um, l 4.4 um            243 ohm    0.54 V drop
+CB     cap_cmim, 20 um square            0.6 pF     follower collector decoupling
+RD     rppd, w 12 um, l 0.5 um           17 ohm     damping into the pair's base
+REF    rppd, w 1 um, l 2.2 um            640 ohm    follower load, 2.2 mA
+MSF    sg13_hv_nmos, 20/0.45 um, ng 4               follower load switch
+Q1     npn13G2, Nx=4                                4.05 mA, 1.17 V
+Q2     npn13G2, Nx=4                                cascode, 1.40 V
+CS     cap_cmim, 5 um square             38 fF      DC block and match with L7
+RSH    rppd, w 1 um, l 2 um              590 ohm    output loss below the band
+RT     rppd, w 4.2 um, l 1 um            79 ohm     tail, 8.1 mA
+MST    sg13_hv_nmos, 160/0.45 um, ng 16             tail switch, 72 mV
+CVBC   cap_cmim, 25 um square                       vbc decoupling
+CVBF   cap_cmim, 25 um square                       vbf decoupling
+=====  ================================  =========  ============================
 
 The currents and voltages in the last column come from an operating point of the whole
 macro at tt with vtune 0.6 V (extracted core and buffer, schematic bias), run in plain
@@ -121,10 +127,24 @@ and 0.12 V at slow_cold. Five
 Two 20 pF cap_cmim hold vb1 and vb2 against the base current step at enable, which
 otherwise rings for some 15 ns with a period near 3 ns.
 
-vvar is a Vbe multiplier (QV with RVT over RVB, about 1.3 Vbe) fed with 100 uA, so it has
+vvar is a Vbe multiplier (QV with RVT over RVB, about 1.4 Vbe) fed with 100 uA, so it has
 no rppd term and falls about 1.4 mV/K. A 100 kohm rppd and eight 21 pF cap_cmim filter
-it to 0.39 nV/rtHz at 1 MHz at typical (0.52 at worst). Each varactor gate is fed from
-it through 250 ohm.
+it to 0.39 nV/rtHz at 1 MHz at typical (0.52 at worst). The two lower levels are taps on
+the multiplier's own string, RVT split at 0.82 of vmul and RVB at 0.64 of it, each with
+its own 100 kohm and eight 21 pF filter. Nothing may draw current from a filtered line,
+since 10 uA through 100 kohm would move it by 1 V, and the gates draw none. The taps
+scale with vmul, so the step between levels shrinks as temperature rises:
+
+=======  ========  ==========  ==========
+Temp     vvar      vvar_mid    vvar_low
+=======  ========  ==========  ==========
+-40 C    1.176 V   0.962 V     0.742 V
+27 C     1.082 V   0.885 V     0.683 V
+125 C    0.938 V   0.767 V     0.593 V
+=======  ========  ==========  ==========
+
+These come from ``signoff sim benches/record.toml bias_dc --corner tt --at temp=T``
+(schematic, typical process, 3.3 V).
 
 vbf is ground referenced: two npn diodes and a replica rppd (RRF), repeated by a pmos
 follower. The buffer's tail node then sits at 100 uA times RRF, so the pair's current
@@ -141,7 +161,7 @@ Line     At typical        Set by
 =======  ================  ==========================================
 vb1      1.65 V            RVB1 (w 1 um, l 32.95 um)
 vb2      vb1 + 1.25 V      RX2 (w 1 um, l 26 um)
-vvar     1.08 V            RVT over RVB (17 and 40 um)
+vvar     1.08 V            RVT over RVB (17 and 40 um in all)
 vbf      2.6 V             RRF (w 1 um, l 29 um)
 vbc      2.75 V            RDC1 and RDC2 (8 um each), RUC
 =======  ================  ==========================================

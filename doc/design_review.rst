@@ -470,3 +470,95 @@ below is numbered as in that review.
        record failed its drift check with the final design, so it stays 12 ns
        (doc/benches.rst).
      - CI time printed by ``.ci/run``
+
+Review of revision 4: the segmented varactor and the drawn prescaler
+--------------------------------------------------------------------
+
+Revision 4 of the plan was read by a reviewer with no part in it, with the requirements,
+the whole plan, the locked limits and the landed design with its measured figures. The
+reading covered the netlists, the model bench and signoff's extraction, with one numpy
+estimate on the model's typical curve and no circuit simulation. RV1 and RV2 concern the
+prescaler's drawing, which is not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The tune bench's stress probes and kicks name prescaler nets by hierarchical
+       paths (x1.xpre.xpre.xmaster.ct). A drawn prescaler's extraction names them with
+       every dot made an underscore, so the stress reader finds no such net and the tune
+       post fails at every corner, taking eight met rows with it.
+     - high
+     - Not made yet, since the prescaler is still simulated from its schematic, where
+       the paths hold. It comes with the drawn prescaler: the probe and device lists
+       written from the netlist that the bench runs, and a build that fails on a missing
+       net. Listed in signoff/pending as prescaler_drawn.
+     - tune bench on the extracted prescaler, once drawn
+   * - RV2
+     - At slow_hot and vtune 1.2 V (114.6 GHz, -5.67 dBm) the first stage gets 47 to
+       55 mV a side against the 55 mV it needs, so it divides at threshold, and drawing
+       adds wiring on halfp and halfn that detunes its tank by 5 to 8%.
+     - high
+     - Not made yet. The least dividing input at slow_hot, the 2 dB to recover and the
+       capacitance budget come with the drawn prescaler. With the segmented varactor
+       the macro still gives -5.71 dBm at slow_hot and the prescaler divides there
+       (6 ppm).
+     - ``prescaler`` row at slow_hot; prescaler_sensitivity in signoff/pending
+   * - RV3
+     - vvar is the far end of a 104 kohm rppd into about 173 pF, so a divider hung on it
+       for the lower gate levels draws through 104 kohm (10 uA moves vvar by 1 V), and no
+       diode offset gives 0.2 V.
+     - high
+     - The lower levels are taps on the Vbe multiplier's string (RVT and RVB split), each
+       with its own 100 kohm and 173 pF filter. Levels 1.176 / 0.962 / 0.742 V at -40 C,
+       1.082 / 0.885 / 0.683 V at 27 C and 0.938 / 0.767 / 0.593 V at 125 C, with no
+       droop under the feeds' load (bias bench, ``signoff sim benches/record.toml
+       bias_dc --corner tt --at temp=T``).
+     - bias bench; ``covers_typical`` row
+   * - RV4
+     - The model's phase-noise sum took v(vvar) at the whole KVCO and the gate pair
+       vgp/vgn at half of it. A renamed gate takes the row's only figure away, and a kept
+       name reads one third of the feeds at the whole KVCO.
+     - high
+     - The model finds every level (a core port named vvar*) and its gate pair from the
+       simulated netlist and fails when a level lacks a gate on either side. Each level
+       and each gate pair has its own .noise density, each level its own sensitivity
+       from a 10 mV step in the driven line runs, and every term is printed.
+     - ``phase_noise`` row at typical; the model's tests of the gate search
+   * - RV5
+     - The plan asked for a span of 3 GHz or more "as today", but today's span is
+       2.97 GHz, and the lower segments lose inversion capacitance at vtune 0.
+     - medium
+     - Both ends of the range at typical at least 0.3 GHz outside the band. L3 went from
+       30.7 to 30.85 pH, which gives 120.60 / 123.40 GHz at vtune 0 / 1.2 V, 0.40 GHz at
+       each end (tune bench, extracted).
+     - ``covers_typical`` row
+   * - RV6
+     - The ratio was read on the 0.05 V grid of the line runs, so a 50 MHz shift of the
+       curve moved it by 17% in the estimate, and the landed design read 7.30 or 5.72
+       with 0.45 or 0.4 ns drives.
+     - medium
+     - The ratio is read on the 5 mV monotone cubic through the curve, as the chirp table
+       and the noise sum use it.
+     - ``kvco_ratio`` row; the model's test of a smooth curve shifted by 50 MHz
+   * - RV7
+     - "A few hundred ohm" of gate feed contradicts DR16's ceiling of 250 ohm, and three
+       300 ohm feeds add about 0.4 ohm to a branch of 1.05 to 1.45 ohm.
+     - low
+     - Every feed is the landed 250 ohm rppd. The loop gain at typical fell from 7.56 to
+       7.25 dB on the extracted macro, inside the 6 dB row, so no 0.5 nH feed inductor
+       was added.
+     - ``loop_gain`` row on the drawn core
+   * - RV8
+     - A full 30 um DC block on each third puts 0.87 of the L2 swing on its gate instead
+       of 0.69, raising the oxide figure.
+     - low
+     - Each block's area follows its segment (16, 16 and 19.6 um). The largest oxide
+       voltage is 1.119 V at tt and 1.225 V at slow_cold, as before.
+     - ``varactor_oxide`` row

@@ -268,7 +268,7 @@ on vb1 instead.
 KVCO ratio at typical (kvco_ratio row)
 --------------------------------------
 
-Two attempts are recorded. Attempt 1, the design as built, gives a ratio of 7.30 at typical against the
+Three attempts are recorded. Attempt 1, the first design, gives a ratio of 7.30 at typical against the
 specification's 4 (model, ``signoff sim signoff/weytone.toml model --corner tt``). The
 band of 121 to 123 GHz lies between 0.3 and 0.75 V, where the local KVCO climbs from
 1.8 GHz/V to 13.1 GHz/V across the inversion step of the nmos varactor. The band takes
@@ -291,12 +291,26 @@ one. In a trial copy of the core schematic each side's 70 lv devices became 40 l
 fixed capacitance and small ratio cut the span at typical from 3.53 GHz to 0.85 GHz, far
 below the 2 GHz band. Runs: the model bench at tt on the schematic netlists of the design
 and of the trial, each through its own configuration outside the project's, with the
-bench's whole sequence. The trial was not kept. At the other three corners the row has
-no figure, because the band lies outside the tuning range there (covers row). The row
-stays in signoff/pending.
+bench's whole sequence. The trial was not kept.
 
-The records of attempts 1 and 2, with their designs, runs and figures, are
-doc/attempts/kvco_first_cut.rst and doc/attempts/kvco_hv_varactors.rst.
+Attempt 3 is the design as built: each side's line varactor split 20/20/30 into three
+segments behind their own DC blocks, gated from vvar and from two taps of the Vbe
+multiplier 0.2 and 0.4 V below it. It gives 1.39 at typical (model, extracted core and
+buffer, ``signoff sim signoff/weytone.toml model --corner tt``), with the local KVCO
+between 4.27 and 5.94 GHz/V inside the band. The attempt had two failures of its own on
+the way. The first centring, L3 at 30.7 pH, left the bottom of the range 0.22 GHz
+outside the band against the 0.3 GHz that the plan keeps, because the lower segments
+give up part of their capacitance at vtune 0 (ratio 2.10). L3 at 30.85 pH gives 0.40 GHz
+at both ends. On the schematic netlists a trial centring at L3 35.5 pH put 123 GHz on the
+flat top above 0.8 V and read 13.96, so the band must stay below the top segment's
+step. The loop gain at typical fell from 7.56 to 7.25 dB with the two extra feeds a side,
+which needed no 0.5 nH feed inductor.
+
+At the other three corners the row still has no figure, because the band lies outside
+the tuning range there (covers row), so it stays printed as unmet in signoff/pending.
+The records of the three attempts, with their designs, runs and figures, are
+doc/attempts/kvco_first_cut.rst, doc/attempts/kvco_hv_varactors.rst and
+doc/attempts/kvco_segmented_varactor.rst.
 
 Model amplitude balance at slow_hot
 -----------------------------------

@@ -50,10 +50,12 @@ header and netlist. Nothing is fitted to the oscillator's own transient.
    * - tank noise
      - .noise of the macro at 122 GHz, input-referred to a differential current at the bases
    * - bias-line noise
-     - .noise of vvar, vb1, vb2, vb2 - vb1, vtune, the two gates and the tail, 100 kHz to 10 MHz
+     - .noise of each varactor level, each segment's gate pair, vb1, vb2, vb2 - vb1, vtune and
+       the tail, 100 kHz to 10 MHz
    * - bias sensitivities
      - driven runs at the 122 GHz swing with vb1 or vb2 moved 10 mV, or 0.5 mA more into the
-       tail, each solved by the model
+       tail, and driven line runs with one varactor level moved 10 mV, each solved by the
+       model
    * - tank susceptance slope
      - the AC run of the tank admittance at the 122 GHz tuning
 
@@ -107,9 +109,11 @@ P_s = V_0^2 G / 2 and F = S_i / 4kTG, this is Leeson's (2FkT/P_s)(f0/2Q df)^2, s
 loss G drops out. Each low-frequency source adds its own term, (K v)^2 / 2 df^2, its
 density v times its sensitivity K:
 
-- vtune and vvar at the largest local KVCO inside the band, on the 5 mV curve;
-- each gate at half of it, the two gates being independent (the noise of their difference
-  is used, so vvar's share is not counted twice);
+- vtune at the largest local KVCO inside the band, on the 5 mV curve;
+- each varactor level (vvar, vvar_mid, vvar_low) at its own sensitivity;
+- each segment's gate pair at half its level's sensitivity, the two gates being
+  independent (the noise of their difference is used, so the level's share is not
+  counted twice);
 - vb1 and vb2 together, since vb2 follows vb1 and their noise is correlated; the cross
   density comes from the noise of their difference;
 - the tail, from the core's own noise sources at the tail node, since the share that the
@@ -119,9 +123,19 @@ The sensitivities to vb1, vb2 and the tail come from four more driven runs at th
 122 GHz tuning, swing and frequency: one as it is, and one each with vb1 or vb2 moved
 10 mV, or 0.5 mA more into the tail. Each run shifts T1's averages and the varactor
 branch as an anchor does, and the model is solved again. At typical this gives
--20.5 GHz/V for vb1, +8.7 GHz/V for vb2 and +45.7 GHz/V for the tail voltage, where the
-small-signal zero of the tank moves only 1.8, 2.1 and -20.1 GHz/V, so the running
+-18.1 GHz/V for vb1, +8.7 GHz/V for vb2 and +44.3 GHz/V for the tail voltage
+(``signoff sim signoff/weytone.toml model --corner tt``, commit 16f8dd8), where the
+small-signal zero of the tank moves only 1.8, 2.1 and -19.8 GHz/V, so the running
 oscillator's own response is the one that counts. The bench prints both.
+
+The levels and their gates are found in the simulated netlist: a level is a core port
+named vvar*, its gates are the far ends of the rppd feeds from it, and each gate's side
+is the L2 node that its DC block meets. The bench fails when a level has no gate on
+either side, so a renamed net can't drop a term. Each level's sensitivity comes from
+line runs at the 122 GHz tuning, swing and frequency, one as it is and one with each
+level moved 10 mV, each branch solved by the model as the curve's are. At typical the
+three give -2.51, -3.18 and -0.16 GHz/V, -5.85 GHz/V together against the curve's
+5.66 GHz/V at 122 GHz, which the bench prints as a check.
 
 The bench writes every term against offset to phase_noise.csv and prints them at 1 MHz.
 
@@ -138,8 +152,9 @@ bench's 1 to 2 ns figure within 13 MHz) and prints f_error_max_ghz at every corn
 the agreement does not depend on where 122 GHz lies.
 
 Where the curve spans 121 to 123 GHz, the macro's run goes on one more ngspice thread
-beside the bias and noise runs, and the bench also prints kvco_ratio (over the 50 mV
-steps that reach into 121 to 123 GHz), the tuning for 122 GHz, the phase-noise terms and
+beside the bias and noise runs, and the bench also prints kvco_ratio (over the 5 mV
+steps of the monotone cubic that reach into 121 to 123 GHz, so that no single 50 mV step
+across a band edge sets it), the tuning for 122 GHz, the phase-noise terms and
 pn_1mhz_dbc. Where it does not, the bench leaves out the noise runs, prints a comment
 line that says so, and gives kvco_ratio and pn_1mhz_dbc no figure, so those two rows fail
 at that corner. The bench exits non-zero only when a simulation or a measurement fails.
