@@ -198,3 +198,11 @@ prescaler-enable: netlists
 build/prescaler_marks/enable_%:
 	signoff sim benches/record.toml prescaler_enable --corner $* -j 1 --out build/prescaler_enable/$*
 	@mkdir -p $(@D) && touch $@
+
+.PHONY: en-input
+
+# the en pin's input capacitance at en high and low, from an AC run of the whole macro at
+# every corner; figures in the command's output and the run logs
+en-input: netlists
+	rm -rf build/en_input
+	signoff sim benches/record.toml en_input --corner tt,slow_hot,slow_cold,fast_hot -j 1 --out build/en_input
