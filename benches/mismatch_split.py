@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 
-from weytone.measure import MeasureError, printed_figures
+from weytone.measure import MeasureError, number, printed_figures
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 WORK = "build/mismatch"
@@ -107,7 +107,7 @@ def simulate(folder, spiceinit):
 
 
 def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return {name: number(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
 
 def main():

@@ -28,8 +28,9 @@ Every figure below names the run that made it and its source:
   at the same corner; every phase-noise figure is an estimate from .noise;
 - routed: the chirp logic after the kit's OpenROAD flow.
 
-The run is the clean-clone run of ``.ci/run`` on commit a8e3aa6 (1170 s on
-8 cores).
+The run is the clean-clone run of ``.ci/run`` on commit da33a3d (2829 s on 8 cores
+that other runs shared at the time). The commits after it change documents and records
+outside CI only.
 
 Ports
 -----
@@ -64,7 +65,9 @@ Ports
    * - en
      - input
      - 0 / vcc
-     - high runs the macro; benches drive it through 1 kohm with 50 ps edges
+     - high runs the macro; benches drive it through 1 kohm with 50 ps edges; 0.75 to
+       0.80 pF with en high and 0.43 to 0.47 pF with en low (100 MHz, schematic,
+       ``make en-input``)
    * - outp, outn
      - output
      - 50 ohm each to gnd
@@ -119,28 +122,28 @@ Where a row is judged at typical alone, the other corners are left empty.
      - fast_hot
      - Source
    * - Frequency at vtune 0 / 0.6 / 1.2 V (GHz)
-     - 120.67 / 121.56 / 123.64
-     - 110.31 / 112.74 / 114.57
-     - 112.81 / 114.03 / 117.13
-     - 127.09 / 128.02 / 129.52
+     - 120.60 / 122.34 / 123.40
+     - 110.39 / 113.34 / 114.14
+     - 112.79 / 115.28 / 116.88
+     - 126.99 / 128.50 / 129.25
      - extracted, tune
    * - Cover margin of 121 to 123 GHz (at least 0 GHz)
-     - +0.33
-     - -8.43
-     - -5.87
-     - -6.09
+     - +0.40
+     - -8.86
+     - -6.12
+     - -5.99
      - extracted, tune
    * - Output power at 0 / 0.6 / 1.2 V (at least -8 dBm)
-     - 2.16 / 2.09 / 1.89
-     - -4.55 / -5.03 / -5.67
-     - 0.88 / 0.86 / 0.67
-     - 2.26 / 2.14 / 1.96
+     - 2.16 / 2.00 / 1.91
+     - -4.59 / -5.30 / -5.71
+     - 0.88 / 0.78 / 0.69
+     - 2.26 / 2.07 / 1.98
      - extracted, tune
    * - Supply current into vcc plus vccd (at most 70 mA at tt)
-     - 68.57
-     - 55.33
-     - 66.46
-     - 66.76
+     - 68.48
+     - 55.30
+     - 66.40
+     - 66.73
      - extracted, tune
    * - Current into vccd, the prescaler (mA)
      - 11.67
@@ -149,22 +152,22 @@ Where a row is judged at typical alone, the other corners are left empty.
      - 11.61
      - extracted, tune
    * - Division error, worst of 0 / 0.6 / 1.2 V (at most 250 ppm)
-     - 4.0
-     - 9.4
-     - 26.2
-     - 5.6
+     - 4.3
+     - 6.0
+     - 8.7
+     - 1.3
      - extracted, tune; prescaler schematic
    * - Divided output power into 2 x 50 ohm (dBm)
-     - -8.89
-     - -13.00
-     - -9.05
-     - -9.40
+     - -8.88
+     - -12.91
+     - -9.04
+     - -9.39
      - extracted, tune; prescaler schematic
    * - Swing to 90% after enable, worst of 0 / 0.6 / 1.2 V (at most 3 ns)
-     - 0.380
-     - 0.767
-     - 0.433
-     - 0.392
+     - 0.390
+     - 0.796
+     - 0.444
+     - 0.397
      - extracted, startup
    * - Output with en low (at most -40 dBm)
      - -141.7
@@ -173,7 +176,7 @@ Where a row is judged at typical alone, the other corners are left empty.
      - -143.4
      - extracted, off
    * - Return-ratio loop gain at zero phase (at least 6 dB at tt)
-     - 7.56
+     - 7.25
      - -
      - -
      - -
@@ -185,22 +188,22 @@ Where a row is judged at typical alone, the other corners are left empty.
      - 1.501
      - extracted, tune
    * - HBT collector-base at the swing's peak (at most 3.5 V)
-     - 1.222
-     - 0.775
+     - 1.217
+     - 0.773
      - 0.815
-     - 1.357
+     - 1.356
      - extracted, tune
    * - Varactor oxide (at most 1.5 V)
      - 1.119
-     - 0.992
+     - 0.996
      - 1.225
-     - 0.953
+     - 0.957
      - extracted, tune
    * - HBT collector-emitter / collector-base with en low (at most 1.6 / 3.5 V)
-     - 1.291 / 1.239
+     - 1.291 / 1.241
      - 1.111 / 0.946
-     - 1.188 / 0.831
-     - 1.511 / 1.377
+     - 1.192 / 0.832
+     - 1.511 / 1.381
      - extracted, off
    * - Prescaler HBT collector-emitter with en low (V)
      - 1.036
@@ -215,52 +218,52 @@ Where a row is judged at typical alone, the other corners are left empty.
      - 0.359
      - off, prescaler schematic
    * - Varactor oxide with en low (at most 1.5 V)
-     - 1.096
-     - 0.972
-     - 1.208
-     - 0.931
+     - 1.116
+     - 0.991
+     - 1.236
+     - 0.952
      - extracted, off
    * - Buffer stability factor, 1 to 400 GHz (at least 1)
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 1.130
+     - 1.158
+     - 1.149
+     - 1.118
      - extracted, stability
    * - Output power under mismatch at 0.6 V, 10 samples (at least -8 dBm at tt)
-     - 1.50 to 2.16 (10 samples)
+     - 1.46 to 2.02 (10 samples)
      - -
      - -
      - -
      - extracted, pair
    * - Pulling into VSWR 2 of any phase, stretch (at most 150 MHz)
-     - 8.4
-     - 4.4
-     - 50.8
-     - 1.2
-     - extracted, pull
+     - 22.6
+     - 1.5
+     - 19.4
+     - 1.1
+     - extracted, pull; set by the time step, see below
    * - Largest over smallest KVCO within 121 to 123 GHz (at most 4)
-     - 7.26
+     - 1.39
      - no figure
      - no figure
      - no figure
      - model
    * - Phase noise at 1 MHz from 122 GHz (at most -78 dBc/Hz, stretch -86)
-     - -79.3
+     - -80.2
      - no figure
      - no figure
      - no figure
      - model, estimate from .noise
    * - Model frequency error at 0 / 0.6 / 1.2 V (at most 1 GHz)
-     - 0.06
-     - 0.23
-     - 0.56
-     - 0.10
+     - 0.03
+     - 0.17
+     - 0.68
+     - 0.04
      - model against transistors
    * - Lowest output power over 0 to 1.2 V (dBm)
-     - 1.81
-     - -5.52
-     - 0.61
-     - 1.90
+     - 1.85
+     - -5.62
+     - 0.67
+     - 1.94
      - model
 
 "No figure" marks a corner where 122 GHz lies outside the tuning range, so the KVCO ratio
@@ -306,28 +309,31 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - Why
    * - covers
      - 121 to 123 GHz inside the tuning range at every corner
-     - -8.43 GHz at slow_hot (extracted), met at tt (+0.33 GHz)
-     - the corners spread the frequency by about 16 GHz against a span near 3 GHz; three
-       attempts recorded
+     - -8.86 GHz at slow_hot (extracted), met at tt (+0.40 GHz); -7.64 GHz at slow_hot
+       on the schematic in attempt 2
+     - the corners spread the frequency by about 16 GHz against a span near 3 GHz; out of
+       reach after three recorded attempts
    * - kvco_ratio
      - at most 4
-     - 7.26 at tt (model), no figure elsewhere
-     - the band lies across the varactor's inversion step; two attempts recorded
+     - 1.39 at tt (model), no figure elsewhere
+     - met at tt with the segmented varactor; no KVCO within the band exists where it lies
+       outside the tuning range; out of reach after three recorded attempts
    * - phase_noise
      - at most -78 dBc/Hz
-     - -79.3 dBc/Hz at tt (model, estimate from .noise), no figure elsewhere
-     - met at tt; no figure where the band lies outside the tuning range
+     - -80.2 dBc/Hz at tt (model, estimate from .noise), no figure elsewhere
+     - met at tt; no figure where the band lies outside the tuning range; out of reach
+       with the covers row's records
    * - phase_noise_stretch
      - at most -86 dBc/Hz
-     - -79.3 dBc/Hz at tt (model)
-     - 6.7 dB short at tt, mostly from vb2's reference noise
+     - -80.2 dBc/Hz at tt (model)
+     - 5.8 dB short at tt, mostly from vb2's reference noise
    * - ref1_filter_label fault
      - a planted circuit fault caught on a model row
-     - -67.6 against -79.3 dBc/Hz at tt (model), in a patched copy
+     - -69.1 against -80.2 dBc/Hz at tt (model), in a patched copy
      - signoff can't count the catch while phase_noise has no figure at three corners
    * - crossings_covers
      - the crossing runs cover 121 to 123 GHz
-     - -13.7 GHz at fast_cold_high (schematic)
+     - -13.7 GHz at fast_cold_high (schematic, before the segmented varactor)
      - as for covers
    * - prescaler_sensitivity
      - the prescaler alone divides from -8 dBm over each corner's range
@@ -336,9 +342,21 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - the followers pass about 40 mV a side to the first stage there; trials recorded
    * - prescaler_output
      - at least -10 dBm into 2 x 50 ohm at every corner
-     - -13.0 dBm at slow_hot, -8.9 to -9.4 dBm elsewhere (tune bench, schematic
+     - -12.9 dBm at slow_hot, -8.9 to -9.4 dBm elsewhere (tune bench, schematic
        prescaler)
      - the latch swing falls at slow_hot, and more output current passes the 12 mA budget
+   * - prescaler_drawn
+     - the prescaler drawn, with the locked prescaler_alone row
+     - schematic only
+     - not drawn yet; the probe lists and slow_hot margin of the drawn block come with it
+   * - tune_step_error
+     - frequency within 0.1 GHz of a finer time step
+     - 0.22 GHz at tt between 0.1 and 0.05 ps
+     - the fixed 0.1 ps step of the transient benches
+   * - pull_bench_step
+     - pulling read on free runs
+     - set by runs locked to the step
+     - the pull bench has no check against a second step
 
 Tuning curves
 -------------
@@ -348,10 +366,60 @@ Tuning curves
    Frequency against tuning voltage at each corner: the model's curve (lines) and the
    transistors at 0, 0.6 and 1.2 V (dots), from the run above.
 
-The curve at typical covers the band with 0.33 GHz to spare at the low end. The corners
-spread the centre frequency by about 16 GHz against a span near 3 GHz, so the band lies
-outside the tuning range at the other three corners. The local KVCO rises from
-1.8 GHz/V to 13.1 GHz/V across the band at typical, on the varactor's inversion step.
+The curve at typical covers the band with 0.40 GHz to spare at each end. The varactor's
+three segments step about 0.2 V apart along vtune, so within the band the local KVCO
+stays between 4.3 and 5.9 GHz/V at typical (model, ratio 1.39), where a single varactor
+climbed from 1.8 to 13.1 GHz/V. The corners spread the centre frequency by about 16 GHz
+against a span near 3 GHz, so the band lies outside the tuning range at the other three
+corners.
+
+The transient benches hold every step at 0.1 ps. Run again at 0.05 ps, the tune bench at
+typical reads 120.82 / 122.56 / 123.61 GHz at vtune 0 / 0.6 / 1.2 V, 0.22 GHz above the
+figures at 0.1 ps, so the margin at the low end of the band is 0.18 GHz there (plain
+ngspice on a copy of the run folder of ``signoff sim signoff/weytone.toml tune --corner
+tt`` with the step halved). A fixed step can also lock a run onto a frequency at which a
+whole number of cycles spans a whole number of steps, which sets the pull bench's figure
+(doc/failures.rst). Both stand in signoff/pending.
+
+Under mismatch (the pair bench's ten samples at typical and 0.6 V, extracted) the
+frequency runs from 120.33 to 126.56 GHz against 122.34 GHz without mismatch, a spread
+of about 1.7 GHz at one sigma, while the output power stays between 1.46 and 2.02 dBm.
+On the design before the segmented varactor the same samples ran from 119.49 to
+123.64 GHz (sigma 1.34 GHz), and a rerun of those draws showed where it comes from
+(``python3 -m benches.mismatch_split`` on that pair run, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices that vary
+     - Sigma (GHz)
+     - Samples covering 121 to 123 GHz
+   * - every device (the kit's draws)
+     - 1.34
+     - 1 of 10
+   * - the HBTs alone
+     - 1.37
+     - 2 of 10
+   * - the core's T1 and T2 alone
+     - 1.35
+     - 3 of 10
+   * - every device but the HBTs
+     - 0.14
+     - 10 of 10
+   * - the HBTs, sigma scaled by 1/sqrt(Nx)
+     - 0.44
+     - 5 of 10
+
+Almost all of the spread is the kit's HBT card, which draws each npn13G2's area factor
+with a sigma of 10% whatever its Nx, and that factor scales every junction capacitance
+of T1 and T2. A draw that does not shrink with size is not credible for an Nx=10 device
+with ten emitters, since local variation averages over the emitter area and its relative
+sigma falls as one over the square root of the area. Taking the card's 10% for Nx=1, an
+Nx=10 device would vary by about 3.2%, and the last row above, made with a modified copy
+of the kit's models (not the kit), gives 0.44 GHz. With the card as it stands few
+samples cover the band at typical (2 of the ten new samples, if mismatch shifts the whole
+curve), so the band at typical is covered for the nominal
+device and not across mismatch. The figure is kept as the kit gives it.
 
 Band coverage
 -------------
@@ -426,11 +494,35 @@ Phase noise
    Phase noise against offset from 122 GHz at typical, with each term (model, an
    estimate from .noise), from the run above.
 
-The tank term follows Leeson's 1/f^2 slope and lies 14 dB below the total at 1 MHz. The
-vb1 and vb2 term is the largest up to about 3 MHz, because the running oscillator follows
-T1's collector-base voltage (vb1 -20.5 GHz/V, vb2 +8.7 GHz/V at typical), and it rises
-faster than 1/f^2 below 1 MHz with the flicker noise of the bias references. Above 3 MHz
-the tail and the vtune pin's 1 kohm source lead.
+The tank term follows Leeson's 1/f^2 slope and lies 13 dB below the total at 1 MHz. The
+vb1 and vb2 term is the largest, because the running oscillator follows T1's
+collector-base voltage (vb1 -18.1 GHz/V, vb2 +8.7 GHz/V at typical), and it rises faster
+than 1/f^2 below 1 MHz with the flicker noise of the bias references. Each varactor level
+and each segment's gate pair is a term of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at 1 MHz (model, tt)
+     - dBc/Hz
+   * - vb1 and vb2
+     - -82.1
+   * - tail
+     - -85.7
+   * - tank
+     - -93.2
+   * - vtune (1 kohm source)
+     - -95.3
+   * - gate pairs of vvar / vvar_mid / vvar_low
+     - -111.6 / -109.5 / -135.4
+   * - vvar / vvar_mid / vvar_low
+     - -123.3 / -121.5 / -147.5
+   * - total
+     - -80.2
+
+The gate pairs and levels are small because each segment moves the frequency by only
+its share of the tuning slope, and the lowest segment hardly at all at 122 GHz, where it
+is already near depletion.
 
 Layout
 ------

@@ -144,14 +144,93 @@ reaches 90% of its swing 0.45 ns after the en edge at typical, so the 3 ns row h
 there with room. Run: bias block bench (benches/bias_dc.sp) at the four corners, and
 ``signoff sim signoff/weytone.toml startup --corner tt``.
 
-Pulling (stretch row)
----------------------
+Pulling figure set by the simulator's time step (stretch row)
+-------------------------------------------------------------
 
-Into a VSWR 2 load the frequency once moved by 239 MHz at one corner, against the stretch
-goal of 150 MHz, and the cause was not analysed. With the prescaler's input stage on the
-outputs and the buffer's current halved it moves by at most 50.8 MHz (slow_cold), and
-the row is met at every corner. Nothing was changed for it. Runs: the pull bench in
-``signoff run signoff/weytone.toml``, extracted core and buffer.
+At fast_hot the pull bench once read 239 MHz, and 1.2 MHz after the buffer's current was
+halved and the prescaler's input stage went onto the outputs, though no change was aimed
+at pulling. We ran the bench at fast_hot, extracted core and buffer, on four variants:
+(a) the design as it was then, (b) the same with the input stage moved off outp/outn onto
+50 ohm of its own, (c) the full-current buffer of the parent of 26570f5 with the input
+stage, and (d) that buffer without it. The shift from the matched load at each of the
+eight load phases (``python3 -m benches.pull_phases`` on each run folder, MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant, step
+     - 0
+     - 45
+     - 90
+     - 135
+     - 180
+     - 225
+     - 270
+     - 315
+   * - (a), 0.1 ps
+     - -0.04
+     - -1.20
+     - +0.32
+     - +0.23
+     - +0.44
+     - +1.13
+     - +0.48
+     - +1.09
+   * - (b), 0.1 ps
+     - -14.23
+     - -3.85
+     - -0.41
+     - +0.76
+     - -0.70
+     - -0.24
+     - -1.17
+     - -1.19
+   * - (c), 0.1 ps
+     - +22.81
+     - -1.04
+     - -0.81
+     - -243.79
+     - -287.32
+     - +0.21
+     - -0.30
+     - +13.10
+   * - (d), 0.1 ps
+     - -76.48
+     - -185.52
+     - -228.12
+     - -72.60
+     - -132.40
+     - -64.95
+     - +201.09
+     - +202.18
+   * - (a), 0.05 ps
+     - +380.09
+     - -41.93
+     - -9.74
+     - +9.81
+     - -41.95
+     - -39.15
+     - -38.39
+     - +427.57
+
+Neither change did it. The large shifts are an old fault of the bench: the deck holds
+every step at exactly 0.1 ps, and a run can lock onto a frequency at which a whole number
+of cycles spans a whole number of steps, 0.2 to 0.45 GHz below a free run. (d) at
+90 degrees reads 127.5512 GHz, where 5 cycles in 392 steps is 127.5510 GHz, and (c) at
+135 degrees reads 127.7386 GHz, where 7 cycles in 548 steps is 127.7372 GHz. A locked run
+moves by 1 to 10 MHz over its window, a free one rises by about 35 MHz. Which runs lock
+depends on the step, the load and the design, and at 0.05 ps the design as it was reads
+428 MHz. Free runs show little pulling: at most 1.2 MHz for (a), 14.2 MHz for (b) and
+22.8 MHz for (c) at 0.1 ps.
+
+No fix is made yet, and the figure of the pulling_stretch row, which gates nothing, is
+not to be trusted. The bench should run each phase at two steps with no low-order ratio
+between them (0.1 and 0.07 ps, say) and fail a phase whose readings differ by more than
+a few MHz. The same fixed step serves the tune, pair and startup benches, so their
+frequencies were checked against a finer step too (below, and signoff/pending). Runs:
+``signoff sim signoff/weytone.toml pull --corner fast_hot -j 1`` on each variant's copy of
+the tree under build/, and plain ngspice on copies of the run folders with the step at
+0.05 ps. The variant trees were not kept.
 
 Loop bench zero phase away from the growth frequency
 ----------------------------------------------------

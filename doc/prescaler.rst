@@ -237,7 +237,10 @@ the VCO's output reaches the prescaler.
 
 The enable record (``make prescaler-enable``, schematic, the prescaler alone with en
 stepping at 0.5 ns through 1 kohm and the input running) is in the run logs. en crosses
-half its swing at 0.85 ns, since the switches put about 280 um of sg13_hv gate on it.
+half its swing at 0.85 ns, 0.35 ns after its source steps, since the switches put about
+280 um of sg13_hv gate on it. With the whole macro on the pin, an AC run gives 0.75 to
+0.80 pF with en high and 0.43 to 0.47 pF with en low over the four corners (100 MHz,
+schematic, ``make en-input``).
 Two kicks of 20 uA for 4 ps after en rises stand in for noise. A point divides when every
 divided period from some time on lies within tolerance and the division error from 3 ns
 after en is at most 250 ppm.

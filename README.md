@@ -8,7 +8,10 @@ output on a second pair of pins.
 
 The core is a differential common-collector Colpitts oscillator. Each T1 emitter sees a
 large MOS varactor behind a short line, so that branch acts as a tunable inductor, and a
-common-base cascode T2 sits on each T1 collector. Emitter followers with damping
+common-base cascode T2 sits on each T1 collector. The varactor is split into three
+segments whose gates sit at vvar and two taps 0.2 and 0.4 V below it, so their C-V steps
+are spread along the tuning range and the tuning slope stays within 4.3 to 5.9 GHz/V
+across the band at typical. Emitter followers with damping
 resistors drive a cascode output buffer into the loads. A generator of diodes, resistors
 and hv MOS makes every bias voltage from the 100 uA reference current, and en only
 opens or closes switches in the core tail, the buffer tail and the follower loads.
@@ -40,8 +43,8 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit a8e3aa6,
-1170 s on 8 cores), whose `make test` runs `signoff run` on signoff/core.toml,
+Every figure below comes from one run of `.ci/run` on a clean clone (commit da33a3d,
+2829 s on 8 cores that other runs shared at the time), whose `make test` runs `signoff run` on signoff/core.toml,
 signoff/buffer.toml and signoff/weytone.toml. The core and buffer are simulated from
 their extracted layouts (wiring capacitance, parallel fingers merged), and the bias
 block and the prescaler from their schematics with estimated wire loads. Model figures
@@ -51,30 +54,36 @@ plots. Rows that are not met are listed in signoff/pending.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.67 / 121.56 / 123.64 | 110.31 / 112.74 / 114.57 | 112.81 / 114.03 / 117.13 | 127.09 / 128.02 / 129.52 |
-| Cover margin (GHz) | at least 0 | 0.33 | -8.43 | -5.87 | -6.09 |
-| Output power, lowest of three (dBm) | at least -8 | 1.89 | -5.67 | 0.67 | 1.96 |
-| Supply current, vcc plus vccd (mA) | at most 70 at tt | 68.57 | 55.33 | 66.46 | 66.76 |
+| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.60 / 122.34 / 123.40 | 110.39 / 113.34 / 114.14 | 112.79 / 115.28 / 116.88 | 126.99 / 128.50 / 129.25 |
+| Cover margin (GHz) | at least 0 | 0.40 | -8.86 | -6.12 | -5.99 |
+| Output power, lowest of three (dBm) | at least -8 | 1.91 | -5.71 | 0.69 | 1.98 |
+| Supply current, vcc plus vccd (mA) | at most 70 at tt | 68.48 | 55.30 | 66.40 | 66.73 |
 | of which vccd, the prescaler (mA) | | 11.67 | 11.29 | 11.55 | 11.61 |
-| Division error, worst of three tunings (ppm) | at most 250 | 4.0 | 9.4 | 26.2 | 5.6 |
-| Divided output power into 2 x 50 ohm (dBm) | | -8.89 | -13.00 | -9.05 | -9.40 |
+| Division error, worst of three tunings (ppm) | at most 250 | 4.3 | 6.0 | 8.7 | 1.3 |
+| Divided output power into 2 x 50 ohm (dBm) | | -8.88 | -12.91 | -9.04 | -9.39 |
 | HBT collector-emitter at its operating point (V) | at most 1.6 | 1.403 | 1.345 | 1.356 | 1.501 |
-| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.222 | 0.775 | 0.815 | 1.357 |
-| Varactor oxide (V) | at most 1.5 | 1.119 | 0.992 | 1.225 | 0.953 |
-| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.380 | 0.767 | 0.433 | 0.392 |
+| HBT collector-base at the swing's peak (V) | at most 3.5 | 1.217 | 0.773 | 0.815 | 1.356 |
+| Varactor oxide (V) | at most 1.5 | 1.119 | 0.996 | 1.225 | 0.957 |
+| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.390 | 0.796 | 0.444 | 0.397 |
 | Output with en low (dBm) | at most -40 | -141.7 | -135.4 | -140.3 | -143.4 |
-| HBT collector-emitter with en low (V) | at most 1.6 | 1.291 | 1.111 | 1.188 | 1.511 |
+| HBT collector-emitter with en low (V) | at most 1.6 | 1.291 | 1.111 | 1.192 | 1.511 |
 | vccd with en low (mA) | | 0.356 | 0.350 | 0.351 | 0.359 |
 | Buffer stability factor, 1 to 400 GHz | at least 1 | 1.130 | 1.158 | 1.149 | 1.118 |
-| Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 7.56 | | | |
-| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 1.50 to 2.16 | | | |
-| KVCO ratio within 121 to 123 GHz (model) | at most 4 | 7.26 | no figure | no figure | no figure |
-| Phase noise at 1 MHz from 122 GHz (model, dBc/Hz) | at most -78 | -79.3 | no figure | no figure | no figure |
-| Model frequency error (GHz) | at most 1 | 0.06 | 0.23 | 0.56 | 0.10 |
-| Pulling into VSWR 2, stretch (MHz) | at most 150 | 8.4 | 4.4 | 50.8 | 1.2 |
+| Return-ratio loop gain at zero phase (dB) | at least 6 at tt | 7.25 | | | |
+| Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 1.46 to 2.02 | | | |
+| KVCO ratio within 121 to 123 GHz (model) | at most 4 | 1.39 | no figure | no figure | no figure |
+| Phase noise at 1 MHz from 122 GHz (model, dBc/Hz) | at most -78 | -80.2 | no figure | no figure | no figure |
+| Model frequency error (GHz) | at most 1 | 0.03 | 0.17 | 0.68 | 0.04 |
+| Pulling into VSWR 2, stretch (MHz) | at most 150 | 22.6 | 1.5 | 19.4 | 1.1 |
 
 Where 122 GHz lies outside the tuning range, the KVCO ratio and phase-noise rows have no
 figure. The model bench still runs the macro there and prints its frequency error.
+
+The transient benches step at 0.1 ps. At 0.05 ps the tune bench reads 0.22 GHz higher at
+typical, which leaves 0.18 GHz at the low end of the band, and the pull bench's figure is
+set by runs that lock onto the step rather than by the load (doc/failures.rst). Both are
+listed in signoff/pending. Under mismatch the frequency at 0.6 V spreads by about
+1.7 GHz at one sigma, almost all of it from the kit's HBT area draw (doc/datasheet.rst).
 
 The prescaler's rows are judged on the division error in the tune bench, where the
 whole prescaler runs on outp/outn. Alone, from a 50 ohm source, it divides over every
@@ -89,13 +98,13 @@ corner and 5.93 / 0.11 ns at the fast corner with a 5% derate, and no routing
 violation.
 
 The drawn blocks on their own (signoff/core.toml and signoff/buffer.toml, both SIGNOFF
-PASS): zero DRC errors and an LVS match for each, loop gain 7.55 dB at typical on the
+PASS): zero DRC errors and an LVS match for each, loop gain 7.24 dB at typical on the
 extracted core, and a buffer stability factor of at least 1.118 (fast_hot) on the
 extracted buffer. The planted faults caught are the missing buffer tail via (LVS), the
 mistyped vb1 trim resistor (loop gain), the chirp logic's slope taken from the wrong
 breakpoint pair (chirp testbench) and the prescaler's master latch fed from the slave
 the wrong way round (division error). The fifth, the ref1 filter capacitors on the
-wrong net, moves the phase noise at typical from -79.3 to -67.6 dBc/Hz, but signoff
+wrong net, moves the phase noise at typical from -80.2 to -69.1 dBc/Hz, but signoff
 can't count the catch while the phase-noise row has no figure at three corners, so it
 stands in signoff/pending.
 
@@ -118,13 +127,20 @@ range. The factors below are one at a time from typical, from `make span`
 | MOS ss / ff | +0.42 / -0.48 |
 | slow_hot / fast_hot corner | -10.88 / +6.53 |
 
-Three recorded attempts (doc/failures.rst) and a withdrawn wide-tuning revision
-(doc/design_review.rst) showed that no design inside the specification's topology, lv
-MOS varactors, 1.2 V of tuning and 1.5 V of oxide keeps slow_hot oscillating at a span
-that covers this spread. The covers row is therefore out of reach and stays printed as
-unmet, with its best figure, in signoff/pending. So does the phase-noise row, which
-can't be judged where 122 GHz lies outside the tuning range. The KVCO ratio is missed at
-typical, where the band lies across the varactor's C-V step.
+Three recorded attempts and a withdrawn wide-tuning revision (doc/design_review.rst)
+showed that no design inside the specification's topology, lv MOS varactors, 1.2 V of
+tuning and 1.5 V of oxide keeps slow_hot oscillating at a span that covers this spread.
+The covers row is therefore out of reach and stays printed as unmet, with its best
+figure, in signoff/pending. So do the phase-noise and KVCO-ratio rows, which have no
+figure where 122 GHz and the band lie outside the tuning range. At typical both are
+met, the KVCO ratio since the line varactor was split into three segments gated at
+levels 0.2 V apart (the third KVCO attempt). Each row's records are the files under
+doc/attempts/ that the locked limits name:
+
+| Row | Records |
+|---|---|
+| covers, phase_noise | covers_first_cut.rst, covers_bias_levers.rst, covers_emitter_varactor.rst |
+| kvco_ratio | kvco_first_cut.rst, kvco_hv_varactors.rst, kvco_segmented_varactor.rst |
 
 ## Ports
 
@@ -135,7 +151,7 @@ typical, where the band lies across the varactor's C-V step.
 | gnd | ground | 0 V | substrate tie too |
 | vtune | input | 0 to 1.2 V | varactor channels, leakage only |
 | iref | input | 100 uA into the pin | flows whether en is high or low |
-| en | input | 0 / vcc | high runs the macro and its prescaler |
+| en | input | 0 / vcc | high runs the macro and its prescaler; 0.75 to 0.80 pF with en high, 0.43 to 0.47 pF with en low (100 MHz, schematic, `make en-input`) |
 | outp, outn | output | 50 ohm each to gnd | AC coupled on chip |
 | divp, divn | output | 50 ohm each to gnd | the output divided by four, AC coupled on chip |
 
