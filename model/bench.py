@@ -143,16 +143,8 @@ def half(values, positive, negative):
 
 def op_elements(netlist):
     """Instance path of the p-side emitter capacitor C_E in the core, as simulated."""
-    inside = False
-    for line in open(netlist):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "core"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "cap_cmim" in [word.lower() for word in words] and {"e1p", "gnd"} <= set(words[1:3]):
+    for words in core_lines(netlist)[1]:
+        if "cap_cmim" in [word.lower() for word in words] and {"e1p", "gnd"} <= set(words[1:3]):
             return f"xcore.{words[0].lower()}"
     raise BenchError("no cap_cmim from e1p to gnd in the core")
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.bench import (BenchError, Shape, echoed, inductor_values, noise_contributions, own_tail_noise, phasor,
-                         print_agreement, reaches_target, varactor_gates)
+                         op_elements, print_agreement, reaches_target, varactor_gates)
 from model.tank import (BOLTZMANN, INDUCTOR_Q, INDUCTOR_Q_HZ, Branch, Drive, ModelError, Tank, Transistor,
                         admittance, fine_curve, inductor, kvco_ratio, leeson_dbc, leeson_factors, modulation_dbc,
                         oscillation, resonance, susceptance_slope, transistor_from_drive, tune_for)
@@ -186,6 +186,15 @@ def test_varactor_gates_found_by_their_feeds(tmp_path):
     path.write_text(CORE)
     assert varactor_gates(path) == {"vvar": ("vgp1", "vgn1"), "vvar_mid": ("vgp2", "vgn2"),
                                      "vvar_low": ("vgp3", "vgn3")}
+
+
+def test_emitter_capacitor_found_in_the_same_core(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    assert op_elements(path) == "xcore.x13"
+    path.write_text(CORE.replace("X13 e1p gnd", "X13 e1n gnd"))
+    with pytest.raises(BenchError):
+        op_elements(path)
 
 
 def test_varactor_level_without_a_gate_on_one_side_fails(tmp_path):
