@@ -317,7 +317,8 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - at most 4
      - 1.39 at tt (model), no figure elsewhere
      - met at tt with the segmented varactor; no KVCO within the band exists where it lies
-       outside the tuning range; out of reach after three recorded attempts
+       outside the tuning range; out of reach after three recorded attempts, which
+       signoff shows as not measured, since it needs a figure at every corner for that
    * - phase_noise
      - at most -78 dBc/Hz
      - -80.2 dBc/Hz at tt (model, estimate from .noise), no figure elsewhere

@@ -134,8 +134,10 @@ The covers row is therefore out of reach and stays printed as unmet, with its be
 figure, in signoff/pending. So do the phase-noise and KVCO-ratio rows, which have no
 figure where 122 GHz and the band lie outside the tuning range. At typical both are
 met, the KVCO ratio since the line varactor was split into three segments gated at
-levels 0.2 V apart (the third KVCO attempt). Each row's records are the files under
-doc/attempts/ that the locked limits name:
+levels 0.2 V apart (the third KVCO attempt). signoff shows the covers row as unmet and
+out of reach, but the other two as not measured, because it lets a row stand out of
+reach only where every corner printed a figure; signoff/pending says so with a 'tool:'
+reason. Each row's records are the files under doc/attempts/ that the locked limits name:
 
 | Row | Records |
 |---|---|
