@@ -351,9 +351,10 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - schematic only
      - not drawn yet; the probe lists and slow_hot margin of the drawn block come with it
    * - tune_step_error
-     - frequency within 0.1 GHz of a finer time step
-     - 0.22 GHz at tt between 0.1 and 0.05 ps
-     - the fixed 0.1 ps step of the transient benches
+     - figures that hold at a finer time step
+     - +0.22 GHz at tt at 0.05 ps, -1.0 GHz and +1.9 mA at 0.025 ps
+     - the fixed 0.1 ps step of the transient benches; the fine-step state is not
+       explained
    * - pull_bench_step
      - pulling read on free runs
      - set by runs locked to the step
@@ -374,13 +375,16 @@ climbed from 1.8 to 13.1 GHz/V. The corners spread the centre frequency by about
 against a span near 3 GHz, so the band lies outside the tuning range at the other three
 corners.
 
-The transient benches hold every step at 0.1 ps. Run again at 0.05 ps, the tune bench at
-typical reads 120.82 / 122.56 / 123.61 GHz at vtune 0 / 0.6 / 1.2 V, 0.22 GHz above the
-figures at 0.1 ps, so the margin at the low end of the band is 0.18 GHz there (plain
-ngspice on a copy of the run folder of ``signoff sim signoff/weytone.toml tune --corner
-tt`` with the step halved). A fixed step can also lock a run onto a frequency at which a
-whole number of cycles spans a whole number of steps, which sets the pull bench's figure
-(doc/failures.rst). Both stand in signoff/pending.
+The transient benches hold every step at 0.1 ps, and their figures are not shown
+converged. Run again at 0.05 ps, the tune bench at typical reads 120.82 / 122.56 /
+123.61 GHz at vtune 0 / 0.6 / 1.2 V, 0.22 GHz above the figures at 0.1 ps, so the margin
+at the low end of the band is 0.18 GHz there. At 0.025 ps it reads 119.60 / 121.79 /
+122.56 GHz with 70.35 mA, a state with more current and a wandering frequency that
+appears at every step of 0.035 ps or less, whose cause was not found (plain ngspice on
+copies of the run folder of ``signoff sim signoff/weytone.toml tune --corner tt`` with
+only the step changed). A fixed step can also lock a run onto a frequency at which a
+whole number of cycles spans a whole number of steps, which sets the pull bench's figure.
+Both are in doc/failures.rst and stand in signoff/pending.
 
 Under mismatch (the pair bench's ten samples at typical and 0.6 V, extracted) the
 frequency runs from 120.33 to 126.56 GHz against 122.34 GHz without mismatch, a spread

@@ -227,10 +227,44 @@ No fix is made yet, and the figure of the pulling_stretch row, which gates nothi
 not to be trusted. The bench should run each phase at two steps with no low-order ratio
 between them (0.1 and 0.07 ps, say) and fail a phase whose readings differ by more than
 a few MHz. The same fixed step serves the tune, pair and startup benches, so their
-frequencies were checked against a finer step too (below, and signoff/pending). Runs:
+frequencies were checked against a finer step too (Tune bench frequency against its time
+step, and signoff/pending). Runs:
 ``signoff sim signoff/weytone.toml pull --corner fast_hot -j 1`` on each variant's copy of
 the tree under build/, and plain ngspice on copies of the run folders with the step at
 0.05 ps. The variant trees were not kept.
+
+Tune bench frequency against its time step
+------------------------------------------
+
+The transient benches hold every step at 0.1 ps, which the plan took to keep the
+integration error below 0.1 GHz. It does not hold. The tune bench's deck at typical,
+extracted, run with plain ngspice on copies of the run folder of ``signoff sim
+signoff/weytone.toml tune --corner tt`` (commit 16f8dd8) with only the step changed,
+gives at vtune 0 (frequency over 1 to 2 ns, and the mean vcc current):
+
+=========  ===============  ============  =====================================
+Step (ps)  f at 0 V (GHz)   vcc (mA)      Within the record
+=========  ===============  ============  =====================================
+0.1        120.60           56.80         steady
+0.07       120.74           56.65         steady
+0.05       120.82           56.62         steady
+0.035      120.24           57.95         119.94 to 120.40 GHz
+0.025      119.60           58.67         119.53 to 119.88 GHz
+0.02       119.47           58.75         119.42 to 119.68 GHz
+=========  ===============  ============  =====================================
+
+From 0.1 to 0.05 ps the runs are steady and rise by about 0.2 GHz as the step halves,
+the pattern of a first-order error that would put the converged figure near 121.0 GHz.
+At 0.035 ps and below the macro settles into another state, 1.1 to 1.4 GHz lower, with
+1.2 to 2 mA more supply current and a frequency that still wanders by up to 0.5 GHz over
+the last nanosecond. The spectra of the tank, the emitters, the buffer and the bias
+lines at 0.02 ps show no tone above the harmonics (the largest is under 0.3 mV), so no
+parasitic oscillation explains it. Whether the fine-step state is the circuit's or an
+artefact of the models' numerics at small steps was not settled. At 0.025 ps the whole
+tune bench reads 119.60 / 121.79 / 122.56 GHz at vtune 0 / 0.6 / 1.2 V (cover margin
+-0.44 GHz, 70.35 mA in all), and at 0.05 ps 120.82 / 122.56 / 123.61 GHz (0.18 GHz).
+So the covers_typical and supply_current rows, met at 0.1 ps, are not shown converged,
+and the item stands in signoff/pending as tune_step_error.
 
 Loop bench zero phase away from the growth frequency
 ----------------------------------------------------

@@ -79,10 +79,13 @@ plots. Rows that are not met are listed in signoff/pending.
 Where 122 GHz lies outside the tuning range, the KVCO ratio and phase-noise rows have no
 figure. The model bench still runs the macro there and prints its frequency error.
 
-The transient benches step at 0.1 ps. At 0.05 ps the tune bench reads 0.22 GHz higher at
-typical, which leaves 0.18 GHz at the low end of the band, and the pull bench's figure is
-set by runs that lock onto the step rather than by the load (doc/failures.rst). Both are
-listed in signoff/pending. Under mismatch the frequency at 0.6 V spreads by about
+The transient benches step at 0.1 ps, and their figures are not shown converged. At
+0.05 ps the tune bench reads 0.22 GHz higher at typical, but at 0.025 ps and below the
+macro settles into another state, about 1 GHz lower with 2 mA more current, in which the
+band at typical is missed by 0.44 GHz; its cause was not found. The pull bench's figure
+is set by runs that lock onto the step rather than by the load. Both are in
+doc/failures.rst and signoff/pending, so covers_typical and supply_current hold at the
+benches' step only. Under mismatch the frequency at 0.6 V spreads by about
 1.7 GHz at one sigma, almost all of it from the kit's HBT area draw (doc/datasheet.rst).
 
 The prescaler's rows are judged on the division error in the tune bench, where the
