@@ -537,7 +537,9 @@ prescaler's drawing, which is not made yet.
      - medium
      - Both ends of the range at typical at least 0.3 GHz outside the band. L3 went from
        30.7 to 30.85 pH, which gives 120.60 / 123.40 GHz at vtune 0 / 1.2 V, 0.40 GHz at
-       each end (tune bench, extracted).
+       each end (tune bench, extracted, 0.1 ps step). At 0.05 ps the low end is 0.18 GHz
+       outside the band and at 0.025 ps the band is missed, which stands in
+       signoff/pending (tune_step_error).
      - ``covers_typical`` row
    * - RV6
      - The ratio was read on the 0.05 V grid of the line runs, so a 50 MHz shift of the
