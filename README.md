@@ -196,6 +196,7 @@ write a table in doc/ that names its command:
 | `make loop-check` | the loop bench against noise-started transients at every corner (doc/loop_check.rst) |
 | `make prescaler-sweep` | the prescaler alone from a 50 ohm source at -8 and +5.5 dBm, 90 to 150 GHz, at every corner (doc/prescaler_sweep.csv, doc/prescaler.rst) |
 | `make prescaler-enable` | the prescaler alone at enable, at slow_cold and slow_hot (doc/prescaler.rst) |
+| `make en-input` | the en pin's input capacitance of the whole macro at en high and low, at every corner (printed by the command) |
 | `make chirp-linearity` | the committed chirp table over whole chirps on the model's curve at every corner (doc/chirp_linearity.rst) |
 
 The records run on the schematic netlists, where the drawn blocks carry no wire
