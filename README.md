@@ -50,7 +50,9 @@ their extracted layouts (wiring capacitance, parallel fingers merged), and the b
 block and the prescaler from their schematics with estimated wire loads. Model figures
 come from the model bench of the same run (doc/model.rst), and every phase-noise figure
 is an estimate from .noise. doc/datasheet.rst gives every figure at every corner, with
-plots. Rows that are not met are listed in signoff/pending.
+plots. Rows that are not met are listed in signoff/pending. A later clean-clone run of
+240af07, alone on the machine, gave the same figures in 2647 s, over the project's aim of
+30 minutes, with the start-up bench's four corners as the longest runs.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
