@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 
-from weytone.measure import MeasureError, number, printed_figures
+from weytone.measure import MeasureError, figures_in, printed_figures
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 WORK = "build/mismatch"
@@ -103,11 +103,7 @@ def simulate(folder, spiceinit):
                           env=dict(os.environ, SIGNOFF_DIR=folder))
     if done.returncode != 0:
         return None
-    return figures(done.stdout)
-
-
-def figures(text):
-    return {name: number(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return figures_in(done.stdout, f"{folder}: benches.pair")
 
 
 def main():

@@ -574,9 +574,8 @@ def main():
                                         vbe_range)
             print(f"f_model_122_ghz = {f0 / 1e9:.4f}")
 
-            # the largest KVCO inside the band, for the term of vtune
-            kvco_noise = kvco_max
-            print(f"kvco_noise_ghz_per_v = {kvco_noise / 1e9:.4f}")
+            # the largest KVCO inside the band sets the term of vtune
+            print(f"kvco_noise_ghz_per_v = {kvco_max / 1e9:.4f}")
 
             # bias sensitivities of the running oscillator: one drive at the 122 GHz swing for each
             # bias step, each solved with the amplitude shape as the anchors are
@@ -623,7 +622,7 @@ def main():
             # low-frequency terms at each offset, each its density times its sensitivity
             table = []
             for k, offset in enumerate(offsets):
-                each = phase_noise_terms(offset, k, tank_term, kvco_noise, spectra, sensitivity, levels)
+                each = phase_noise_terms(offset, k, tank_term, kvco_max, spectra, sensitivity, levels)
                 table.append((offset, total_dbc(each.values()), each))
             write_phase_noise(os.path.join(folder, "phase_noise.csv"), table)
             at_1mhz = int(np.argmin(np.abs(np.asarray(offsets) - OFFSET_HZ)))

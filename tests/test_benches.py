@@ -98,10 +98,10 @@ def test_mean_supply_current_from_branch():
 
 
 def test_mismatch_split_reads_figures_strictly_and_counts_its_edits(tmp_path):
-    from benches.mismatch_split import edit, figures
-    assert figures("f_ghz = 121.5\npout_dbm = -2.0e+00\n") == {"f_ghz": 121.5, "pout_dbm": -2.0}
+    from benches.mismatch_split import edit, figures_in
+    assert figures_in("f_ghz = 121.5\npout_dbm = -2.0e+00\n", "run") == {"f_ghz": 121.5, "pout_dbm": -2.0}
     with pytest.raises(MeasureError):
-        figures("f_ghz = 2.0_5e+00\n")
+        figures_in("f_ghz = 2.0_5e+00\n", "run")
     (tmp_path / "card.lib").write_text(".param a_mm = 1.0\n.param b_mm = 2.0\n")
     edit(tmp_path, "card.lib", r"^(\.param\s+\w+_mm\s*=\s*)(\S+)", r"\g<1>0", 2)
     assert (tmp_path / "card.lib").read_text() == ".param a_mm = 0\n.param b_mm = 0\n"

@@ -416,12 +416,17 @@ def printed_figures(path):
     """Every 'name = number' line of a bench's log."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
+    return figures_in(open(path).read(), path)
+
+
+def figures_in(text, source):
+    """Every 'name = number' line of a bench's printed text, named source in errors."""
     found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE):
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE):
         try:
             found[name] = number(value)
         except MeasureError:
-            raise MeasureError(f"{path}: unreadable {name} = {value}") from None
+            raise MeasureError(f"{source}: unreadable {name} = {value}") from None
     return found
 
 
