@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from benches.chirp_rtl import on_model_curve
 from benches.macro import MAX_STEP, check_log
 from benches.record_tank import admittance_zero
 from model.tank import (Drive, ModelError, blend, branch_from_phasors, fine_curve, in_band, kvco_ratio, lagrange,
@@ -651,6 +652,13 @@ def main():
             macro_job[0].wait()
 
     print_agreement(grid, frequency, macro)
+
+    # the committed chirp table's whole chirps through this curve, by the chirp testbench's
+    # own rules, where the curve holds the band that the chirp sweeps
+    if covered:
+        failures, summary = on_model_curve(folder, os.path.join(folder, "curve.csv"))
+        print(f"# chirp table on this curve: {summary}")
+        print(f"chirp_failures = {failures}")
 
 
 def reaches_target(frequency):

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from benches.chirp_rtl import check_log, read_count
+from benches.chirp_rtl import check_log, on_model_curve, read_count
 from weytone import chirp_table
 from weytone.chirp_table import CurveError, chirp_codes, errors_ghz, fit, read_curve
 from weytone.measure import MeasureError
@@ -176,3 +176,49 @@ def test_simulator_trouble_fails(line):
 
 def test_clean_simulator_output_passes():
     check_log("largest error 0.3 MHz\nfailures = 0\nchirp_tb.sv:200: $finish called at 10 (1ps)\n")
+
+
+# The committed table judged on a model curve of the run
+
+def table_from(tmp_path, frequency):
+    """A table and code table generated from a curve, in a folder that the bench includes."""
+    source = write_curve(tmp_path / "source.csv", frequency)
+    folder = tmp_path / "table"
+    folder.mkdir()
+    assert chirp_table.main([str(source), "--table", str(folder / "chirp_table.svh"),
+                             "--curve-mem", str(folder / "curve.mem"),
+                             "--codes-mem", str(folder / "codes.mem")]) == 0
+    return folder
+
+
+@pytest.mark.parametrize("shift_mhz, fails", [(0.0, False), (0.5, False), (1.5, True), (-1.5, True)])
+def test_table_is_judged_by_the_bench_rules_on_a_moved_curve(tmp_path, shift_mhz, fails):
+    frequency = straight(4000, 512)
+    folder = table_from(tmp_path, frequency)
+    judged = write_curve(tmp_path / "judged.csv", frequency + shift_mhz * 1e-3)
+    run = tmp_path / "run"
+    run.mkdir()
+    failures, summary = on_model_curve(str(run), str(judged), codes=str(folder / "codes.mem"),
+                                       include=str(folder))
+    assert (failures > 0) == fails
+    assert summary.startswith("largest error ")
+    assert float(summary.split()[2]) == pytest.approx(abs(shift_mhz), abs=0.01)
+
+
+def test_table_on_a_curve_of_another_slope_fails(tmp_path):
+    folder = table_from(tmp_path, straight(4000, 512))
+    run = tmp_path / "run"
+    run.mkdir()
+    judged = write_curve(tmp_path / "judged.csv", straight(4000, 600))
+    failures, _ = on_model_curve(str(run), str(judged), codes=str(folder / "codes.mem"), include=str(folder))
+    assert failures > 0
+
+
+@pytest.mark.parametrize("curve", [
+    dict(frequency=straight(4000, 512)[:200], vtune=VTUNE[:200]),
+    dict(frequency=straight(4000, 512) + 9.0),
+])
+def test_model_curve_that_cannot_be_judged_fails(tmp_path, curve):
+    judged = write_curve(tmp_path / "judged.csv", **curve)
+    with pytest.raises(MeasureError):
+        on_model_curve(str(tmp_path), str(judged))

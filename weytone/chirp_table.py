@@ -59,14 +59,20 @@ def parse_curve(path):
     return values.T
 
 
-def read_curve(path):
-    """vtune and frequency of a curve for the table, after checking it whole."""
+def read_grid(path):
+    """vtune and frequency of a curve on the 5 mV grid from 0 to 1.2 V, of any shape."""
     vtune, frequency = parse_curve(path)
     expected = round(VTUNE_MAX / VTUNE_STEP) + 1
     if len(vtune) != expected:
         raise CurveError(f"{path}: {len(vtune)} rows, {expected} expected (0 to {VTUNE_MAX} V)")
     if np.max(np.abs(vtune - np.arange(expected) * VTUNE_STEP)) > 1e-6:
         raise CurveError(f"{path}: vtune is not 0 to {VTUNE_MAX} V in {VTUNE_STEP} V steps")
+    return vtune, frequency
+
+
+def read_curve(path):
+    """vtune and frequency of a curve for the table, after checking it whole."""
+    vtune, frequency = read_grid(path)
     span = chirp_span(frequency)
     if span is None:
         raise CurveError(
