@@ -4,9 +4,9 @@
 
 module chirp_tb;
 
-  // Bounds. On the model's curve at typical, interpolation and rounding leave 0.27 MHz
-  // and 8%, where one code is 0.24 MHz at the steepest part, so a sound table passes
-  // with margin.
+  // Bounds. On the model's curve at typical, a table fitted to it leaves a few tenths of
+  // a MHz of error and a few percent on each step (doc/chirp.rst), so a sound table
+  // passes with margin.
   localparam real ERROR_MHZ = 1.0;
   localparam real STEP_MHZ = 2000.0 / 512;
   localparam real STEP_TOLERANCE = 0.25;

@@ -330,6 +330,8 @@ things inside the core: T1 of the p side (xcore.xq1p), the varactor gates (xcore
 xcore.vgn) and the emitter capacitor, which the bench finds in the simulated netlist as
 the cap_cmim from e1p to ground. A redesign that renames these needs an edit of the
 model bench, and the bench fails until it gets one. doc/model.rst describes the model.
+Where its curve holds the band, the model bench also runs the chirp testbench on that
+curve with the committed table and prints chirp_failures (doc/chirp.rst).
 
 The chirp_rtl and chirp_flow benches are commands too, with no corners. chirp_rtl runs
 the chirp logic's Icarus testbenches (doc/chirp.rst), and chirp_flow takes the logic

@@ -80,24 +80,29 @@ fits the 65 breakpoints by weighted least squares in frequency, then moves one b
 at a time by up to three codes while that lowers the largest frequency error, using the
 RTL's own interpolation and rounding. It exits non-zero, and writes nothing, when the
 curve is missing or garbled, or does not rise over the whole stretch from 121 to
-123 GHz. Beyond that stretch the curve may flatten or fall, as the model's does above
-about 0.9 V at typical, because the chirp never goes there.
-The first line of both generated files names the curve and its SHA-256.
+123 GHz. Beyond that stretch the curve may flatten or fall, as the model's falls below
+0.05 V and flattens above about 0.85 V at typical, because the chirp never goes there.
+The first line of each generated file names the curve and its SHA-256.
 
 The curve table (tests/cases/chirp_curve.mem) holds the frequency at every 15th code,
 which ends exactly on code 65535, as a 24-bit signed offset in kHz from 122 GHz. The
 testbench interpolates between entries. The entries are rounded to 1 kHz, and the
 interpolation adds less than that.
 
-The committed tables come from the model's curve at typical (curve.csv of the model
-bench at tt, run by ``make chirp-curve``). The model solves its equations every 50 mV of
-vtune, and the 5 mV rows are a monotone cubic through those points. The first table had
-33 breakpoints, one every 16 steps, and left 1.106 MHz of error on the curve of the
-model's first cut, where the KVCO rises from 1 to 12 GHz/V within 0.4 V. Halving the
-segments brought it to 0.696 MHz there. With a 14-bit code, one code at the steepest
-part of the final model's curve is about 1 MHz, so rounding moved single steps to
-2.935 MHz against the testbench's 2.93 MHz floor. The code is now 16 bits wide, and the
-final model's curve leaves 0.273 MHz of error and steps of 3.661 to 4.210 MHz.
+The committed tables come from the model's curve at typical: curve.csv (SHA-256
+e1f6c24b7444) of ``signoff sim signoff/weytone.toml model --corner tt`` on commit
+dd82a22, with the core and buffer extracted, and ``make chirp-table`` on it, the two
+steps of ``make chirp-curve``. The model solves its equations every 50 mV of vtune, and
+the 5 mV rows are a monotone cubic through those points. On that curve the band lies
+between 0.33 and 0.725 V, where the model's slope runs from 4.27 to 5.94 GHz/V, and the
+breakpoints run from code 18277 (0.335 V) to 39459 (0.723 V). The table has 65
+breakpoints and the code 16 bits, because 33 breakpoints and a 14-bit code failed the
+testbench on earlier model curves (failures notes). The table leaves 0.124 MHz of error
+and steps of 3.798 to 4.041 MHz on that curve (chirp_rtl bench).
+
+The curve moves with every change to the circuit, and with it the table that the logic
+needs, so the model bench also judges the committed table on its own curve of the same
+run (below).
 
 Verification
 ------------
@@ -112,16 +117,24 @@ after done. It maps every code through the curve table and compares each clock w
 ideal linear chirp. A step fails when its frequency error exceeds 1 MHz or its rise
 from the step before is more than 25% off 3.906 MHz, and every clock of ramp, done and
 the idle code is checked against the expected sequence. On the model's curve the steepest
-part moves 0.24 MHz per code, so rounding alone moves a step by up to 6%. The
+part of the band moves 0.109 MHz per code, so rounding alone moves a step by up to 3%. The
 testbench stops with an error after 400000 clocks, and the runner fails on any warning
 of the simulator, such as a curve table of the wrong length.
+
+The model bench (doc/model.rst) runs the same testbench again wherever its curve holds
+the band. It writes a curve table from its own curve.csv into its run folder, as the
+generator writes the committed one, keeps the committed breakpoint and code tables, and
+prints the count as chirp_failures. The project row chirp_table_on_model of
+signoff/weytone.toml asks for none at typical, so a table left behind by a change to the
+circuit fails sign-off even though the chirp_bench row, on the committed curve table,
+still passes.
 
 benches/chirp_reset_tb.sv asserts rst_n at time zero with nothing else initialised, and
 counts unknown output bits twice a clock through reset and 32 clocks after it with start
 low, then through 32 clocks of random start, a second reset asserted between clock edges
 and 32 more clocks.
 
-.. list-table:: Results on the model's curve at typical
+.. list-table:: Results on the committed curve table, the model's curve at typical of the run named above (chirp_rtl bench)
    :header-rows: 1
 
    * - Figure
@@ -135,10 +148,11 @@ and 32 more clocks.
      - 0
    * - largest frequency error
      - 1 MHz
-     - 0.273 MHz
+     - 0.124 MHz
    * - step size
      - 2.93 to 4.88 MHz
-     - 3.661 to 4.210 MHz
+     - 3.798 to 4.041 MHz
 
 The planted fault (tests/faults/chirp_slope_index.patch) takes each segment's slope from
-the breakpoint pair below its own. On the model's curve it gives 4396 failures.
+the breakpoint pair below its own. On the committed curve table it gives 13912 failures
+(``python3 -m benches.chirp_rtl`` in a patched copy).

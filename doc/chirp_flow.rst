@@ -24,19 +24,20 @@ edited by hand.
 Results
 -------
 
-On the current RTL (65 breakpoints, 16-bit code) with OR_SEED 7, from ``signoff sim signoff/weytone.toml chirp_flow`` on 2 threads:
+On the current RTL (65 breakpoints, 16-bit code) and table (doc/chirp.rst) with
+OR_SEED 7, from ``make chirp-flow`` on 2 threads on the tree of commit aed9aba:
 
 ================================  ==========
 Figure                            Value
 ================================  ==========
-setup_slack_slow_ns               4.693
-hold_slack_slow_ns                0.258
-setup_slack_fast_ns               5.933
-hold_slack_fast_ns                0.110
+setup_slack_slow_ns               4.827
+hold_slack_slow_ns                0.297
+setup_slack_fast_ns               5.986
+hold_slack_fast_ns                0.111
 route_violations                  0
-cells after synthesis             498
-cells placed, fill excluded       522
-run time (beside a CI run)        337 s
+cells after synthesis             476
+cells placed, fill excluded       500
+run time, beside model runs       362 s
 ================================  ==========
 
 The worst setup path at both corners starts at the start input, whose 3 ns

@@ -270,7 +270,10 @@ Where a row is judged at typical alone, the other corners are left empty.
 and the phase noise can't be taken there. The model bench still runs the macro's
 transient there and judges its agreement.
 
-The chirp logic, from the same run:
+The chirp logic, on the table generated from the model's curve at typical of
+``signoff sim signoff/weytone.toml model --corner tt`` on commit dd82a22 (extracted core
+and buffer, doc/chirp.rst): the testbenches from the chirp_rtl bench and that model run,
+the layout from ``make chirp-flow`` on the tree of commit aed9aba.
 
 .. list-table::
    :header-rows: 1
@@ -280,15 +283,18 @@ The chirp logic, from the same run:
      - Source
    * - Testbench failures over whole chirps (0)
      - 0
+     - RTL in Icarus, on the committed curve table
+   * - Testbench failures with the chirp mapped through the model bench's own curve (0)
+     - 0
      - RTL in Icarus, on the model's curve at tt
    * - Unknown output bits after reset (0)
      - 0
      - RTL in Icarus
    * - Setup / hold slack at the slow corner, 5% derate (at least 0 ns)
-     - 4.69 / 0.26
+     - 4.83 / 0.30
      - routed
    * - Setup / hold slack at the fast corner, 5% derate (at least 0 ns)
-     - 5.93 / 0.11
+     - 5.99 / 0.11
      - routed
    * - Violations after detailed routing (0)
      - 0
@@ -552,11 +558,13 @@ Chirp predistortion
 
 The chirp logic steps through 512 frequency steps of 3.906 MHz from 121.0 to 123.0 GHz
 and puts out a 16-bit tuning code for each, interpolated between 65 breakpoints of a
-table generated from the model's curve at typical (doc/chirp.rst). On that curve every
-step of a whole chirp lies within 0.273 MHz of the ideal ramp, and each step is 3.661 to
-4.210 MHz. The table is typical only. At the other corners the model's curve does not
-reach the band, and the untrimmed table misses by 6.5 to 10 GHz (doc/chirp_linearity.rst),
-so a radar needs a calibrated table per part.
+table generated from the model's curve at typical (doc/chirp.rst, run named above). On
+that curve every step of a whole chirp lies within 0.124 MHz of the ideal ramp, and each
+step is 3.798 to 4.041 MHz (chirp_rtl bench). These are figures of the model's curve,
+which is checked against the transistors at 0, 0.6 and 1.2 V only; the chirp that this
+table gives on the transistors was not measured. The table is typical only. At the other
+corners the model's curve does not reach the band, and the untrimmed table misses by 6.3
+to 9.7 GHz (doc/chirp_linearity.rst), so a radar needs a calibrated table per part.
 
 Departures from the published design
 ------------------------------------

@@ -325,6 +325,12 @@ single-change copies of the logic in Icarus, and ran no circuit simulation.
      - low
      - The minimum input delay is now 0.1 ns.
      - chirp_flow bench
+   * - CR6
+     - After revision 4 the table and its curve table stayed on the old varactor's
+       curve, which alone the testbench checked.
+     - high
+     - The model bench runs the testbench on its own curve; the table was regenerated.
+     - ``chirp_table_on_model`` row
 
 Wide-tuning revision, withdrawn
 -------------------------------

@@ -496,6 +496,24 @@ code is now 16 bits wide (0.24 MHz a code there), and the final curve leaves 0.2
 of error and steps of 3.661 to 4.210 MHz. Runs: ``make chirp-table CURVE=...`` on each
 curve, then the chirp_rtl bench.
 
+Chirp table left on a superseded curve
+--------------------------------------
+
+The chirp table and the testbench's curve table were last generated together before the
+segmented varactor and the re-centred L3, from the model's curve of the single line
+varactor (sha256 a7b3bfd4ded1). The testbench maps the codes through the curve table
+that was written with the table, so it kept passing on a curve that the model no longer
+gave, and nothing compared the table with the model's curve of the design as built. On
+the model's curve at typical the old table's chirp started about 0.5 GHz above
+121.0 GHz: 7013 testbench failures, 838.854 MHz of largest error and steps of 1.369 to
+9.235 MHz (``signoff sim signoff/weytone.toml model --corner tt`` on dd82a22, extracted
+core and buffer). The model bench now runs the chirp testbench on its own curve with the
+committed table, and the project row chirp_table_on_model asks for no failure at
+typical. The table was regenerated from that run's curve (sha256 e1f6c24b7444) with
+``make chirp-table``, and gives no failure, 0.124 MHz and steps of 3.798 to 4.041 MHz
+(chirp_rtl bench, and the model bench at tt of ``make chirp-linearity`` on aed9aba). The
+chirp on the transistors with the new table was not measured.
+
 Buffer current
 --------------
 

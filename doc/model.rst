@@ -155,8 +155,12 @@ Where the curve spans 121 to 123 GHz, the macro's run goes on one more ngspice t
 beside the bias and noise runs, and the bench also prints kvco_ratio (over the 5 mV
 steps of the monotone cubic that reach into 121 to 123 GHz, so that no single 50 mV step
 across a band edge sets it), the tuning for 122 GHz, the phase-noise terms and
-pn_1mhz_dbc. Where it does not, the bench leaves out the noise runs, prints a comment
-line that says so, and gives kvco_ratio and pn_1mhz_dbc no figure, so those two rows fail
-at that corner. The bench exits non-zero only when a simulation or a measurement fails.
+pn_1mhz_dbc. Last, it writes a curve table from curve.csv, runs the chirp testbench on
+it with the committed chirp table, and prints the count as chirp_failures, which the
+project row chirp_table_on_model judges at typical (doc/chirp.rst). Where the curve does
+not span the band, the bench leaves out the noise runs and the chirp testbench, prints a
+comment line that says so, and gives kvco_ratio and pn_1mhz_dbc no figure, so those two
+rows fail at that corner. The bench exits non-zero only when a simulation or a
+measurement fails.
 One corner takes about 3 minutes. ``make model-agreement`` runs the bench at every
 corner and records the agreement in doc/model_agreement.rst.

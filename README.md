@@ -97,10 +97,13 @@ corner's range with 4 GHz to spare from -8 and +5.5 dBm, except at slow_hot from
 Both stand in signoff/pending.
 
 The chirp logic (rtl/chirp.sv, doc/chirp.rst) passes its Icarus testbench over whole
-chirps on the model's curve with no failure and no unknown output after reset, and
-after the kit's OpenROAD flow it has 4.69 / 0.26 ns of setup / hold slack at the slow
-corner and 5.93 / 0.11 ns at the fast corner with a 5% derate, and no routing
-violation.
+chirps with no failure and no unknown output after reset, both on the committed curve
+table and on the curve that the model bench gives at typical in the same run, which the
+project row chirp_table_on_model judges. The table comes from the model's curve at
+typical of ``signoff sim signoff/weytone.toml model --corner tt`` on commit dd82a22, and
+leaves 0.124 MHz of error there. After the kit's OpenROAD flow (``make chirp-flow`` on
+the tree of aed9aba) the logic has 4.83 / 0.30 ns of setup / hold slack at the slow
+corner and 5.99 / 0.11 ns at the fast corner with a 5% derate, and no routing violation.
 
 The drawn blocks on their own (signoff/core.toml and signoff/buffer.toml, both SIGNOFF
 PASS): zero DRC errors and an LVS match for each, loop gain 7.24 dB at typical on the
