@@ -26,8 +26,11 @@ vvar_mid and vvar_low, about 0.2 and 0.4 V below it, so the three C-V steps fall
 0.2 V apart along vtune and the curve rises over about 0.6 V rather than 0.4 V. The
 segment on the lowest level steps first, near vtune 0, where every other segment is
 still in inversion and a femtofarad moves the frequency least, so it is the largest.
-With L3 at 30.85 pH the range at typical lies 0.4 GHz outside the band at each end, and
-the local KVCO within the band stays between 4.3 and 5.9 GHz/V (model). T2 (Nx=10) is the common-base cascode on each T1 collector, with its base
+With L3 at 30.85 pH the range at typical lies 0.4 GHz outside the band at each end at
+the benches' 0.1 ps step (at a resolved step its low end lies on the band's edge), and
+the model's slope within the band stays between 4.3 and 5.9 GHz/V. The transistors'
+in-band slope is not measured, and is lower at the band's low end. T2 (Nx=10) is the
+common-base cascode on each T1 collector, with its base
 on the decoupled vb2 line and a collector load of L4 (5 pH) to the tap and L5 (15 pH)
 with a 36 ohm rppd to vcc. The tail is a 13 ohm rppd in series with a 200 um sg13_hv
 switch gated by en_core.

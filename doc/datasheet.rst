@@ -128,7 +128,7 @@ Where a row is judged at typical alone, the other corners are left empty.
      - 126.99 / 128.50 / 129.25
      - extracted, tune
    * - Cover margin of 121 to 123 GHz (at least 0 GHz)
-     - +0.40
+     - +0.40 at the 0.1 ps step; fails at a resolved step
      - -8.86
      - -6.12
      - -5.99
@@ -315,8 +315,8 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - Why
    * - covers
      - 121 to 123 GHz inside the tuning range at every corner
-     - -8.86 GHz at slow_hot (extracted), met at tt (+0.40 GHz); -7.64 GHz at slow_hot
-       on the schematic in attempt 2
+     - -8.86 GHz at slow_hot (extracted), met at tt at 0.1 ps only (+0.40 GHz), failing
+       narrowly at a resolved step; -7.64 GHz at slow_hot on the schematic in attempt 2
      - the corners spread the frequency by about 16 GHz against a span near 3 GHz; out of
        reach after three recorded attempts
    * - kvco_ratio
@@ -358,9 +358,11 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - not drawn yet; the probe lists and slow_hot margin of the drawn block come with it
    * - tune_step_error
      - figures that hold at a finer time step
-     - +0.22 GHz at tt at 0.05 ps, -1.0 GHz and +1.9 mA at 0.025 ps
-     - the fixed 0.1 ps step of the transient benches; the fine-step state is not
-       explained
+     - +0.22 GHz at tt at 0.05 ps; at 0.025 ps with the tolerance applied, the low end
+       on the band's edge and covers_typical failing narrowly
+     - the fixed 0.1 ps step of the transient benches; the tune and pull decks' option
+       line is dropped by ``reset``, so they run at reltol 1e-3, whose Newton error was
+       the lower state seen at 0.035 ps and below
    * - pull_bench_step
      - pulling read on free runs
      - set by runs locked to the step
@@ -374,21 +376,27 @@ Tuning curves
    Frequency against tuning voltage at each corner: the model's curve (lines) and the
    transistors at 0, 0.6 and 1.2 V (dots), from the run above.
 
-The curve at typical covers the band with 0.40 GHz to spare at each end. The varactor's
-three segments step about 0.2 V apart along vtune, so within the band the local KVCO
-stays between 4.3 and 5.9 GHz/V at typical (model, ratio 1.39), where a single varactor
-climbed from 1.8 to 13.1 GHz/V. The corners spread the centre frequency by about 16 GHz
+At the benches' 0.1 ps step the curve at typical covers the band with 0.40 GHz to spare.
+At a resolved step its low end lies on the band's edge and covers_typical fails narrowly.
+The varactor's three segments step about 0.2 V apart along vtune, so within the band the
+model's slope stays between 4.3 and 5.9 GHz/V at typical (ratio 1.39), where a single
+varactor climbed from 1.8 to 13.1 GHz/V. The transistors' in-band slope is not measured,
+and is lower at the band's low end. The corners spread the centre frequency by about 16 GHz
 against a span near 3 GHz, so the band lies outside the tuning range at the other three
 corners.
 
 The transient benches hold every step at 0.1 ps, and their figures are not shown
 converged. Run again at 0.05 ps, the tune bench at typical reads 120.82 / 122.56 /
 123.61 GHz at vtune 0 / 0.6 / 1.2 V, 0.22 GHz above the figures at 0.1 ps, so the margin
-at the low end of the band is 0.18 GHz there. At 0.025 ps it reads 119.60 / 121.79 /
-122.56 GHz with 70.35 mA, a state with more current and a wandering frequency that
-appears at every step of 0.035 ps or less, whose cause was not found (plain ngspice on
-copies of the run folder of ``signoff sim signoff/weytone.toml tune --corner tt`` with
-only the step changed). A fixed step can also lock a run onto a frequency at which a
+at the low end of the band is 0.18 GHz there (plain ngspice on copies of the run folder
+of ``signoff sim signoff/weytone.toml tune --corner tt`` with only the step changed). The
+tune and pull decks set ``option method=gear reltol=1e-4`` inside ``.control``, and the
+``reset`` after each ``alterparam`` drops it, so they ran trap at reltol 1e-3. The state
+that those runs showed at 0.035 ps and below, lower in frequency and higher in current
+(119.60 / 121.79 / 122.56 GHz with 70.35 mA at 0.025 ps), is that tolerance's Newton
+error, not a state of the circuit. With the tolerance applied the frequency rises as the
+step shrinks, and at 0.025 ps the low end of the typical range lies on the band's edge,
+so covers_typical fails narrowly there. A fixed step can also lock a run onto a frequency at which a
 whole number of cycles spans a whole number of steps, which sets the pull bench's figure.
 Both are in doc/failures.rst and stand in signoff/pending.
 

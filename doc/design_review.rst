@@ -570,3 +570,9 @@ prescaler's drawing, which is not made yet.
      - Each block's area follows its segment (16, 16 and 19.6 um). The largest oxide
        voltage is 1.119 V at tt and 1.225 V at slow_cold, as before.
      - ``varactor_oxide`` row
+   * - RV9
+     - After revision 4: the tune and pull decks' option line inside .control is dropped
+       by reset, so they ran trap at reltol 1e-3.
+     - high
+     - Documents give the cause; the decks are not changed yet.
+     - tune_step_error in signoff/pending

@@ -255,16 +255,27 @@ Step (ps)  f at 0 V (GHz)   vcc (mA)      Within the record
 
 From 0.1 to 0.05 ps the runs are steady and rise by about 0.2 GHz as the step halves,
 the pattern of a first-order error that would put the converged figure near 121.0 GHz.
-At 0.035 ps and below the macro settles into another state, 1.1 to 1.4 GHz lower, with
+At 0.035 ps and below the runs settle into another state, 1.1 to 1.4 GHz lower, with
 1.2 to 2 mA more supply current and a frequency that still wanders by up to 0.5 GHz over
 the last nanosecond. The spectra of the tank, the emitters, the buffer and the bias
 lines at 0.02 ps show no tone above the harmonics (the largest is under 0.3 mV), so no
-parasitic oscillation explains it. Whether the fine-step state is the circuit's or an
-artefact of the models' numerics at small steps was not settled. At 0.025 ps the whole
-tune bench reads 119.60 / 121.79 / 122.56 GHz at vtune 0 / 0.6 / 1.2 V (cover margin
--0.44 GHz, 70.35 mA in all), and at 0.05 ps 120.82 / 122.56 / 123.61 GHz (0.18 GHz).
-So the covers_typical and supply_current rows, met at 0.1 ps, are not shown converged,
-and the item stands in signoff/pending as tune_step_error.
+parasitic oscillation explains it. At 0.025 ps the whole tune bench reads 119.60 /
+121.79 / 122.56 GHz at vtune 0 / 0.6 / 1.2 V (cover margin -0.44 GHz, 70.35 mA in all),
+and at 0.05 ps 120.82 / 122.56 / 123.61 GHz (0.18 GHz).
+
+The cause is the deck's tolerance. The tune deck sets ``option method=gear
+reltol=1e-4`` inside ``.control``, and the ``reset`` after each ``alterparam`` drops it,
+so every run above was trap at reltol 1e-3; the pull deck does the same. A small RC deck
+with the same option, ``alterparam`` and ``reset`` in plain ngspice 45 prints GEAR and
+1e-4 before the reset and TRAPEZOIDAL and 0.001 after it, and with the same settings
+as a ``.options`` card in the netlist it prints GEAR and 1e-4 after the reset too. The
+lower state at 0.035 ps
+and below is that tolerance's Newton error, not a state of the circuit. With the
+tolerance applied, the frequency rises as the step shrinks, and at 0.025 ps the low end
+of the typical range lies on the band's edge, so covers_typical fails narrowly there.
+The covers_typical row, met at 0.1 ps, is therefore not shown converged, and the item
+stands in signoff/pending as tune_step_error. The decks still carry the option inside
+``.control``, and no ``.options`` card is in them yet.
 
 Loop bench zero phase away from the growth frequency
 ----------------------------------------------------
@@ -414,7 +425,7 @@ between 4.27 and 5.94 GHz/V inside the band. The attempt had two failures of its
 the way. The first centring, L3 at 30.7 pH, left the bottom of the range 0.22 GHz
 outside the band against the 0.3 GHz that the plan keeps, because the lower segments
 give up part of their capacitance at vtune 0 (ratio 2.10). L3 at 30.85 pH gives 0.40 GHz
-at both ends. On the schematic netlists a trial centring at L3 35.5 pH put 123 GHz on the
+at both ends at the benches' 0.1 ps step. On the schematic netlists a trial centring at L3 35.5 pH put 123 GHz on the
 flat top above 0.8 V and read 13.96, so the band must stay below the top segment's
 step. The loop gain at typical fell from 7.56 to 7.25 dB with the two extra feeds a side,
 which needed no 0.5 nH feed inductor.
@@ -424,6 +435,17 @@ the tuning range there (covers row), so it stays printed as unmet in signoff/pen
 The records of the three attempts, with their designs, runs and figures, are
 doc/attempts/kvco_first_cut.rst, doc/attempts/kvco_hv_varactors.rst and
 doc/attempts/kvco_segmented_varactor.rst.
+
+Tuning slope given from the model alone
+---------------------------------------
+
+The README, the block notes and the datasheet gave the in-band slope of 4.3 to
+5.9 GHz/V as a property of the circuit. It is the slope of the model's curve, which the
+model bench checks against the transistors at 0, 0.6 and 1.2 V only, and no bench of the
+project measures the transistors' slope inside the band, which is lower at the band's
+low end. A PLL sized on the model's slope would have less loop gain there. The documents
+now say "the model's slope" and that the transistors' in-band slope is not measured.
+Runs: none; this comes from reading the model bench's agreement check and the tune bench.
 
 Model amplitude balance at slow_hot
 -----------------------------------

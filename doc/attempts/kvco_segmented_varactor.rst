@@ -85,9 +85,12 @@ On the 5 mV curve the band runs from 0.33 V (4.27 GHz/V at 121 GHz) to 0.72 V
 as before this attempt, the same curve gives 1.43.
 
 Every transistor figure here is at the benches' 0.1 ps step. The tune bench at 0.05 ps
-reads 0.22 GHz higher, and at 0.025 ps about 1 GHz lower in a state with more current
-whose cause was not found (Tune bench frequency against its time step, in the failures
-notes), so the centring holds at the benches' step only.
+reads 0.22 GHz higher. Its runs at 0.025 ps read about 1 GHz lower with more current,
+because the deck's ``option`` line inside ``.control`` is dropped by ``reset`` and the
+runs were trap at reltol 1e-3, whose Newton error that state is. With the tolerance
+applied, the low end of the range lies on the band's edge at 0.025 ps and covers_typical
+fails narrowly (Tune bench frequency against its time step, in the failures notes), so
+the centring holds at the benches' step only.
 
 Re-centring took L3 from 30.7 to 30.85 pH, since the lower segments give up part of
 their capacitance at vtune 0 and raised the bottom of the range. The schematic trial at

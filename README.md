@@ -10,8 +10,9 @@ The core is a differential common-collector Colpitts oscillator. Each T1 emitter
 large MOS varactor behind a short line, so that branch acts as a tunable inductor, and a
 common-base cascode T2 sits on each T1 collector. The varactor is split into three
 segments whose gates sit at vvar and two taps 0.2 and 0.4 V below it, so their C-V steps
-are spread along the tuning range and the tuning slope stays within 4.3 to 5.9 GHz/V
-across the band at typical. Emitter followers with damping
+are spread along the tuning range and the model's slope stays within 4.3 to 5.9 GHz/V
+across the band at typical. The transistors' in-band slope is not measured, and is lower
+at the band's low end. Emitter followers with damping
 resistors drive a cascode output buffer into the loads. A generator of diodes, resistors
 and hv MOS makes every bias voltage from the 100 uA reference current, and en only
 opens or closes switches in the core tail, the buffer tail and the follower loads.
@@ -57,7 +58,7 @@ plots. Rows that are not met are listed in signoff/pending. A later clean-clone 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.60 / 122.34 / 123.40 | 110.39 / 113.34 / 114.14 | 112.79 / 115.28 / 116.88 | 126.99 / 128.50 / 129.25 |
-| Cover margin (GHz) | at least 0 | 0.40 | -8.86 | -6.12 | -5.99 |
+| Cover margin (GHz) | at least 0 | 0.40 at the 0.1 ps step; fails at a resolved step | -8.86 | -6.12 | -5.99 |
 | Output power, lowest of three (dBm) | at least -8 | 1.91 | -5.71 | 0.69 | 1.98 |
 | Supply current, vcc plus vccd (mA) | at most 70 at tt | 68.48 | 55.30 | 66.40 | 66.73 |
 | of which vccd, the prescaler (mA) | | 11.67 | 11.29 | 11.55 | 11.61 |
@@ -82,12 +83,16 @@ Where 122 GHz lies outside the tuning range, the KVCO ratio and phase-noise rows
 figure. The model bench still runs the macro there and prints its frequency error.
 
 The transient benches step at 0.1 ps, and their figures are not shown converged. At
-0.05 ps the tune bench reads 0.22 GHz higher at typical, but at 0.025 ps and below the
-macro settles into another state, about 1 GHz lower with 2 mA more current, in which the
-band at typical is missed by 0.44 GHz; its cause was not found. The pull bench's figure
+0.05 ps the tune bench reads 0.22 GHz higher at typical. The tune and pull decks set
+`option method=gear reltol=1e-4` inside `.control`, and the `reset` after each
+`alterparam` drops it, so they ran trap at reltol 1e-3 (the start-up, off and growth
+decks set no option). The state seen at 0.025 ps and below, lower in frequency and
+higher in current, is that tolerance's Newton error. With the tolerance applied the
+frequency rises as the step shrinks, and at 0.025 ps the low end of the typical range
+lies on the band's edge, so covers_typical fails narrowly there. The pull bench's figure
 is set by runs that lock onto the step rather than by the load. Both are in
-doc/failures.rst and signoff/pending, so covers_typical and supply_current hold at the
-benches' step only. Under mismatch the frequency at 0.6 V spreads by about
+doc/failures.rst and signoff/pending, and covers_typical holds at the benches' step
+only. Under mismatch the frequency at 0.6 V spreads by about
 1.7 GHz at one sigma, almost all of it from the kit's HBT area draw (doc/datasheet.rst).
 
 The prescaler's rows are judged on the division error in the tune bench, where the
@@ -118,7 +123,7 @@ stands in signoff/pending.
 
 ### Band coverage
 
-The band is covered at typical only. Every process, temperature and supply factor moves
+The band is covered at typical only, at the benches' 0.1 ps step. Every process, temperature and supply factor moves
 the running frequency by more than the tuning span, and the sign-off corners stack them,
 so at slow_hot, slow_cold and fast_hot the 121 to 123 GHz band lies outside the tuning
 range. The factors below are one at a time from typical, from `make span`
