@@ -389,16 +389,16 @@ The transient benches hold every step at 0.1 ps, and their figures are not shown
 converged. Run again at 0.05 ps, the tune bench at typical reads 120.82 / 122.56 /
 123.61 GHz at vtune 0 / 0.6 / 1.2 V, 0.22 GHz above the figures at 0.1 ps, so the margin
 at the low end of the band is 0.18 GHz there (plain ngspice on copies of the run folder
-of ``signoff sim signoff/weytone.toml tune --corner tt`` with only the step changed). The
-tune and pull decks set ``option method=gear reltol=1e-4`` inside ``.control``, and the
-``reset`` after each ``alterparam`` drops it, so they ran trap at reltol 1e-3. The state
-that those runs showed at 0.035 ps and below, lower in frequency and higher in current
-(119.60 / 121.79 / 122.56 GHz with 70.35 mA at 0.025 ps), is that tolerance's Newton
-error, not a state of the circuit. With the tolerance applied the frequency rises as the
-step shrinks, and at 0.025 ps the low end of the typical range lies on the band's edge,
-so covers_typical fails narrowly there. A fixed step can also lock a run onto a frequency at which a
-whole number of cycles spans a whole number of steps, which sets the pull bench's figure.
-Both are in doc/failures.rst and stand in signoff/pending.
+of ``signoff sim signoff/weytone.toml tune --corner tt`` with only the step changed).
+The tune and pull decks set ``option method=gear reltol=1e-4`` inside ``.control``, and
+the ``reset`` after each ``alterparam`` drops it, so they ran trap at reltol 1e-3. The
+state that those runs showed at 0.035 ps and below, lower in frequency and higher in
+current (119.60 / 121.79 / 122.56 GHz with 70.35 mA at 0.025 ps), is that tolerance's
+Newton error, not a state of the circuit. With the tolerance applied the frequency rises
+as the step shrinks, and at 0.025 ps the low end of the typical range lies on the band's
+edge, so covers_typical fails narrowly there. A fixed step can also lock a run onto a
+frequency at which a whole number of cycles spans a whole number of steps, which sets
+the pull bench's figure. Both are in doc/failures.rst and stand in signoff/pending.
 
 Under mismatch (the pair bench's ten samples at typical and 0.6 V, extracted) the
 frequency runs from 120.33 to 126.56 GHz against 122.34 GHz without mismatch, a spread

@@ -263,19 +263,18 @@ parasitic oscillation explains it. At 0.025 ps the whole tune bench reads 119.60
 121.79 / 122.56 GHz at vtune 0 / 0.6 / 1.2 V (cover margin -0.44 GHz, 70.35 mA in all),
 and at 0.05 ps 120.82 / 122.56 / 123.61 GHz (0.18 GHz).
 
-The cause is the deck's tolerance. The tune deck sets ``option method=gear
-reltol=1e-4`` inside ``.control``, and the ``reset`` after each ``alterparam`` drops it,
-so every run above was trap at reltol 1e-3; the pull deck does the same. A small RC deck
-with the same option, ``alterparam`` and ``reset`` in plain ngspice 45 prints GEAR and
-1e-4 before the reset and TRAPEZOIDAL and 0.001 after it, and with the same settings
-as a ``.options`` card in the netlist it prints GEAR and 1e-4 after the reset too. The
-lower state at 0.035 ps
-and below is that tolerance's Newton error, not a state of the circuit. With the
-tolerance applied, the frequency rises as the step shrinks, and at 0.025 ps the low end
-of the typical range lies on the band's edge, so covers_typical fails narrowly there.
-The covers_typical row, met at 0.1 ps, is therefore not shown converged, and the item
-stands in signoff/pending as tune_step_error. The decks still carry the option inside
-``.control``, and no ``.options`` card is in them yet.
+The cause is the deck's tolerance. The tune deck sets ``option method=gear reltol=1e-4``
+inside ``.control``, and the ``reset`` after each ``alterparam`` drops it, so every run
+above was trap at reltol 1e-3; the pull deck does the same. A small RC deck with the
+same option, ``alterparam`` and ``reset`` in plain ngspice 45 prints GEAR and 1e-4
+before the reset and TRAPEZOIDAL and 0.001 after it, and with the same settings as a
+``.options`` card in the netlist it prints GEAR and 1e-4 after the reset too. The lower
+state at 0.035 ps and below is that tolerance's Newton error, not a state of the
+circuit. With the tolerance applied, the frequency rises as the step shrinks, and at
+0.025 ps the low end of the typical range lies on the band's edge, so covers_typical
+fails narrowly there. The covers_typical row, met at 0.1 ps, is therefore not shown
+converged, and the item stands in signoff/pending as tune_step_error. The decks still
+carry the option inside ``.control``, and no ``.options`` card is in them yet.
 
 Loop bench zero phase away from the growth frequency
 ----------------------------------------------------
@@ -425,10 +424,10 @@ between 4.27 and 5.94 GHz/V inside the band. The attempt had two failures of its
 the way. The first centring, L3 at 30.7 pH, left the bottom of the range 0.22 GHz
 outside the band against the 0.3 GHz that the plan keeps, because the lower segments
 give up part of their capacitance at vtune 0 (ratio 2.10). L3 at 30.85 pH gives 0.40 GHz
-at both ends at the benches' 0.1 ps step. On the schematic netlists a trial centring at L3 35.5 pH put 123 GHz on the
-flat top above 0.8 V and read 13.96, so the band must stay below the top segment's
-step. The loop gain at typical fell from 7.56 to 7.25 dB with the two extra feeds a side,
-which needed no 0.5 nH feed inductor.
+at both ends at the benches' 0.1 ps step. On the schematic netlists a trial centring at
+L3 35.5 pH put 123 GHz on the flat top above 0.8 V and read 13.96, so the band must stay
+below the top segment's step. The loop gain at typical fell from 7.56 to 7.25 dB with
+the two extra feeds a side, which needed no 0.5 nH feed inductor.
 
 At the other three corners the row still has no figure, because the band lies outside
 the tuning range there (covers row), so it stays printed as unmet in signoff/pending.

@@ -86,14 +86,14 @@ The transient benches step at 0.1 ps, and their figures are not shown converged.
 0.05 ps the tune bench reads 0.22 GHz higher at typical. The tune and pull decks set
 `option method=gear reltol=1e-4` inside `.control`, and the `reset` after each
 `alterparam` drops it, so they ran trap at reltol 1e-3 (the start-up, off and growth
-decks set no option). The state seen at 0.025 ps and below, lower in frequency and
+decks set no option). The state seen at 0.035 ps and below, lower in frequency and
 higher in current, is that tolerance's Newton error. With the tolerance applied the
 frequency rises as the step shrinks, and at 0.025 ps the low end of the typical range
 lies on the band's edge, so covers_typical fails narrowly there. The pull bench's figure
 is set by runs that lock onto the step rather than by the load. Both are in
 doc/failures.rst and signoff/pending, and covers_typical holds at the benches' step
-only. Under mismatch the frequency at 0.6 V spreads by about
-1.7 GHz at one sigma, almost all of it from the kit's HBT area draw (doc/datasheet.rst).
+only. Under mismatch the frequency at 0.6 V spreads by about 1.7 GHz at one sigma,
+almost all of it from the kit's HBT area draw (doc/datasheet.rst).
 
 The prescaler's rows are judged on the division error in the tune bench, where the
 whole prescaler runs on outp/outn. Alone, from a 50 ohm source, it divides over every
@@ -123,10 +123,11 @@ stands in signoff/pending.
 
 ### Band coverage
 
-The band is covered at typical only, at the benches' 0.1 ps step. Every process, temperature and supply factor moves
-the running frequency by more than the tuning span, and the sign-off corners stack them,
-so at slow_hot, slow_cold and fast_hot the 121 to 123 GHz band lies outside the tuning
-range. The factors below are one at a time from typical, from `make span`
+The band is covered at typical only, at the benches' 0.1 ps step. Every process,
+temperature and supply factor moves the running frequency by more than the tuning span,
+and the sign-off corners stack them, so at slow_hot, slow_cold and fast_hot the 121 to
+123 GHz band lies outside the tuning range. The factors below are one at a time from
+typical, from `make span`
 (doc/span_spread.rst, schematic netlists, transient frequency), against a span of about
 3.5 GHz:
 
