@@ -535,6 +535,26 @@ typical. The table was regenerated from that run's curve (sha256 e1f6c24b7444) w
 (chirp_rtl bench, and the model bench at tt of ``make chirp-linearity`` on aed9aba). The
 chirp on the transistors with the new table was not measured.
 
+Varactor rows out of the substrate ties' reach (LU.b)
+-----------------------------------------------------
+
+The core's varactor rows had one substrate tie, the 1.6 um ptap1 strip on the axis,
+whose edge at x = 0.8 um left the outer 0.1 um of the three lowest rows on each side
+20.05 um from it, against the 20 um of rule LU.b (the rows above are within reach of
+the substrate rings of the T1 PCells). signoff's DRC passed, because the kit's deck
+judges LU.b per N+Activ shape and each row reaches the grown tie with its inner end;
+the rule asks it of every part. A 0.6 um ptap1 now runs beyond the outer gate pads on
+each side, with its own Metal2 down to the bottom gnd bus, and no part of the rows is
+more than 10.7 um from a tie. It adds 0.1 to 0.3 fF from the gate nets to gnd
+(348.2 fF of wiring in all, from 346.3), which moved the model's curve at typical: the
+committed chirp table gave 7013 chirp testbench failures and 6.661 MHz of largest error
+on it, so the table was regenerated from that curve (sha256 9420c2649961), which gives
+no failure, 0.120 MHz and steps of 3.796 to 4.016 MHz. Runs: a KLayout script outside
+the project that grows every ptap by 20 um in 0.5 um octagon steps and takes it from the
+N+Activ outside NWell (six parts left before, none after, on build/gds/core.gds; none on
+the buffer); ``signoff run signoff/core.toml --only drawn``; ``signoff sim
+signoff/weytone.toml model --corner tt``, extracted core and buffer; the chirp_rtl bench.
+
 Buffer current
 --------------
 

@@ -80,6 +80,14 @@ def varactor(side, s):
         wire("Metal4", [(23.75, feed.low), (lane, feed.low), (lane, line)], 0.7, side)
         via(lane, line, "Metal3", "Metal4", side)
 
+    # substrate tie along the rows' outer ends, its Metal2 down to the gnd rail; with the
+    # axis tie, no part of the rows is over 10.7 um from a tie (LU.b: 20 um)
+    tie = (22.2, rows[-1].y - 0.5)
+    block.tap(*tie, 0.6, rows[0].y + rows[0].finger - tie[1], side)
+    via(22.5, tie[1] + 0.3, "Metal1", "Metal2", side)
+    wire("Metal2", [(22.5, tie[1] + 0.3), (22.5, -76.0)], 0.6, side)
+    via(22.5, -76.0, "Metal2", "Metal3", side)
+
     # vtune from every row
     for row in rows:
         for x in (6.0, 12.0, 18.0):
