@@ -24,6 +24,11 @@ rloadn outn 0 50
 * seeded Gaussian tank noise, sized from .noise at the running bias
 inoise tankn tankp dc 0 ac 1 trrandom(2 0.5p 0 {noise_rms})
 
+* Gear at reltol 1e-4, as a card that the reset before each run keeps: at the default
+* tolerance the Newton error locks the oscillator onto the noise source's 0.5 ps
+* breakpoints where whole cycles span whole breakpoint steps (doc/benches.rst)
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -152,8 +152,14 @@ enabled macro at 122 GHz at that tuning (written to the log), so the oscillation
 from the circuit's own noise and from nothing larger. The noise runs to the end of the
 record, since every way of stopping it stalled the time step (doc/failures.rst). en
 rises at 0.5 ns with a 50 ps edge, after the transient's numerical start (below) is
-over, and each run lasts 10 ns, long enough for the HBTs' self-heating, whose time
+over, and each run lasts 12 ns, long enough for the HBTs' self-heating, whose time
 constant is near 5.5 ns (Record lengths, below).
+
+The deck integrates with Gear at reltol 1e-4, set by an ``.options`` card, which the
+reset before each run keeps. At the default trap and reltol 1e-3 the oscillator locks
+onto the noise source's 0.5 ps breakpoints wherever whole cycles span whole breakpoint
+steps, holds there against the self-heating tail and then jumps as it leaves, which
+failed the drift check at slow_cold and 0.6 V (failures notes).
 
 For each tuning the post script prints the settled frequency (``f_settled_0v0_ghz``
 and so on), the frequency drift over the last nanosecond (``f_drift_0v0_mhz``, from a

@@ -555,6 +555,26 @@ N+Activ outside NWell (six parts left before, none after, on build/gds/core.gds;
 the buffer); ``signoff run signoff/core.toml --only drawn``; ``signoff sim
 signoff/weytone.toml model --corner tt``, extracted core and buffer; the chirp_rtl bench.
 
+Start-up record locked onto the noise source's breakpoints
+----------------------------------------------------------
+
+With the varactor's outer ties, the clean-clone run of ``.ci/run`` on 063a5a4 failed the
+start-up bench at slow_cold and 0.6 V: its frequency drifted by -65.9 MHz over the last
+nanosecond against the drift check's 58 MHz, so the record had no settled swing. The
+frequency held at 115.385 GHz from 6 to 10.5 ns, three cycles in 26 ps of the tank noise
+source's 0.5 ps breakpoints, while the 0 and 1.2 V runs fell smoothly with the HBTs'
+self-heating, and it fell by about 70 MHz in the 1.5 ns after it left that lock. The
+deck ran trap at the default reltol of 1e-3; at reltol 1e-4 no such stretch appears,
+with trap or Gear, so the lock is taken to come from that tolerance's Newton error,
+which also sets the tune bench's fine-step state. The deck now carries ``.options
+method=gear reltol=1e-4``, which the reset before each run keeps. On a copy of that run
+folder with the card added the three tunings fall smoothly, with no step-locked stretch,
+and drift by -35.2, -25.0 and -19.2 MHz over the last nanosecond (plain ngspice,
+extracted core and buffer). With trap at reltol 1e-4 the copy gave -28.1, -29.2 and
+-24.3 MHz. Copies at the default tolerance with noise steps of 0.47 and 0.53 ps gave
+-15.3 and -7.3 MHz at 0.6 V, the 0.53 ps one with a flat stretch at 115.30 GHz, eleven
+cycles in 180 steps.
+
 Buffer current
 --------------
 
