@@ -261,10 +261,14 @@ against 57 MHz), and a 10 ns record passed at every tuning with fitted drifts of
 42.9 and 20.2 MHz (38.6, 43.7 and 24.3 MHz at 12 ns), with t90 moving by about 1 ps.
 With the buffer at half its current and the prescaler's input stage on the outputs, the
 clean-clone run of commit b677f5f failed the 10 ns record at 0.6 V at slow_hot
-(-62.7 MHz) and slow_cold (94.5 MHz), so the record is 12 ns again. At 12 ns the drifts
-are -38.1, -43.7 and -29.0 MHz at slow_hot and 1.1, -54.5 and 1.3 MHz at slow_cold
-(``signoff sim signoff/weytone.toml startup --corner C -j 1``, extracted core and
-buffer), and slow_cold's 0.6 V point has the least margin.
+(-62.7 MHz) and slow_cold (94.5 MHz), so the record is 12 ns again. Those runs were at
+the default tolerance. With Gear at reltol 1e-4 the drifts at 12 ns are -37.0, -27.8
+and -28.6 MHz at slow_hot and -35.2, -24.9 and -19.2 MHz at slow_cold, against limits
+of 55 to 59 MHz, and t90 is 0.389, 0.798, 0.443 and 0.396 ns at tt, slow_hot, slow_cold
+and fast_hot (the clean-clone run of ``.ci/run`` on f7ddc75, extracted core and buffer).
+The card made fast_hot's deck slower, 1500 s there against 985 s at the default
+tolerance in the clean-clone run of 063a5a4; the other corners took 880 to 1020 s in
+both runs.
 
 The pull figure is a difference of two frequencies over the same window. At the phases
 where the load barely pulls, it reads 0.1 to 1.8 MHz depending on the window, which puts

@@ -90,15 +90,16 @@ testbench interpolates between entries. The entries are rounded to 1 kHz, and th
 interpolation adds less than that.
 
 The committed tables come from the model's curve at typical: curve.csv (SHA-256
-e1f6c24b7444) of ``signoff sim signoff/weytone.toml model --corner tt`` on commit
-dd82a22, with the core and buffer extracted, and ``make chirp-table`` on it, the two
-steps of ``make chirp-curve``. The model solves its equations every 50 mV of vtune, and
-the 5 mV rows are a monotone cubic through those points. On that curve the band lies
-between 0.33 and 0.725 V, where the model's slope runs from 4.27 to 5.94 GHz/V, and the
-breakpoints run from code 18277 (0.335 V) to 39459 (0.723 V). The table has 65
-breakpoints and the code 16 bits, because 33 breakpoints and a 14-bit code failed the
-testbench on earlier model curves (failures notes). The table leaves 0.124 MHz of error
-and steps of 3.798 to 4.041 MHz on that curve (chirp_rtl bench).
+9420c2649961) of ``signoff sim signoff/weytone.toml model --corner tt`` on the tree of
+commit 063a5a4, with the core and buffer extracted, and ``make chirp-table`` on it, the
+two steps of ``make chirp-curve``. The clean-clone run of ``.ci/run`` on f7ddc75 gives
+the same curve at typical, to the same SHA-256. The model solves its equations every 50
+mV of vtune, and the 5 mV rows are a monotone cubic through those points. On that curve
+the band lies between 0.335 and 0.724 V, where the model's slope runs from 4.27 to 5.92
+GHz/V, and the breakpoints run from code 18291 (0.335 V) to 39526 (0.724 V). The table
+has 65 breakpoints and the code 16 bits, because 33 breakpoints and a 14-bit code failed
+the testbench on earlier model curves (failures notes). The table leaves 0.120 MHz of
+error and steps of 3.796 to 4.016 MHz on that curve (chirp_rtl bench).
 
 The curve moves with every change to the circuit, and with it the table that the logic
 needs, so the model bench also judges the committed table on its own curve of the same
@@ -117,7 +118,7 @@ after done. It maps every code through the curve table and compares each clock w
 ideal linear chirp. A step fails when its frequency error exceeds 1 MHz or its rise
 from the step before is more than 25% off 3.906 MHz, and every clock of ramp, done and
 the idle code is checked against the expected sequence. On the model's curve the steepest
-part of the band moves 0.109 MHz per code, so rounding alone moves a step by up to 3%. The
+part of the band moves 0.108 MHz per code, so rounding alone moves a step by up to 3%. The
 testbench stops with an error after 400000 clocks, and the runner fails on any warning
 of the simulator, such as a curve table of the wrong length.
 
@@ -148,10 +149,10 @@ and 32 more clocks.
      - 0
    * - largest frequency error
      - 1 MHz
-     - 0.124 MHz
+     - 0.120 MHz
    * - step size
      - 2.93 to 4.88 MHz
-     - 3.798 to 4.041 MHz
+     - 3.796 to 4.016 MHz
 
 The planted fault (tests/faults/chirp_slope_index.patch) takes each segment's slope from
 the breakpoint pair below its own. On the committed curve table it gives 13912 failures

@@ -25,19 +25,20 @@ Results
 -------
 
 On the current RTL (65 breakpoints, 16-bit code) and table (doc/chirp.rst) with
-OR_SEED 7, from ``make chirp-flow`` on 2 threads on the tree of commit aed9aba:
+OR_SEED 7, from the chirp_flow bench (the script of ``make chirp-flow``, on 2 threads) in the
+clean-clone run of ``.ci/run`` on commit f7ddc75:
 
 ================================  ==========
 Figure                            Value
 ================================  ==========
-setup_slack_slow_ns               4.827
-hold_slack_slow_ns                0.297
-setup_slack_fast_ns               5.986
-hold_slack_fast_ns                0.111
+setup_slack_slow_ns               4.774
+hold_slack_slow_ns                0.261
+setup_slack_fast_ns               5.967
+hold_slack_fast_ns                0.114
 route_violations                  0
-cells after synthesis             476
-cells placed, fill excluded       500
-run time, beside model runs       362 s
+cells after synthesis             439
+cells placed, fill excluded       468
+run time, beside the CI benches   155 s
 ================================  ==========
 
 The worst setup path at both corners starts at the start input, whose 3 ns

@@ -28,9 +28,8 @@ Every figure below names the run that made it and its source:
   at the same corner; every phase-noise figure is an estimate from .noise;
 - routed: the chirp logic after the kit's OpenROAD flow.
 
-The run is the clean-clone run of ``.ci/run`` on commit da33a3d (2829 s on 8 cores
-that other runs shared at the time). The commits after it change documents and records
-outside CI only.
+The run is the clean-clone run of ``.ci/run`` on commit f7ddc75 (1936 s on 8 cores
+with nothing else running). The commits after it change documents only.
 
 Ports
 -----
@@ -122,22 +121,22 @@ Where a row is judged at typical alone, the other corners are left empty.
      - fast_hot
      - Source
    * - Frequency at vtune 0 / 0.6 / 1.2 V (GHz)
-     - 120.60 / 122.34 / 123.40
-     - 110.39 / 113.34 / 114.14
-     - 112.79 / 115.28 / 116.88
-     - 126.99 / 128.50 / 129.25
+     - 120.60 / 122.34 / 123.39
+     - 110.39 / 113.33 / 114.13
+     - 112.79 / 115.29 / 116.86
+     - 126.99 / 128.50 / 129.24
      - extracted, tune
    * - Cover margin of 121 to 123 GHz (at least 0 GHz)
-     - +0.40 at the 0.1 ps step; fails at a resolved step
-     - -8.86
-     - -6.12
+     - +0.39 at the 0.1 ps step; fails at a resolved step
+     - -8.87
+     - -6.14
      - -5.99
      - extracted, tune
    * - Output power at 0 / 0.6 / 1.2 V (at least -8 dBm)
      - 2.16 / 2.00 / 1.91
-     - -4.59 / -5.30 / -5.71
+     - -4.58 / -5.30 / -5.70
      - 0.88 / 0.78 / 0.69
-     - 2.26 / 2.07 / 1.98
+     - 2.25 / 2.07 / 1.98
      - extracted, tune
    * - Supply current into vcc plus vccd (at most 70 mA at tt)
      - 68.48
@@ -152,22 +151,22 @@ Where a row is judged at typical alone, the other corners are left empty.
      - 11.61
      - extracted, tune
    * - Division error, worst of 0 / 0.6 / 1.2 V (at most 250 ppm)
-     - 4.3
-     - 6.0
-     - 8.7
-     - 1.3
+     - 4.6
+     - 5.2
+     - 13.8
+     - 1.5
      - extracted, tune; prescaler schematic
    * - Divided output power into 2 x 50 ohm (dBm)
      - -8.88
-     - -12.91
+     - -12.90
      - -9.04
      - -9.39
      - extracted, tune; prescaler schematic
    * - Swing to 90% after enable, worst of 0 / 0.6 / 1.2 V (at most 3 ns)
-     - 0.390
-     - 0.796
-     - 0.444
-     - 0.397
+     - 0.389
+     - 0.798
+     - 0.443
+     - 0.396
      - extracted, startup
    * - Output with en low (at most -40 dBm)
      - -141.7
@@ -236,10 +235,10 @@ Where a row is judged at typical alone, the other corners are left empty.
      - -
      - extracted, pair
    * - Pulling into VSWR 2 of any phase, stretch (at most 150 MHz)
-     - 22.6
+     - 21.0
      - 1.5
-     - 19.4
-     - 1.1
+     - 21.2
+     - 0.7
      - extracted, pull; set by the time step, see below
    * - Largest over smallest KVCO within 121 to 123 GHz (at most 4)
      - 1.39
@@ -255,13 +254,13 @@ Where a row is judged at typical alone, the other corners are left empty.
      - model, estimate from .noise
    * - Model frequency error at 0 / 0.6 / 1.2 V (at most 1 GHz)
      - 0.03
-     - 0.17
-     - 0.68
+     - 0.16
+     - 0.66
      - 0.04
      - model against transistors
    * - Lowest output power over 0 to 1.2 V (dBm)
      - 1.85
-     - -5.62
+     - -5.61
      - 0.67
      - 1.94
      - model
@@ -271,9 +270,10 @@ and the phase noise can't be taken there. The model bench still runs the macro's
 transient there and judges its agreement.
 
 The chirp logic, on the table generated from the model's curve at typical of
-``signoff sim signoff/weytone.toml model --corner tt`` on commit dd82a22 (extracted core
-and buffer, doc/chirp.rst): the testbenches from the chirp_rtl bench and that model run,
-the layout from ``make chirp-flow`` on the tree of commit aed9aba.
+``signoff sim signoff/weytone.toml model --corner tt`` on the tree of commit 063a5a4
+(extracted core and buffer, doc/chirp.rst), the same curve as the run above gives: the
+testbenches from the chirp_rtl and model benches, and the layout from the chirp_flow
+bench, of the run above.
 
 .. list-table::
    :header-rows: 1
@@ -291,10 +291,10 @@ the layout from ``make chirp-flow`` on the tree of commit aed9aba.
      - 0
      - RTL in Icarus
    * - Setup / hold slack at the slow corner, 5% derate (at least 0 ns)
-     - 4.83 / 0.30
+     - 4.77 / 0.26
      - routed
    * - Setup / hold slack at the fast corner, 5% derate (at least 0 ns)
-     - 5.99 / 0.11
+     - 5.97 / 0.11
      - routed
    * - Violations after detailed routing (0)
      - 0
@@ -315,7 +315,7 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - Why
    * - covers
      - 121 to 123 GHz inside the tuning range at every corner
-     - -8.86 GHz at slow_hot (extracted), met at tt at 0.1 ps only (+0.40 GHz), failing
+     - -8.87 GHz at slow_hot (extracted), met at tt at 0.1 ps only (+0.39 GHz), failing
        narrowly at a resolved step; -7.64 GHz at slow_hot on the schematic in attempt 2
      - the corners spread the frequency by about 16 GHz against a span near 3 GHz; out of
        reach after three recorded attempts
@@ -358,8 +358,9 @@ their best figure. doc/failures.rst gives the attempts and the analysis.
      - not drawn yet; the probe lists and slow_hot margin of the drawn block come with it
    * - tune_step_error
      - figures that hold at a finer time step
-     - +0.22 GHz at tt at 0.05 ps; at 0.025 ps with the tolerance applied, the low end
-       on the band's edge and covers_typical failing narrowly
+     - +0.22 GHz at tt at 0.05 ps (before the varactor's outer ties); at 0.025 ps with
+       the tolerance applied, the low end on the band's edge and covers_typical failing
+       narrowly
      - the fixed 0.1 ps step of the transient benches; the tune and pull decks' option
        line is dropped by ``reset``, so they run at reltol 1e-3, whose Newton error was
        the lower state seen at 0.035 ps and below
@@ -376,7 +377,7 @@ Tuning curves
    Frequency against tuning voltage at each corner: the model's curve (lines) and the
    transistors at 0, 0.6 and 1.2 V (dots), from the run above.
 
-At the benches' 0.1 ps step the curve at typical covers the band with 0.40 GHz to spare.
+At the benches' 0.1 ps step the curve at typical covers the band with 0.39 GHz to spare.
 At a resolved step its low end lies on the band's edge and covers_typical fails narrowly.
 The varactor's three segments step about 0.2 V apart along vtune, so within the band the
 model's slope stays between 4.3 and 5.9 GHz/V at typical (ratio 1.39), where a single
@@ -386,12 +387,15 @@ against a span near 3 GHz, so the band lies outside the tuning range at the othe
 corners.
 
 The transient benches hold every step at 0.1 ps, and their figures are not shown
-converged. Run again at 0.05 ps, the tune bench at typical reads 120.82 / 122.56 /
-123.61 GHz at vtune 0 / 0.6 / 1.2 V, 0.22 GHz above the figures at 0.1 ps, so the margin
-at the low end of the band is 0.18 GHz there (plain ngspice on copies of the run folder
-of ``signoff sim signoff/weytone.toml tune --corner tt`` with only the step changed).
+converged. On the layout before the varactor's outer substrate ties, run again at
+0.05 ps, the tune bench at typical read 120.82 / 122.56 / 123.61 GHz at vtune 0 / 0.6 /
+1.2 V, 0.22 GHz above its figures at 0.1 ps (120.60 / 122.34 / 123.40 GHz then), so the
+margin at the low end of the band was 0.18 GHz there (plain ngspice on copies of the run
+folder of ``signoff sim signoff/weytone.toml tune --corner tt`` with only the step
+changed). The finer steps were not run again on the present layout.
 The tune and pull decks set ``option method=gear reltol=1e-4`` inside ``.control``, and
-the ``reset`` after each ``alterparam`` drops it, so they ran trap at reltol 1e-3. The
+the ``reset`` after each ``alterparam`` drops it, so they ran trap at reltol 1e-3 (the
+start-up deck sets it with an ``.options`` card, which the reset keeps). The
 state that those runs showed at 0.035 ps and below, lower in frequency and higher in
 current (119.60 / 121.79 / 122.56 GHz with 70.35 mA at 0.025 ps), is that tolerance's
 Newton error, not a state of the circuit. With the tolerance applied the frequency rises
@@ -401,8 +405,8 @@ frequency at which a whole number of cycles spans a whole number of steps, which
 the pull bench's figure. Both are in doc/failures.rst and stand in signoff/pending.
 
 Under mismatch (the pair bench's ten samples at typical and 0.6 V, extracted) the
-frequency runs from 120.33 to 126.56 GHz against 122.34 GHz without mismatch, a spread
-of about 1.7 GHz at one sigma, while the output power stays between 1.46 and 2.02 dBm.
+frequency runs from 120.32 to 126.56 GHz against 122.34 GHz without mismatch, a spread
+of about 1.8 GHz at one sigma, while the output power stays between 1.46 and 2.02 dBm.
 On the design before the segmented varactor the same samples ran from 119.49 to
 123.64 GHz (sigma 1.34 GHz), and a rerun of those draws showed where it comes from
 (``python3 -m benches.mismatch_split`` on that pair run, extracted):
@@ -501,7 +505,7 @@ macro it divides at every tuning of every corner (prescaler rows in the figures 
 
 Alone it covers the needed range at tt, slow_cold and fast_hot from both levels. At
 slow_hot it divides from +5.5 dBm over 90 to 125 GHz but not from -8 dBm, and its output
-there is -13.0 dBm in the tune bench against the plan's -10 dBm. Both stand in
+there is -12.9 dBm in the tune bench against the plan's -10 dBm. Both stand in
 signoff/pending (prescaler_sensitivity, prescaler_output). The macro's own output at
 slow_hot, -4.6 to -5.7 dBm, is enough for it to divide.
 
@@ -525,15 +529,15 @@ and each segment's gate pair is a term of its own:
    * - Term at 1 MHz (model, tt)
      - dBc/Hz
    * - vb1 and vb2
-     - -82.1
+     - -82.2
    * - tail
      - -85.7
    * - tank
      - -93.2
    * - vtune (1 kohm source)
-     - -95.3
+     - -95.4
    * - gate pairs of vvar / vvar_mid / vvar_low
-     - -111.6 / -109.5 / -135.4
+     - -111.6 / -109.5 / -135.5
    * - vvar / vvar_mid / vvar_low
      - -123.3 / -121.5 / -147.5
    * - total
@@ -567,8 +571,8 @@ Chirp predistortion
 The chirp logic steps through 512 frequency steps of 3.906 MHz from 121.0 to 123.0 GHz
 and puts out a 16-bit tuning code for each, interpolated between 65 breakpoints of a
 table generated from the model's curve at typical (doc/chirp.rst, run named above). On
-that curve every step of a whole chirp lies within 0.124 MHz of the ideal ramp, and each
-step is 3.798 to 4.041 MHz (chirp_rtl bench). These are figures of the model's curve,
+that curve every step of a whole chirp lies within 0.120 MHz of the ideal ramp, and each
+step is 3.796 to 4.016 MHz (chirp_rtl bench). These are figures of the model's curve,
 which is checked against the transistors at 0, 0.6 and 1.2 V only; the chirp that this
 table gives on the transistors was not measured. The table is typical only. At the other
 corners the model's curve does not reach the band, and the untrimmed table misses by 6.3

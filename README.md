@@ -44,30 +44,30 @@ en   --->|     bias     |---------->|         core         |---->|     buffer   
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit da33a3d,
-2829 s on 8 cores that other runs shared at the time), whose `make test` runs `signoff run` on signoff/core.toml,
-signoff/buffer.toml and signoff/weytone.toml. The core and buffer are simulated from
-their extracted layouts (wiring capacitance, parallel fingers merged), and the bias
-block and the prescaler from their schematics with estimated wire loads. Model figures
-come from the model bench of the same run (doc/model.rst), and every phase-noise figure
-is an estimate from .noise. doc/datasheet.rst gives every figure at every corner, with
-plots. Rows that are not met are listed in signoff/pending. A later clean-clone run of
-240af07, alone on the machine, gave the same figures in 2647 s, over the project's aim of
-30 minutes, with the start-up bench's four corners as the longest runs.
+Every figure below comes from one run of `.ci/run` on a clean clone (commit f7ddc75,
+1936 s on 8 cores with nothing else running), whose `make test` runs `signoff run` on
+signoff/core.toml, signoff/buffer.toml and signoff/weytone.toml. The core and buffer are
+simulated from their extracted layouts (wiring capacitance, parallel fingers merged),
+and the bias block and the prescaler from their schematics with estimated wire loads.
+Model figures come from the model bench of the same run (doc/model.rst), and every
+phase-noise figure is an estimate from .noise. doc/datasheet.rst gives every figure at
+every corner, with plots. Rows that are not met are listed in signoff/pending. The run
+is over the project's aim of 30 minutes, with the start-up bench's four corners as the
+longest runs.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.60 / 122.34 / 123.40 | 110.39 / 113.34 / 114.14 | 112.79 / 115.28 / 116.88 | 126.99 / 128.50 / 129.25 |
-| Cover margin (GHz) | at least 0 | 0.40 at the 0.1 ps step; fails at a resolved step | -8.86 | -6.12 | -5.99 |
-| Output power, lowest of three (dBm) | at least -8 | 1.91 | -5.71 | 0.69 | 1.98 |
+| Frequency at vtune 0 / 0.6 / 1.2 V (GHz) | covers 121.0 to 123.0 | 120.60 / 122.34 / 123.39 | 110.39 / 113.33 / 114.13 | 112.79 / 115.29 / 116.86 | 126.99 / 128.50 / 129.24 |
+| Cover margin (GHz) | at least 0 | 0.39 at the 0.1 ps step; fails at a resolved step | -8.87 | -6.14 | -5.99 |
+| Output power, lowest of three (dBm) | at least -8 | 1.91 | -5.70 | 0.69 | 1.98 |
 | Supply current, vcc plus vccd (mA) | at most 70 at tt | 68.48 | 55.30 | 66.40 | 66.73 |
 | of which vccd, the prescaler (mA) | | 11.67 | 11.29 | 11.55 | 11.61 |
-| Division error, worst of three tunings (ppm) | at most 250 | 4.3 | 6.0 | 8.7 | 1.3 |
-| Divided output power into 2 x 50 ohm (dBm) | | -8.88 | -12.91 | -9.04 | -9.39 |
+| Division error, worst of three tunings (ppm) | at most 250 | 4.6 | 5.2 | 13.8 | 1.5 |
+| Divided output power into 2 x 50 ohm (dBm) | | -8.88 | -12.90 | -9.04 | -9.39 |
 | HBT collector-emitter at its operating point (V) | at most 1.6 | 1.403 | 1.345 | 1.356 | 1.501 |
 | HBT collector-base at the swing's peak (V) | at most 3.5 | 1.217 | 0.773 | 0.815 | 1.356 |
 | Varactor oxide (V) | at most 1.5 | 1.119 | 0.996 | 1.225 | 0.957 |
-| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.390 | 0.796 | 0.444 | 0.397 |
+| Swing to 90% after enable, worst of three tunings (ns) | at most 3 | 0.389 | 0.798 | 0.443 | 0.396 |
 | Output with en low (dBm) | at most -40 | -141.7 | -135.4 | -140.3 | -143.4 |
 | HBT collector-emitter with en low (V) | at most 1.6 | 1.291 | 1.111 | 1.192 | 1.511 |
 | vccd with en low (mA) | | 0.356 | 0.350 | 0.351 | 0.359 |
@@ -76,24 +76,26 @@ plots. Rows that are not met are listed in signoff/pending. A later clean-clone 
 | Output power under mismatch, 10 samples (dBm) | at least -8 at tt | 1.46 to 2.02 | | | |
 | KVCO ratio within 121 to 123 GHz (model) | at most 4 | 1.39 | no figure | no figure | no figure |
 | Phase noise at 1 MHz from 122 GHz (model, dBc/Hz) | at most -78 | -80.2 | no figure | no figure | no figure |
-| Model frequency error (GHz) | at most 1 | 0.03 | 0.17 | 0.68 | 0.04 |
-| Pulling into VSWR 2, stretch (MHz) | at most 150 | 22.6 | 1.5 | 19.4 | 1.1 |
+| Model frequency error (GHz) | at most 1 | 0.03 | 0.16 | 0.66 | 0.04 |
+| Pulling into VSWR 2, stretch (MHz) | at most 150 | 21.0 | 1.5 | 21.2 | 0.7 |
 
 Where 122 GHz lies outside the tuning range, the KVCO ratio and phase-noise rows have no
 figure. The model bench still runs the macro there and prints its frequency error.
 
-The transient benches step at 0.1 ps, and their figures are not shown converged. At
-0.05 ps the tune bench reads 0.22 GHz higher at typical. The tune and pull decks set
-`option method=gear reltol=1e-4` inside `.control`, and the `reset` after each
-`alterparam` drops it, so they ran trap at reltol 1e-3 (the start-up, off and growth
-decks set no option). The state seen at 0.035 ps and below, lower in frequency and
-higher in current, is that tolerance's Newton error. With the tolerance applied the
-frequency rises as the step shrinks, and at 0.025 ps the low end of the typical range
-lies on the band's edge, so covers_typical fails narrowly there. The pull bench's figure
-is set by runs that lock onto the step rather than by the load. Both are in
-doc/failures.rst and signoff/pending, and covers_typical holds at the benches' step
-only. Under mismatch the frequency at 0.6 V spreads by about 1.7 GHz at one sigma,
-almost all of it from the kit's HBT area draw (doc/datasheet.rst).
+The transient benches step at 0.1 ps, and their figures are not shown converged. On the
+layout before the varactor's outer substrate ties, the tune bench read 0.22 GHz higher
+at typical at 0.05 ps. The tune and pull decks set `option method=gear reltol=1e-4`
+inside `.control`, and the `reset` after each `alterparam` drops it, so they ran trap at
+reltol 1e-3; the off and growth decks set no option, and the start-up deck sets it with
+an `.options` card, which the reset keeps. The state seen at 0.035 ps and below, lower
+in frequency and higher in current, is that tolerance's Newton error. With the tolerance
+applied the frequency rises as the step shrinks, and at 0.025 ps the low end of the
+typical range lies on the band's edge, so covers_typical fails narrowly there. The pull
+bench's figure is set by runs that lock onto the step rather than by the load. Both are
+in doc/failures.rst and signoff/pending, and covers_typical holds at the benches' step
+only. Under mismatch the frequency at 0.6 V spreads by about 1.8 GHz at one sigma, and
+on the design before the segmented varactor almost all of it came from the kit's HBT
+area draw (doc/datasheet.rst).
 
 The prescaler's rows are judged on the division error in the tune bench, where the
 whole prescaler runs on outp/outn. Alone, from a 50 ohm source, it divides over every
@@ -105,13 +107,14 @@ The chirp logic (rtl/chirp.sv, doc/chirp.rst) passes its Icarus testbench over w
 chirps with no failure and no unknown output after reset, both on the committed curve
 table and on the curve that the model bench gives at typical in the same run, which the
 project row chirp_table_on_model judges. The table comes from the model's curve at
-typical of ``signoff sim signoff/weytone.toml model --corner tt`` on commit dd82a22, and
-leaves 0.124 MHz of error there. After the kit's OpenROAD flow (``make chirp-flow`` on
-the tree of aed9aba) the logic has 4.83 / 0.30 ns of setup / hold slack at the slow
-corner and 5.99 / 0.11 ns at the fast corner with a 5% derate, and no routing violation.
+typical of ``signoff sim signoff/weytone.toml model --corner tt`` on the tree of
+063a5a4, the same curve as the run above gives, and leaves 0.120 MHz of error there.
+After the kit's OpenROAD flow (the chirp_flow bench of the run above) the logic has
+4.77 / 0.26 ns of setup / hold slack at the slow corner and 5.97 / 0.11 ns at the fast
+corner with a 5% derate, and no routing violation.
 
 The drawn blocks on their own (signoff/core.toml and signoff/buffer.toml, both SIGNOFF
-PASS): zero DRC errors and an LVS match for each, loop gain 7.24 dB at typical on the
+PASS): zero DRC errors and an LVS match for each, loop gain 7.25 dB at typical on the
 extracted core, and a buffer stability factor of at least 1.118 (fast_hot) on the
 extracted buffer. The planted faults caught are the missing buffer tail via (LVS), the
 mistyped vb1 trim resistor (loop gain), the chirp logic's slope taken from the wrong
