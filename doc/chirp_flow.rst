@@ -25,8 +25,8 @@ Results
 -------
 
 On the current RTL (65 breakpoints, 16-bit code) and table (doc/chirp.rst) with
-OR_SEED 7, from the chirp_flow bench (the script of ``make chirp-flow``, on 2 threads) in the
-clean-clone run of ``.ci/run`` on commit f7ddc75:
+OR_SEED 7, from the chirp_flow bench (the script of ``make chirp-flow``, on 2
+threads) in the clean-clone run of ``.ci/run`` on commit f7ddc75:
 
 ================================  ==========
 Figure                            Value

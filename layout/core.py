@@ -82,11 +82,12 @@ def varactor(side, s):
 
     # substrate tie along the rows' outer ends, its Metal2 down to the gnd rail; with the
     # axis tie, no part of the rows is over 10.7 um from a tie (LU.b: 20 um)
-    tie = (22.2, rows[-1].y - 0.5)
-    block.tap(*tie, 0.6, rows[0].y + rows[0].finger - tie[1], side)
-    via(22.5, tie[1] + 0.3, "Metal1", "Metal2", side)
-    wire("Metal2", [(22.5, tie[1] + 0.3), (22.5, -76.0)], 0.6, side)
-    via(22.5, -76.0, "Metal2", "Metal3", side)
+    tie_x, tie_y, tie_w = 22.2, rows[-1].y - 0.5, 0.6
+    block.tap(tie_x, tie_y, tie_w, rows[0].y + rows[0].finger - tie_y, side)
+    middle_x, foot_y = tie_x + tie_w / 2, tie_y + tie_w / 2
+    via(middle_x, foot_y, "Metal1", "Metal2", side)
+    wire("Metal2", [(middle_x, foot_y), (middle_x, -76.0)], tie_w, side)
+    via(middle_x, -76.0, "Metal2", "Metal3", side)
 
     # vtune from every row
     for row in rows:
